@@ -1,0 +1,66 @@
+eritia receiver, 905 MHz tone downconverted to I and Q at 5 MHz
+.include spice/tia.spice
+.include spice/eritia.spice
+
+.param per = {1/0.9e9}
+.param edge = 50p
+.param width = {per/4 - edge}
+.param emf = 6m
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+riref vdd iref 10meg
+
+* four-phase clock through 50 ohm
+vck0 cks0 0 pulse(0 {vdd} {0*per/4} {edge} {edge} {width} {per})
+vck1 cks1 0 pulse(0 {vdd} {1*per/4} {edge} {edge} {width} {per})
+vck2 cks2 0 pulse(0 {vdd} {2*per/4} {edge} {edge} {width} {per})
+vck3 cks3 0 pulse(0 {vdd} {3*per/4} {edge} {edge} {width} {per})
+rck0 cks0 ck0 50
+rck1 cks1 ck1 50
+rck2 cks2 ck2 50
+rck3 cks3 ck3 50
+
+* rf source, 100 ohm differential, ac-coupled
+vrfp rfsp 0 sin(0 {emf/2} 905meg)
+vrfn rfsn 0 sin(0 {-emf/2} 905meg)
+rrfp rfsp rfa 50
+rrfn rfsn rfb 50
+crfp rfa rfp 100p
+crfn rfb rfn 100p
+
+xdut rfp rfn ck0 ck1 ck2 ck3 iref outip outin outqp outqn vcm vdd 0 eritia
+
+* adc load
+cl1 outip 0 2p
+cl2 outin 0 2p
+cl3 outqp 0 2p
+cl4 outqn 0 2p
+rl1 outip outin 10k
+rl2 outqp outqn 10k
+
+* switch turn-on level from a replica of one mixer finger
+xrep vcm vdd vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save v(vdd) v(outip) v(outin) v(outqp) v(outqn) v(rfsp) v(rfsn) v(vcm) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) i(vdd)
+op
+let vsup = v(vdd)
+let vton = v(vcm) + @m.xrep.msky130_fd_pr__nfet_01v8[vth]
+echo "$&vton" > turnon.txt
+echo "vcm_v = $&v(vcm)"
+tran 2p 600n 400n 5p
+let vi = v(outip) - v(outin)
+let vq = v(outqp) - v(outqn)
+let vemf = v(rfsp) - v(rfsn)
+wrdata receiver.dat vi vq vemf
+wrdata lo.dat v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
+meas tran idd_avg avg i(vdd) from=400n to=600n
+let pw = -idd_avg * vsup * 1000
+echo "power_mw = $&pw"
+.endc
+.end

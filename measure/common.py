@@ -1,0 +1,78 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from .wrdata import DataError
+
+
+class Figures:
+    def __init__(self):
+        self.values = {}
+        self.problems = []
+        self.notes = []
+
+    def add(self, name, value):
+        if value is None or not math.isfinite(value):
+            self.fail(name, f"value {value} is not finite")
+        else:
+            self.values[name] = float(value)
+
+    def fail(self, name, reason):
+        self.problems.append(f"{name}: {reason}")
+
+    def note(self, text):
+        self.notes.append(text)
+
+    @property
+    def ok(self):
+        return not self.problems
+
+    def emit(self, out=None, err=None):
+        out = out or sys.stdout
+        err = err or sys.stderr
+        for name, value in self.values.items():
+            text = f"{value:.4f}"
+            if float(text) == 0:
+                text = "0.0000"
+            print(f"{name} = {text}", file=out)
+        for text in self.notes:
+            print(f"note: {text}", file=err)
+        for text in self.problems:
+            print(f"error: {text}", file=err)
+        return 1 if self.problems else 0
+
+
+def data_dir():
+    return Path(os.environ.get("SIGNOFF_DIR") or ".")
+
+
+def window(scale, length, name):
+    # ngspice saves from its first step past tstart, so the record may begin
+    # up to one step late, and that much is extrapolated
+    stop = scale[-1]
+    start = stop - length
+    if scale[0] > start + np.max(np.diff(scale)):
+        raise DataError(f"{name}: record covers {(stop - scale[0]) * 1e6:.4g} us, needs the last {length * 1e6:.4g} us")
+    return start, stop
+
+
+def resample(time, values, start, stop, count):
+    # ngspice can put two points a femtosecond apart at a breakpoint, and a
+    # spline through them can ring, so such points are dropped first
+    step = np.median(np.diff(time))
+    keep = np.concatenate(([True], np.diff(time) > step * 1e-3))
+    grid = start + (stop - start) * np.arange(count) / count
+    return CubicSpline(time[keep], values[keep])(grid)
+
+
+def grid_size(time, start, stop, least=4096):
+    points = np.count_nonzero((time >= start) & (time <= stop))
+    return max(least, 1 << math.ceil(math.log2(2 * points)))
+
+
+def spectrum(time, values, start, stop, count):
+    return np.fft.fft(resample(time, values, start, stop, count)) / count

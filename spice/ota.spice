@@ -1,0 +1,102 @@
+.subckt ota INP INN FFP FFN OUTP OUTN CMO CMI VCM BIASN BIASP VDD VSS
+
+* bias diodes
+xbn BIASN BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 ua reference
+xbp BIASP BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 ua reference
+
+* first stage
+xm1t tail1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 nf=30 ad=69.6 as=69.6 pd=497.4 ps=497.4  $ x60 of biasp, 1.2 ma
+xm1p o1p INP tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=60 ad=139.2 as=139.2 pd=994.8 ps=994.8  $ gm and flicker area for about 3 nv/rthz
+xm1n o1n INN tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=60 ad=139.2 as=139.2 pd=994.8 ps=994.8  $ gm and flicker area for about 3 nv/rthz
+xm1lp o1p cm1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=320 l=0.5 nf=40 ad=92.8 as=92.8 pd=663.2 ps=663.2  $ diode for cm only, lvt for pair vds at ff_hot
+xm1ln o1n cm1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=320 l=0.5 nf=40 ad=92.8 as=92.8 pd=663.2 ps=663.2  $ diode for cm only, lvt for pair vds at ff_hot
+xr1p o1p cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense, high against dm gain
+xr1n o1n cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense, high against dm gain
+
+* second stage, current follows the first-stage loads
+xm2p o2p o1p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=27 l=0.5 nf=4 ad=7.83 as=7.83 pd=56.32 ps=56.32  $ x1/12 of the first-stage load
+xm2n o2n o1n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=27 l=0.5 nf=4 ad=7.83 as=7.83 pd=56.32 ps=56.32  $ x1/12 of the first-stage load
+xm2lp o2p cm2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=3 ad=5.8 as=5.8 pd=41.74 ps=41.74  $ diode for cm only
+xm2ln o2n cm2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=3 ad=5.8 as=5.8 pd=41.74 ps=41.74  $ diode for cm only
+xr2p o2p cm2 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense
+xr2n o2n cm2 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense
+xc2p o2p VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ second-stage pole
+xc2n o2n VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ second-stage pole
+
+* class-ab output, nmos gates from cmfb with the signal ac-coupled
+xm3pp OUTP o2p VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=45 ad=104.4 as=104.4 pd=746.1 ps=746.1  $ x18 of the second-stage load
+xm3pn OUTN o2n VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=45 ad=104.4 as=104.4 pd=746.1 ps=746.1  $ x18 of the second-stage load
+xm3np OUTP g3p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7  $ lvt keeps cmo inside the cmfb pair range
+xm3nn OUTN g3n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7  $ lvt keeps cmo inside the cmfb pair range
+xcap g3p o2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ signal onto nmos gate
+xcan g3n o2n sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ signal onto nmos gate
+xrbp CMI g3p VSS sky130_fd_pr__res_high_po w=0.35 l=150  $ cmfb to gate, dominant cm pole
+xrbn CMI g3n VSS sky130_fd_pr__res_high_po w=0.35 l=150  $ cmfb to gate, dominant cm pole
+
+* feed-forward transconductor into the virtual ground
+xccp o1p fgp sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ input high-pass
+xccn o1n fgn sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ input high-pass
+* gff gates follow the lvt threshold, so the pair keeps its vds at ff_hot
+xrfb VDD fref VSS sky130_fd_pr__res_high_po w=0.35 l=25  $ sets the gff sources about 0.5 v below vdd
+xmfb fbias fbias fref fref sky130_fd_pr__pfet_01v8_lvt w=11.6 l=0.35 nf=2 ad=3.364 as=3.364 pd=24.36 ps=24.36  $ gff density replica
+xmfbk fbias BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 ua
+xrcp fgp fbias VSS sky130_fd_pr__res_high_po w=0.35 l=2  $ input high-pass
+xrcn fgn fbias VSS sky130_fd_pr__res_high_po w=0.35 l=2  $ input high-pass
+xmftp fsp BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7  $ own tail
+xmftn fsn BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7  $ own tail
+xmfp fdp fgp fsp fsp sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=40 ad=92.8 as=92.8 pd=663.2 ps=663.2  $ gff pair, wide for gm at low vdsat
+xmfn fdn fgn fsn fsn sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=40 ad=92.8 as=92.8 pd=663.2 ps=663.2  $ gff pair, wide for gm at low vdsat
+xcdeg fsp fsn sky130_fd_pr__cap_mim_m3_1 w=46 l=46  $ capacitive degeneration
+xmflp fdp cmf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=384 l=0.5 nf=48 ad=111.36 as=111.36 pd=795.84 ps=795.84  $ diode for cm only
+xmfln fdn cmf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=384 l=0.5 nf=48 ad=111.36 as=111.36 pd=795.84 ps=795.84  $ diode for cm only
+xrfp fdp cmf VSS sky130_fd_pr__res_high_po w=1.41 l=6.6  $ low, sets the output high-pass
+xrfn fdn cmf VSS sky130_fd_pr__res_high_po w=1.41 l=6.6  $ low, sets the output high-pass
+* outputs crossed so that the local loop is negative for the differential mode
+xcop fdn FFP sky130_fd_pr__cap_mim_m3_1 w=55 l=55  $ series output
+xcon fdp FFN sky130_fd_pr__cap_mim_m3_1 w=55 l=55  $ series output
+
+* cmfb
+xrsp OUTP cms VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense
+xrsn OUTN cms VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense
+xcsp OUTP cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ sense bypass
+xcsn OUTN cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ sense bypass
+xcvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27  $ vcm is a 40 kohm divider, keep cmo off it
+xmct tailc BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=3 ad=5.8 as=5.8 pd=41.74 ps=41.74  $ 100 ua
+xmcs VSS cms tailc tailc sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.74 ps=41.74  $ sense side
+xmcr CMO VCM tailc tailc sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.74 ps=41.74  $ reference side
+xmcd CMO CMO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ weak diode for gain
+xmck CMO BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ takes most of the branch current
+
+* wire load estimate
+cw_o1p o1p VSS 20f
+cw_o1n o1n VSS 20f
+cw_o2p o2p VSS 15f
+cw_o2n o2n VSS 15f
+cw_outp OUTP VSS 30f
+cw_outn OUTN VSS 30f
+cw_inp INP VSS 20f
+cw_inn INN VSS 20f
+cw_ffp FFP VSS 20f
+cw_ffn FFN VSS 20f
+cw_fdp fdp VSS 15f
+cw_fdn fdn VSS 15f
+cw_fgp fgp VSS 10f
+cw_fgn fgn VSS 10f
+cw_fsp fsp VSS 15f
+cw_fsn fsn VSS 15f
+cw_fbias fbias VSS 10f
+cw_g3p g3p VSS 10f
+cw_g3n g3n VSS 10f
+cw_tail1 tail1 VSS 20f
+cw_cmo CMO VSS 10f
+cw_cms cms VSS 10f
+* mim bottom plates, about 0.05 ff/um2
+cb_ffp FFP VSS 151f
+cb_ffn FFN VSS 151f
+cb_fgp fgp VSS 24f
+cb_fgn fgn VSS 24f
+cb_fsn fsn VSS 106f
+cb_o2p o2p VSS 24f
+cb_o2n o2n VSS 24f
+cb_cms cms VSS 10f
+.ends ota
