@@ -49,7 +49,6 @@ set wr_vecnames
 set numdgt=15
 save v(vdd) v(outip) v(outin) v(outqp) v(outqn) v(rfsp) v(rfsn) v(vcm) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) i(vdd)
 op
-let vsup = v(vdd)
 let vton = v(vcm) + @m.xrep.msky130_fd_pr__nfet_01v8[vth]
 echo "$&vton" > turnon.txt
 echo "vcm_v = $&v(vcm)"
@@ -60,6 +59,7 @@ let vemf = v(rfsp) - v(rfsn)
 wrdata receiver.dat vi vq vemf
 wrdata lo.dat v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
 meas tran idd_avg avg i(vdd) from=400n to=600n
+let vsup = mean(v(vdd))
 let pw = -idd_avg * vsup * 1000
 echo "power_mw = $&pw"
 .endc

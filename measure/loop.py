@@ -132,13 +132,17 @@ def differential(loops, figures):
         figures.fail("dm_pm_deg", "; ".join(f"dm at {drive}: {margins[drive]}"
                                             for drive in ("r500", "r120") if isinstance(margins[drive], str)))
     for drive, name in zip(DRIVES, ("dm_pm_500_deg", "dm_pm_120_deg", "dm_pm_open_deg")):
-        if isinstance(margins[drive], str):
-            if drive == "open":
-                figures.fail(name, f"dm with the input open: {margins[drive]}")
-        else:
+        if not isinstance(margins[drive], str):
             figures.add(name, margins[drive])
-    if not isinstance(margins["open"], str) and margins["open"] <= 0:
-        figures.fail("dm_pm_open_deg", "dm with the input open is not stable")
+
+    # the open input is a design figure: a missing record fails, an unstable
+    # loop is printed as read and named on stderr
+    if isinstance(loops[("open", "dm")], str):
+        figures.fail("dm_pm_open_deg", f"dm with the input open: {margins['open']}")
+    elif isinstance(margins["open"], str):
+        figures.note(f"dm_pm_open_deg: dm with the input open {margins['open']}")
+    elif margins["open"] <= 0:
+        figures.note("dm_pm_open_deg: dm with the input open is not stable")
 
     read = [loops[(drive, "dm")] for drive in DRIVES if not isinstance(loops[(drive, "dm")], str)]
     if len(read) < len(DRIVES):

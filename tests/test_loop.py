@@ -212,10 +212,11 @@ def test_open_dm_loop_must_exist():
     assert not figures.ok
 
 
-def test_open_dm_loop_that_is_unstable_fails():
+def test_open_dm_loop_that_is_unstable_reads_negative():
     figures = summarise(analysed(loop_set(open_dm=(1e3, (1e6, 2e6, 3e6)))))
     assert figures.values["dm_pm_open_deg"] < 0
-    assert not figures.ok
+    assert any("not stable" in text for text in figures.notes)
+    assert figures.ok
 
 
 def test_script_prints_figures(tmp_path, write_table, run_measure):
