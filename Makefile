@@ -28,6 +28,8 @@ signoff: $(VENV)/ok tools
 	  signoff run $$config | tee build/$$(basename $$config .toml).log; \
 	  tail -n 1 build/$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+	@echo "signoff/pending:"
+	@sed 's/^/  /' signoff/pending
 
 tools:
 	@mkdir -p build

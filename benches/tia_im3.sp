@@ -1,16 +1,10 @@
 eritia tia two-tone im3, 3 and 5 MHz at 250 mV peak differential each at the output
 .include spice/tia.spice
+.include benches/tia_fixture.inc
 
 .param rs = 500
 .param a3 = 0.1
 .param a5 = 0.1
-
-vdd vdd 0 {vdd}
-iref vdd iref 10u
-riref vdd iref 10meg
-xbias iref vcm bn bp bnq bpq vdd 0 bias
-xdn bnq bnq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdp bpq bpq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * two tones per side, antiphase, rs per side, ac-coupled
 vsp3 sp sp5 dc 0 ac 0.5 sin(0 {a3/2} 3meg)
@@ -23,10 +17,6 @@ csp sa vgp 10n
 csn sb vgn 10n
 
 xdut vgp vgn vgp vgn outp outn cm cm vcm bn bp vdd 0 tia
-
-cl1 outp 0 2p
-cl2 outn 0 2p
-rl outp outn 10k
 
 .option reltol=1e-5 vntol=1e-8 abstol=1e-13
 

@@ -1,16 +1,9 @@
 eritia tia loop gain by double injection at the virtual ground and the cmfb node
 .include spice/tia.spice
+.include benches/tia_fixture.inc
 
 .param rs = 500
 .param vdm = 0 idm = 0 vcmg = 0 icmg = 0 vfb = 0 ifb = 0 vsig = 0
-
-vdd vdd 0 {vdd}
-iref vdd iref 10u
-riref vdd iref 10meg
-xbias iref vcm bn bp bnq bpq vdd 0 bias
-* q outputs of the bias cell into dummy diodes, as the q tia would load them
-xdn bnq bnq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdp bpq bpq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * source impedance per side, signal only for the gff admittance
 vsp sp 0 dc 0 ac {vsig}
@@ -32,10 +25,6 @@ vic cmo cmi dc 0 ac {vfb}
 iic 0 cmi dc 0 ac {ifb}
 
 xdut vgp vgn gp gn outp outn cmo cmi vcm bn bp vdd 0 tia
-
-cl1 outp 0 2p
-cl2 outn 0 2p
-rl outp outn 10k
 
 .control
 set num_threads=1

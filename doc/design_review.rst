@@ -96,12 +96,12 @@ The plan was reviewed twice before circuit work, by reading the specification an
      - The SNDR row is judged from 500 Ohm figures, but the running receiver drives each TIA from about 120 Ohm. Scaling the budget to that drive gives about 52 dB against the required 58 dB.
      - serious
      - The model takes the TIA's IM3 and noise at 120 Ohm per side for sndr_opt_db, and prints the 500 Ohm value beside it. OTA noise and loop gain are budgeted for 58 dB at 120 Ohm. The separate IM3 and noise rows stay at 500 Ohm.
-     - sndr_opt row (pending with the model); 120 Ohm figures of tia_noise and tia_im3
+     - sndr_opt row (pending with the model); 120 Ohm figures of tia_noise and tia_im3. Still open: the thesis formula gives about 54 dB at 120 Ohm at tt, listed in signoff/pending
    * - 18
      - Double injection at a single OTA input net that joins the pair's gates and Gff's outputs counts Gff as a load. The bench then reads a/(p + f) in place of (a + f)/p and can miss a loop about 1 dB from oscillation, and the positive common-mode loop hides the same way.
      - serious
      - ota has separate pins for the input-pair gates (INP, INN) and for Gff's outputs (FFP, FFN), joined in every user but tia_loop, which injects in series with the gates only.
-     - tia_loop; dm_phase_margin and cm_phase_margin rows
+     - tia_loop; dm_phase_margin and cm_phase_margin rows. A scratch run at tt with Gff's outputs joined to the gates read 70.1 degrees at the worse drive against 69.7 degrees with the split pins, so the error is small in this design but no longer possible
    * - 19
      - The common mode of the baseband nodes reaches RFP and RFN equally, so it sees an open input rather than 120 or 500 Ohm. A loop that reads 55 degrees at 500 Ohm can have about 40 degrees in the receiver.
      - serious

@@ -20,6 +20,28 @@ Each entry is a failure met while building eritia, with its cause and the fix. F
 |---|---|---|
 | Bias outputs 3 % low at ss_cold with L = 2 mirrors | The sinks run at Vds 0.34 V against the diode's 0.8 V | L = 4 |
 
+## OTA and TIA
+
+| failure | cause | fix |
+|---|---|---|
+| ngspice found no model for the lvt PMOS at L = 0.25 um | pfet_01v8_lvt has no bin under L = 0.35 um | L = 0.35 |
+| Input pair at 0.19 V VDS, in triode, with gm/gds of 7 | First-stage loads too narrow | Wider loads, then lvt loads |
+| Negative DM phase margin, with the main path dominant up to 300 MHz | Too much gain and bandwidth in the main path near the crossover | Second-stage capacitor C2, second-stage current cut to 1/12 of the first-stage load, larger series output capacitors and Rz |
+| Notch in the DM loop and 20 to 35 degrees of margin at ff_hot | The main and Gff paths were nearly antiphase near 100 MHz, and the Gff pair was close to triode at ff_hot (VDS 0.22 V) | Replica bias for the Gff sources, input pair at L = 0.35 to raise the first-stage pole, Cs of 20 pF |
+| A resistor in series with C2, a low-pass ahead of the output gate, or extra output capacitance each made the loop worse or unstable | Each added phase lag near the crossover | All dropped |
+| CMFB reference device out of saturation at ff_hot | CMO sat too high | Output NMOS and CMFB diode made lvt, wider CMFB pair |
+| CMFB phase margin fell to 53 degrees with the real bias cell | The 40 kOhm VCM divider left VCM soft at the CMFB pair | 1.5 pF on VCM inside the ota |
+| Gff admittance read as the passive loading of its output capacitors | It was read in the voltage-injection run | Read with the loop closed at 500 Ohm |
+| Wrong return ratio from the first current-injection run | Sign of the injected current | Checked against a known loop |
+| Gff admittance 0.36 mS at ss_cold, over the 0.3 mS target | High R and C move Gff's high-pass corners down | Open, a design target and not a row |
+| The open-input DM margin voided every tia_loop figure under the planted fault | The loop script exited with an error on a design figure, and signoff treats a post that fails as a crash | The open-input margin is printed as read and named on stderr; only missing or garbled records fail the script |
+
+## Benches
+
+| failure | cause | fix |
+|---|---|---|
+| Receiver power not printed | The supply voltage was taken in the operating-point plot and used after the transient | Taken from the transient plot |
+
 ## Measurement code
 
 | failure | cause | fix |
