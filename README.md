@@ -29,11 +29,13 @@ All figures below come from one `signoff run signoff/eritia.toml` on the schemat
 | DM phase margin (tia_loop.dm_pm_deg) | 55 deg or more | 69.7 | 58.6 | 56.2 | schematic |
 | CM phase margin (tia_loop.cm_pm_deg) | 50 deg or more | 61.9 | 57.7 | 65.9 | schematic |
 | -3 dB bandwidth (tia_ac.bw_mhz) | 9 to 16 MHz | 11.71 | 9.42 | 15.21 | schematic |
-| output noise 0.1 to 10 MHz (tia_noise.vn_uv) | 150 uV or less at tt | 119.6 | | | schematic, .noise estimate |
+| output noise 0.1 to 10 MHz (tia_noise.vn_uv) | 150 uV or less at tt | 119.6 | 106.1 | 126.4 | schematic, .noise estimate |
 | start-up (startup.settle_us) | 2 us or less | 0.02 | 0.07 | 0.09 | schematic |
 | output offset, 3 sigma of 30 samples (tia_offset.offset_mv) | 20 mV (stretch) | 104.6 | | | schematic, missed |
 | optimum SNDR (model.sndr_opt_db) | 58 dB or more | | | | model not built |
 | model gain error (receiver.model_gain_error_db) | 1 dB or less | | | | model not built |
+
+The noise row binds at tt only. At the other corners the figure is held to the 125 uV design target as a stretch row, which ff_hot misses by 1.4 uV.
 
 Design figures from the same run:
 
