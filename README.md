@@ -90,7 +90,7 @@ make test     # measurement tests, then signoff run on each configuration in sig
 | OUTIP, OUTIN, OUTQP, OUTQN | output | baseband, common mode at VCM |
 | VCM | output | common-mode reference, for test only |
 
-With this phase order a tone above the LO makes Q lead I by 90 degrees, so the wanted tone lies at -5 MHz in I + jQ and its image at +5 MHz.
+With this phase order a tone above the LO puts Q 90 degrees ahead of I, so the wanted tone lies at -5 MHz in I + jQ and its image at +5 MHz.
 
 The tia cell brings out the OTA's input-pair gates (GP, GN) apart from the virtual grounds (VGP, VGN), and the CMFB output (CMO) apart from the control input it steers (CMI). Every user joins each pair, and only the tia_loop bench keeps them apart to inject in series with the gates and at the CMFB control node.
 
