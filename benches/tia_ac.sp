@@ -17,6 +17,10 @@ xdut vgp vgn vgp vgn outp outn cm cm vcm bn bp vdd 0 tia
 .control
 set num_threads=1
 
+* operating point of every ota device, for the headroom figure
+op
+show m : vds vdsat > show.txt
+
 * differential output over differential source current (emf / 2 rs)
 ac dec 50 100k 1g
 let zt = db((v(outp) - v(outn)) * 2 * 500)

@@ -16,7 +16,7 @@ The plan was reviewed twice before circuit work, by reading the specification an
      - pfet_01v8 has |Vth| of 0.97 V at tt and 1.11 V at ss_cold, so a PMOS pair at a 0.55 V input needs 1.91 V at ss_cold, and an inverter-type class-AB stage needs 1.75 V. Both exceed 1.7 V.
      - serious
      - pfet_01v8_lvt for the first-stage, Gff and CMFB pairs; the output stage's gates are driven separately.
-     - startup row at ss_cold; the operating point at ss_cold
+     - startup row at ss_cold; tia_ac prints the worst VDS - VDSAT of the ota at every corner (vds_margin_v)
    * - 2
      - Rf Cf moves by x1.30 with high passives at 85 C and by x0.74 with low passives at -40 C. Both fit 9 to 16 MHz only for a typical bandwidth of 11.72 to 11.90 MHz.
      - serious

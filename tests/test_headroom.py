@@ -1,0 +1,74 @@
+import pytest
+
+from measure import headroom
+
+
+def block(entries):
+    width = 22
+    devices = "".join(f"{('m.' + name + '.msky')[:21]:>{width}}" for name, _, _, _ in entries)
+    models = "".join(f"{(name + ':' + model)[:21]:>{width}}" for name, model, _, _ in entries)
+    vds = "".join(f"{value:>{width}}" for _, _, value, _ in entries)
+    vdsat = "".join(f"{value:>{width}}" for _, _, _, value in entries)
+    return (" BSIM4v5: Berkeley Short Channel IGFET Model-4\n"
+            f"     device{devices}\n      model{models}\n        vds{vds}\n      vdsat{vdsat}\n\n")
+
+
+def write(path, *blocks):
+    path.write_text("".join(block(entries) for entries in blocks))
+    return path
+
+
+TAIL = ("xdut.xota.xm1t", "pshort", "-0.41", "-0.29")
+PAIR = ("xdut.xota.xm1p", "plowvt", "-0.55", "-0.12")
+SINK = ("xdut.xota.xmck", "nshort", "0.66", "0.24")
+BIAS = ("xbias.xnpi1", "nshort", "0.30", "0.25")
+
+
+@pytest.mark.parametrize("order", [(TAIL, PAIR, SINK), (SINK, PAIR, TAIL)])
+def test_worst_device_is_taken(tmp_path, run_measure, order):
+    write(tmp_path / "show.txt", order[:2], order[2:] + (BIAS,))
+    run = run_measure("headroom", tmp_path)
+    assert run.code == 0, run.stderr
+    assert run.figures["vds_margin_v"] == pytest.approx(0.12, abs=1e-6)
+    assert "xm1t" in run.stderr
+
+
+def test_devices_outside_the_ota_are_left_out(tmp_path):
+    write(tmp_path / "show.txt", [BIAS, PAIR])
+    figures = headroom.measure(tmp_path)
+    assert figures.values["vds_margin_v"] == pytest.approx(0.43, abs=1e-6)
+
+
+def test_device_in_triode_reads_negative(tmp_path):
+    write(tmp_path / "show.txt", [PAIR, ("xdut.xota.xm2p", "nlowvt", "0.05", "0.11")])
+    figures = headroom.measure(tmp_path)
+    assert figures.values["vds_margin_v"] == pytest.approx(-0.06, abs=1e-6)
+
+
+def test_missing_file_fails(tmp_path, run_measure):
+    run = run_measure("headroom", tmp_path)
+    assert run.code == 1
+    assert run.figures == {}
+    assert "missing" in run.stderr
+
+
+def test_garbled_value_fails(tmp_path, run_measure):
+    write(tmp_path / "show.txt", [PAIR, ("xdut.xota.xm2p", "nlowvt", "0.3x", "0.11")])
+    run = run_measure("headroom", tmp_path)
+    assert run.code == 1
+    assert run.figures == {}
+
+
+def test_truncated_block_fails(tmp_path, run_measure):
+    text = block([PAIR, TAIL]).replace("      vdsat", "      other")
+    (tmp_path / "show.txt").write_text(text)
+    run = run_measure("headroom", tmp_path)
+    assert run.code == 1
+    assert "lacks vdsat" in run.stderr
+
+
+def test_no_ota_device_fails(tmp_path, run_measure):
+    write(tmp_path / "show.txt", [BIAS])
+    run = run_measure("headroom", tmp_path)
+    assert run.code == 1
+    assert run.figures == {}

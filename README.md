@@ -49,6 +49,7 @@ Design figures from the same run:
 | peak CM return ratio at the virtual ground (tia_loop.cm_peak_db) | -23.1 dB | -19.4 dB | -25.3 dB |
 | CMFB loop gain at 1 kHz (tia_loop.cmfb_dc_db) | 34.9 dB | 37.6 dB | 32.5 dB |
 | Gff admittance at 10 MHz (tia_loop.gff_y10_ms) | 0.18 mS | 0.36 mS | 0.19 mS |
+| worst VDS - VDSAT in the ota (tia_ac.vds_margin_v) | 0.21 V (Gff tail) | 0.15 V (CMFB tail) | 0.09 V (Gff bias diode) |
 | bandwidth at 120 Ohm (tia_ac.bw_120_mhz) | 10.7 MHz | 8.7 MHz | 13.7 MHz |
 | IM3 at 120 Ohm (tia_im3.im3_120_dbc) | -51.6 dBc | -51.4 dBc | -51.8 dBc |
 | noise at 120 Ohm (tia_noise.vn_120_uv) | 310 uV | | |
@@ -99,7 +100,7 @@ The tia cell brings out the OTA's input-pair gates (GP, GN) apart from the virtu
 | bench | what it runs | figures |
 |---|---|---|
 | receiver | whole circuit, 0.6 us transient with the last 0.2 us measured, 905 MHz tone from a 100 Ohm source | gain_db, irr_db, power_mw, duty_min_pct, overlap_ps, width_diff_ps, skew_ps |
-| tia_ac | AC transimpedance at 500 and 120 Ohm per side | bw_mhz, bw_120_mhz |
+| tia_ac | operating point, then AC transimpedance at 500 and 120 Ohm per side | bw_mhz, bw_120_mhz, vds_margin_v |
 | tia_loop | double injection in series with the gates and at the CMFB control node, at 500 Ohm, 120 Ohm and open input | dm_pm_deg, cm_pm_deg, margins per case, gff_y10_ms |
 | tia_noise | .noise from 0.1 to 10 MHz at 500 and 120 Ohm per side | vn_uv, vn_120_uv |
 | tia_im3 | tones at 3 and 5 MHz scaled to 250 mV each at the output, 2 us settling, 1 us coherent window | im3_dbc, im3_120_dbc |
