@@ -2,17 +2,13 @@ import math
 import sys
 
 from .common import Figures, data_dir
-from .wrdata import DataError
+from .wrdata import DataError, read_text
 
 PREFIX = "xdut.xota."
 
 
 def parse(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise DataError(f"{path}: missing") from None
+    lines = read_text(path).splitlines()
 
     # ngspice's show prints blocks of device, model, vds and vdsat rows;
     # the model row keeps the instance path whole up to its colon

@@ -31,14 +31,18 @@ def _number(token):
         return None
 
 
-def read(path):
+def read_text(path):
     try:
         with open(path) as handle:
-            text = handle.read()
+            return handle.read()
     except FileNotFoundError:
         raise DataError(f"{path}: missing") from None
     except (OSError, UnicodeDecodeError) as error:
         raise DataError(f"{path}: cannot be read ({error})") from None
+
+
+def read(path):
+    text = read_text(path)
 
     # blank lines are skipped, a second sweep then shows as a falling scale
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
@@ -94,13 +98,7 @@ def read(path):
 
 
 def read_number(path):
-    try:
-        with open(path) as handle:
-            tokens = handle.read().split()
-    except FileNotFoundError:
-        raise DataError(f"{path}: missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DataError(f"{path}: cannot be read ({error})") from None
+    tokens = read_text(path).split()
 
     # ngspice print writes "name = value"
     if len(tokens) == 3 and tokens[1] == "=":

@@ -41,6 +41,7 @@ Each entry is a failure met while building eritia, with its cause and the fix. F
 | failure | cause | fix |
 |---|---|---|
 | Receiver power not printed | The supply voltage was taken in the operating-point plot and used after the transient | Taken from the transient plot |
+| `make` exited with an error although the receiver converted | `signoff sim` exits 1 while the model row is not measured | The main job succeeds when the receiver prints its gain and image rejection, and fails otherwise |
 
 ## Measurement code
 
