@@ -5,27 +5,32 @@ xbn BIASN BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xbp BIASP BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 ua reference
 
 * first stage
+* the pair's well is tied to vdd so that body effect lifts the tail and leaves vds for the degenerated loads at ff_hot
 xm1t tail1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 nf=30 ad=69.6 as=69.6 pd=497.4 ps=497.4  $ x60 of biasp, 1.2 ma
-xm1p o1p INP tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=60 ad=139.2 as=139.2 pd=994.8 ps=994.8  $ gm and flicker area for about 3 nv/rthz
-xm1n o1n INN tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=60 ad=139.2 as=139.2 pd=994.8 ps=994.8  $ gm and flicker area for about 3 nv/rthz
-xm1lp o1p cm1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=320 l=0.5 nf=40 ad=92.8 as=92.8 pd=663.2 ps=663.2  $ diode for cm only, lvt for pair vds at ff_hot
-xm1ln o1n cm1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=320 l=0.5 nf=40 ad=92.8 as=92.8 pd=663.2 ps=663.2  $ diode for cm only, lvt for pair vds at ff_hot
+xm1p o1p INP tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=60 ad=139.2 as=139.2 pd=994.8 ps=994.8  $ gm and flicker area for about 3 nv/rthz
+xm1n o1n INN tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=60 ad=139.2 as=139.2 pd=994.8 ps=994.8  $ gm and flicker area for about 3 nv/rthz
+xm1lp o1p cm1 s1p VSS sky130_fd_pr__nfet_01v8_lvt w=320 l=0.5 nf=40 ad=92.8 as=92.8 pd=663.2 ps=663.2  $ diode for cm only, lvt for pair vds at ff_hot
+xm1ln o1n cm1 s1n VSS sky130_fd_pr__nfet_01v8_lvt w=320 l=0.5 nf=40 ad=92.8 as=92.8 pd=663.2 ps=663.2  $ diode for cm only, lvt for pair vds at ff_hot
+xrdp s1p VSS VSS sky130_fd_pr__res_high_po w=4.2 l=1.3  $ about 200 ohm, load gm down by 3 for noise
+xrdn s1n VSS VSS sky130_fd_pr__res_high_po w=4.2 l=1.3
 xr1p o1p cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense, high against dm gain
 xr1n o1n cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense, high against dm gain
 
-* second stage, current follows the first-stage loads
-xm2p o2p o1p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=27 l=0.5 nf=4 ad=7.83 as=7.83 pd=56.32 ps=56.32  $ x1/12 of the first-stage load
-xm2n o2n o1n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=27 l=0.5 nf=4 ad=7.83 as=7.83 pd=56.32 ps=56.32  $ x1/12 of the first-stage load
-xm2lp o2p cm2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=3 ad=5.8 as=5.8 pd=41.74 ps=41.74  $ diode for cm only
-xm2ln o2n cm2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=3 ad=5.8 as=5.8 pd=41.74 ps=41.74  $ diode for cm only
+* second stage, a degenerated mirror of the first-stage loads
+xm2p o2p o1p s2p VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=10 ad=23.2 as=23.2 pd=166.96 ps=166.96  $ x1/4 of the first-stage load
+xm2n o2n o1n s2n VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=10 ad=23.2 as=23.2 pd=166.96 ps=166.96
+xr2dp s2p VSS VSS sky130_fd_pr__res_high_po w=1.05 l=1.3  $ x4 of the load degeneration
+xr2dn s2n VSS VSS sky130_fd_pr__res_high_po w=1.05 l=1.3
+xm2lp o2p cm2 VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.35 nf=8 ad=17.4 as=17.4 pd=125.2 ps=125.2  $ diode for cm only
+xm2ln o2n cm2 VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.35 nf=8 ad=17.4 as=17.4 pd=125.2 ps=125.2  $ diode for cm only
 xr2p o2p cm2 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense
 xr2n o2n cm2 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense
 xc2p o2p VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ second-stage pole
 xc2n o2n VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ second-stage pole
 
 * class-ab output, nmos gates from cmfb with the signal ac-coupled
-xm3pp OUTP o2p VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=45 ad=104.4 as=104.4 pd=746.1 ps=746.1  $ x18 of the second-stage load
-xm3pn OUTN o2n VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=45 ad=104.4 as=104.4 pd=746.1 ps=746.1  $ x18 of the second-stage load
+xm3pp OUTP o2p VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=45 ad=104.4 as=104.4 pd=746.1 ps=746.1  $ x6 of the second-stage load
+xm3pn OUTN o2n VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=45 ad=104.4 as=104.4 pd=746.1 ps=746.1
 xm3np OUTP g3p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7  $ lvt keeps cmo inside the cmfb pair range
 xm3nn OUTN g3n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7  $ lvt keeps cmo inside the cmfb pair range
 xcap g3p o2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ signal onto nmos gate
@@ -70,6 +75,10 @@ xmck CMO BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.
 * wire load estimate
 cw_o1p o1p VSS 20f
 cw_o1n o1n VSS 20f
+cw_s1p s1p VSS 10f
+cw_s1n s1n VSS 10f
+cw_s2p s2p VSS 5f
+cw_s2n s2n VSS 5f
 cw_o2p o2p VSS 15f
 cw_o2n o2n VSS 15f
 cw_outp OUTP VSS 30f
