@@ -6,13 +6,13 @@ xbp BIASP BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 
 * first stage
 * the pair's well is tied to vdd so that body effect lifts the tail and leaves vds for the degenerated loads at ff_hot
-xm1t tail1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 nf=30 ad=69.6 as=69.6 pd=497.4 ps=497.4  $ x60 of biasp, 1.2 ma
-xm1p o1p INP tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=60 ad=139.2 as=139.2 pd=994.8 ps=994.8  $ gm and flicker area for about 3 nv/rthz
-xm1n o1n INN tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=60 ad=139.2 as=139.2 pd=994.8 ps=994.8  $ gm and flicker area for about 3 nv/rthz
-xm1lp o1p cm1 s1p VSS sky130_fd_pr__nfet_01v8_lvt w=320 l=0.5 nf=40 ad=92.8 as=92.8 pd=663.2 ps=663.2  $ diode for cm only, lvt for pair vds at ff_hot
-xm1ln o1n cm1 s1n VSS sky130_fd_pr__nfet_01v8_lvt w=320 l=0.5 nf=40 ad=92.8 as=92.8 pd=663.2 ps=663.2  $ diode for cm only, lvt for pair vds at ff_hot
-xrdp s1p VSS VSS sky130_fd_pr__res_high_po w=4.2 l=1.3  $ about 200 ohm, load gm down by 3 for noise
-xrdn s1n VSS VSS sky130_fd_pr__res_high_po w=4.2 l=1.3
+xm1t tail1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=1 nf=30 ad=87 as=87 pd=617.4 ps=617.4  $ x60 of biasp, 1.2 ma
+xm1p o1p INP tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12  $ gm and flicker area for about 3 nv/rthz
+xm1n o1n INN tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12  $ gm and flicker area for about 3 nv/rthz
+xm1lp o1p cm1 s1p VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=50 ad=116 as=116 pd=829 ps=829  $ diode for cm only, lvt for pair vds at ff_hot
+xm1ln o1n cm1 s1n VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=50 ad=116 as=116 pd=829 ps=829  $ diode for cm only, lvt for pair vds at ff_hot
+xrdp s1p VSS VSS sky130_fd_pr__res_high_po w=5.25 l=1.3  $ about 200 ohm, load gm down by 3 for noise
+xrdn s1n VSS VSS sky130_fd_pr__res_high_po w=5.25 l=1.3
 xr1p o1p cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense, high against dm gain
 xr1n o1n cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense, high against dm gain
 
