@@ -35,8 +35,8 @@ xm3np OUTP g3p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=15 ad=34.8 as=
 xm3nn OUTN g3n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7  $ lvt keeps cmo inside the cmfb pair range
 xcap g3p o2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ signal onto nmos gate
 xcan g3n o2n sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ signal onto nmos gate
-xrbp CMI g3p VSS sky130_fd_pr__res_high_po w=0.35 l=150  $ cmfb to gate, dominant cm pole
-xrbn CMI g3n VSS sky130_fd_pr__res_high_po w=0.35 l=150  $ cmfb to gate, dominant cm pole
+xrbp CMI g3p VSS sky130_fd_pr__res_high_po w=0.35 l=300  $ cmfb to gate, dominant cm pole
+xrbn CMI g3n VSS sky130_fd_pr__res_high_po w=0.35 l=300  $ cmfb to gate, dominant cm pole
 
 * feed-forward transconductor into the virtual ground
 xccp o1p fgp sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ input high-pass
@@ -57,8 +57,8 @@ xmfln fdn cmf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=384 l=0.5 nf=48 ad=111.36 as
 xrfp fdp cmf VSS sky130_fd_pr__res_high_po w=1.41 l=6.6  $ low, sets the output high-pass
 xrfn fdn cmf VSS sky130_fd_pr__res_high_po w=1.41 l=6.6  $ low, sets the output high-pass
 * outputs crossed so that the local loop is negative for the differential mode
-xcop fdn FFP sky130_fd_pr__cap_mim_m3_1 w=55 l=55  $ series output
-xcon fdp FFN sky130_fd_pr__cap_mim_m3_1 w=55 l=55  $ series output
+xcop fdn FFP sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ series output
+xcon fdp FFN sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ series output
 
 * cmfb
 xrsp OUTP cms VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense
