@@ -11,16 +11,16 @@ xm1p o1p INP tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 a
 xm1n o1n INN tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12  $ gm and flicker area for about 3 nv/rthz
 xm1lp o1p cm1 s1p VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=50 ad=116 as=116 pd=829 ps=829  $ diode for cm only, lvt for pair vds at ff_hot
 xm1ln o1n cm1 s1n VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=50 ad=116 as=116 pd=829 ps=829  $ diode for cm only, lvt for pair vds at ff_hot
-xrdp s1p VSS VSS sky130_fd_pr__res_high_po w=5.25 l=1.3  $ about 200 ohm, load gm down by 3 for noise
-xrdn s1n VSS VSS sky130_fd_pr__res_high_po w=5.25 l=1.3
+xrdp s1p VSS VSS sky130_fd_pr__res_high_po w=15 l=6.2  $ about 160 ohm, load gm down by 3 for noise, wide for matching
+xrdn s1n VSS VSS sky130_fd_pr__res_high_po w=15 l=6.2
 xr1p o1p cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense, high against dm gain
 xr1n o1n cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense, high against dm gain
 
 * second stage, a degenerated mirror of the first-stage loads
 xm2p o2p o1p s2p VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=10 ad=23.2 as=23.2 pd=166.96 ps=166.96  $ x1/4 of the first-stage load
 xm2n o2n o1n s2n VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=10 ad=23.2 as=23.2 pd=166.96 ps=166.96
-xr2dp s2p VSS VSS sky130_fd_pr__res_high_po w=1.05 l=1.3  $ x4 of the load degeneration
-xr2dn s2n VSS VSS sky130_fd_pr__res_high_po w=1.05 l=1.3
+xr2dp s2p VSS VSS sky130_fd_pr__res_high_po w=3 l=6.2  $ x4 of the load degeneration
+xr2dn s2n VSS VSS sky130_fd_pr__res_high_po w=3 l=6.2
 xm2lp o2p cm2 VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.35 nf=8 ad=17.4 as=17.4 pd=125.2 ps=125.2  $ diode for cm only
 xm2ln o2n cm2 VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.35 nf=8 ad=17.4 as=17.4 pd=125.2 ps=125.2  $ diode for cm only
 xr2p o2p cm2 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense
