@@ -9,16 +9,16 @@ xbp BIASP BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xm1t tail1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=1 nf=30 ad=87 as=87 pd=617.4 ps=617.4  $ x60 of biasp, 1.2 ma
 xm1p o1p INP tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12  $ gm and flicker area for about 3 nv/rthz
 xm1n o1n INN tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12  $ gm and flicker area for about 3 nv/rthz
-xm1lp o1p cm1 s1p VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=50 ad=116 as=116 pd=829 ps=829  $ diode for cm only, lvt for pair vds at ff_hot
-xm1ln o1n cm1 s1n VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=50 ad=116 as=116 pd=829 ps=829  $ diode for cm only, lvt for pair vds at ff_hot
+xm1lp o1p cm1 s1p VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 nf=38 ad=87 as=87 pd=622.04 ps=622.04  $ diode for cm only, lvt for pair vds at ff_hot
+xm1ln o1n cm1 s1n VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 nf=38 ad=87 as=87 pd=622.04 ps=622.04  $ diode for cm only, lvt for pair vds at ff_hot
 xrdp s1p VSS VSS sky130_fd_pr__res_high_po w=15 l=6.2  $ about 160 ohm, load gm down by 3 for noise, wide for matching
 xrdn s1n VSS VSS sky130_fd_pr__res_high_po w=15 l=6.2
 xr1p o1p cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense, high against dm gain
 xr1n o1n cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense, high against dm gain
 
 * second stage, a degenerated mirror of the first-stage loads
-xm2p o2p o1p s2p VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=10 ad=23.2 as=23.2 pd=166.96 ps=166.96  $ x1/4 of the first-stage load
-xm2n o2n o1n s2n VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=10 ad=23.2 as=23.2 pd=166.96 ps=166.96
+xm2p o2p o1p s2p VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=8 ad=17.4 as=17.4 pd=124.64 ps=124.64  $ x1/4 of the first-stage load
+xm2n o2n o1n s2n VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=8 ad=17.4 as=17.4 pd=124.64 ps=124.64
 xr2dp s2p VSS VSS sky130_fd_pr__res_high_po w=3 l=6.2  $ x4 of the load degeneration
 xr2dn s2n VSS VSS sky130_fd_pr__res_high_po w=3 l=6.2
 xm2lp o2p cm2 VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.35 nf=8 ad=17.4 as=17.4 pd=125.2 ps=125.2  $ diode for cm only
@@ -31,8 +31,8 @@ xc2n o2n VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ second-stage pole
 * class-ab output, nmos gates from cmfb with the signal ac-coupled
 xm3pp OUTP o2p VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=45 ad=104.4 as=104.4 pd=746.1 ps=746.1  $ x6 of the second-stage load
 xm3pn OUTN o2n VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=45 ad=104.4 as=104.4 pd=746.1 ps=746.1
-xm3np OUTP g3p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7  $ lvt keeps cmo inside the cmfb pair range
-xm3nn OUTN g3n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7  $ lvt keeps cmo inside the cmfb pair range
+xm3np OUTP g3p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 nf=22 ad=52.2 as=52.2 pd=372.76 ps=372.76  $ lvt keeps cmo inside the cmfb pair range
+xm3nn OUTN g3n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 nf=22 ad=52.2 as=52.2 pd=372.76 ps=372.76  $ lvt keeps cmo inside the cmfb pair range
 xcap g3p o2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ signal onto nmos gate
 xcan g3n o2n sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ signal onto nmos gate
 xrbp CMI g3p VSS sky130_fd_pr__res_high_po w=0.35 l=300  $ cmfb to gate, dominant cm pole
@@ -43,17 +43,17 @@ xccp o1p fgp sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ input high-pass
 xccn o1n fgn sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ input high-pass
 * gff gates follow the lvt threshold, so the pair keeps its vds at ff_hot
 xrfb VDD fref VSS sky130_fd_pr__res_high_po w=0.35 l=25  $ sets the gff sources about 0.5 v below vdd
-xmfb fbias fbias fref fref sky130_fd_pr__pfet_01v8_lvt w=11.6 l=0.35 nf=2 ad=3.364 as=3.364 pd=24.36 ps=24.36  $ gff density replica
+xmfb fbias fbias fref fref sky130_fd_pr__pfet_01v8_lvt w=16.6 l=0.5 nf=2 ad=4.814 as=4.814 pd=34.36 ps=34.36  $ gff density replica
 xmfbk fbias BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 ua
 xrcp fgp fbias VSS sky130_fd_pr__res_high_po w=0.35 l=2  $ input high-pass
 xrcn fgn fbias VSS sky130_fd_pr__res_high_po w=0.35 l=2  $ input high-pass
-xmftp fsp BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7  $ own tail
-xmftn fsn BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7  $ own tail
-xmfp fdp fgp fsp fsp sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=40 ad=92.8 as=92.8 pd=663.2 ps=663.2  $ gff pair, wide for gm at low vdsat
-xmfn fdn fgn fsn fsn sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=40 ad=92.8 as=92.8 pd=663.2 ps=663.2  $ gff pair, wide for gm at low vdsat
-xcdeg fsp fsn sky130_fd_pr__cap_mim_m3_1 w=46 l=46  $ capacitive degeneration
-xmflp fdp cmf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=384 l=0.5 nf=48 ad=111.36 as=111.36 pd=795.84 ps=795.84  $ diode for cm only
-xmfln fdn cmf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=384 l=0.5 nf=48 ad=111.36 as=111.36 pd=795.84 ps=795.84  $ diode for cm only
+xmftp fsp BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=1 nf=11 ad=26.1 as=26.1 pd=186.38 ps=186.38  $ own tail
+xmftn fsn BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=1 nf=11 ad=26.1 as=26.1 pd=186.38 ps=186.38  $ own tail
+xmfp fdp fgp fsp fsp sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=30 ad=69.6 as=69.6 pd=497.4 ps=497.4  $ gff pair, wide for gm at low vdsat
+xmfn fdn fgn fsn fsn sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=30 ad=69.6 as=69.6 pd=497.4 ps=497.4  $ gff pair, wide for gm at low vdsat
+xcdeg fsp fsn sky130_fd_pr__cap_mim_m3_1 w=49 l=49  $ capacitive degeneration
+xmflp fdp cmf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=288 l=0.5 nf=36 ad=83.52 as=83.52 pd=596.88 ps=596.88  $ diode for cm only
+xmfln fdn cmf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=288 l=0.5 nf=36 ad=83.52 as=83.52 pd=596.88 ps=596.88  $ diode for cm only
 xrfp fdp cmf VSS sky130_fd_pr__res_high_po w=1.41 l=6.6  $ low, sets the output high-pass
 xrfn fdn cmf VSS sky130_fd_pr__res_high_po w=1.41 l=6.6  $ low, sets the output high-pass
 * outputs crossed so that the local loop is negative for the differential mode
