@@ -10,7 +10,7 @@ xdut vgp vgn vgp vgn outp outn cm cm vcm bn bp vdd 0 tia
 .control
 set num_threads=1
 op
-let vos = abs(v(outp) - v(outn)) * 1000
+let vos = (v(outp) - v(outn)) * 1000
 let vocm = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1000
 echo "offset_mv = $&vos"
 echo "out_cm_error_mv = $&vocm"
