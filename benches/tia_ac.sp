@@ -12,14 +12,14 @@ rsn sn sb {rs}
 csp sa vgp 10n
 csn sb vgn 10n
 
-xdut vgp vgn vgp vgn outp outn cm cm vcm bn bp vdd 0 tia
+xdut vgp vgn vgp vgn vgp vgn outp outn cm cm vcm bn bp vdd 0 tia
 
 .control
 set num_threads=1
 
 * operating point of every ota device, for the headroom figure
 op
-show m : vds vdsat > show.txt
+show m : vds vdsat id > show.txt
 
 * differential output over differential source current (emf / 2 rs)
 ac dec 50 100k 1g

@@ -1,22 +1,29 @@
-eritia tia two-tone im3, 3 and 5 MHz at 250 mV peak differential each at the output
+eritia tia two-tone im3, 3 and 5 MHz at two levels 6 dB apart, at 500 and 120 ohm per side
 .include spice/tia.spice
 .include benches/tia_fixture.inc
 
 .param rs = 500
-.param a3 = 0.1
-.param a5 = 0.1
+.param a3 = 0.1 a5 = 0.1
+.param offset_on = 0
 
-* two tones per side, antiphase, rs per side, ac-coupled
+* 3 sigma output offset from tia_offset at tt (30 samples), differential
+.param voff = 0.125
+
+* two-tone source at the vcm level, rs per side
+* the source follows vcm with no coupling capacitor, so nothing but the tia
+* itself has to settle when the tones start
+ecm sc 0 vcm 0 1
 vsp3 sp sp5 dc 0 ac 0.5 sin(0 {a3/2} 3meg)
-vsp5 sp5 0 dc 0 sin(0 {a5/2} 5meg)
+vsp5 sp5 sc dc 0 sin(0 {a5/2} 5meg)
 vsn3 sn sn5 dc 0 ac -0.5 sin(0 {-a3/2} 3meg)
-vsn5 sn5 0 dc 0 sin(0 {-a5/2} 5meg)
-rsp sp sa {rs}
-rsn sn sb {rs}
-csp sa vgp 10n
-csn sb vgn 10n
+vsn5 sn5 sc dc 0 sin(0 {-a5/2} 5meg)
+rsp sp vgp {rs}
+rsn sn vgn {rs}
 
-xdut vgp vgn vgp vgn outp outn cm cm vcm bn bp vdd 0 tia
+* offset current into one virtual ground, which moves outp toward vss
+ioffset 0 vgp dc {offset_on * voff / 2500}
+
+xdut vgp vgn vgp vgn vgp vgn outp outn cm cm vcm bn bp vdd 0 tia
 
 .option reltol=1e-5 vntol=1e-8 abstol=1e-13
 
@@ -26,26 +33,51 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 
-* scale each tone to 250 mV at the output, at 500 and then 120 ohm
-foreach drive 500 120
-  alterparam rs = $drive
+* cases: drive in ohm, peak per tone at the output in volts, offset on or off
+let drive = vector(6)
+let peak = vector(6)
+let offset = 0 * vector(6)
+let drive[0] = 500
+let peak[0] = 0.25
+let drive[1] = 500
+let peak[1] = 0.125
+let drive[2] = 120
+let peak[2] = 0.25
+let drive[3] = 120
+let peak[3] = 0.125
+let drive[4] = 120
+let peak[4] = 0.3
+let offset[4] = 1
+let drive[5] = 120
+let peak[5] = 0.15
+let offset[5] = 1
+
+let k = 0
+foreach record im3 im3_half im3_120 im3_120_half im3_120_300 im3_120_300_half
+  let rval = drive[k]
+  let target = peak[k]
+  let on = offset[k]
+  alterparam rs = $&rval
+  alterparam offset_on = $&on
+
+  * scale each tone to its peak at the output
   alterparam a3 = 0.1
   alterparam a5 = 0.1
   reset
   ac lin 3 3meg 5meg
   let h = abs(v(outp) - v(outn))
-  let amp3 = 0.25 / h[0]
-  let amp5 = 0.25 / h[2]
+  let amp3 = target / h[0]
+  let amp5 = target / h[2]
   alterparam a3 = $&amp3
   alterparam a5 = $&amp5
+
+  * the output-stage gate network has the longest time constant (about
+  * 0.4 us), so the window starts at 4 us
   reset
-  tran 1n 3u 2u 1n
+  tran 1n 5u 4u 1n
   let vout = v(outp) - v(outn)
-  if $drive = 500
-    wrdata im3.dat vout
-  else
-    wrdata im3_120.dat vout
-  end
+  wrdata {$record}.dat vout
+  let k = k + 1
 end
 .endc
 .end

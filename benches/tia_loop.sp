@@ -24,7 +24,11 @@ iin 0 gn dc 0 ac {-idm + icmg}
 vic cmo cmi dc 0 ac {vfb}
 iic 0 cmi dc 0 ac {ifb}
 
-xdut vgp vgn gp gn outp outn cmo cmi vcm bn bp vdd 0 tia
+* gff outputs joined to the virtual grounds through current probes
+vffp vgp ffp dc 0
+vffn vgn ffn dc 0
+
+xdut vgp vgn gp gn ffp ffn outp outn cmo cmi vcm bn bp vdd 0 tia
 
 .control
 set num_threads=1
@@ -101,16 +105,11 @@ foreach rval 500 120 1e12
 end
 
 * gff admittance at the virtual ground, closed loop at 500 ohm
-* read through the series output capacitors, so it needs the schematic ota
-* magnitude only, so the j of the capacitor current is left out
 alterparam rs = 500
 alterparam vsig = 1
 reset
 ac lin 1 10meg 10meg
-let cout = @c.xdut.xota.xcop.c1[capacitance]
-let iffp = 2 * pi * frequency * cout * (v(xdut.xota.fdn) - v(vgp))
-let iffn = 2 * pi * frequency * cout * (v(xdut.xota.fdp) - v(vgn))
-let yff = mag((iffp - iffn) / (v(vgp) - v(vgn))) * 1e3
+let yff = mag((i(vffp) - i(vffn)) / (v(vgp) - v(vgn))) * 1e3
 echo "gff_y10_ms = $&yff"
 .endc
 .end

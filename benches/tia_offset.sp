@@ -5,7 +5,7 @@ eritia tia untrimmed output offset, inputs joined by 240 ohm
 * dc path that the running mixer presents
 rin vgp vgn 240
 
-xdut vgp vgn vgp vgn outp outn cm cm vcm bn bp vdd 0 tia
+xdut vgp vgn vgp vgn vgp vgn outp outn cm cm vcm bn bp vdd 0 tia
 
 .control
 set num_threads=1

@@ -5,36 +5,37 @@ from .common import Figures, data_dir
 from .wrdata import DataError, read_text
 
 PREFIX = "xdut.xota."
+ROWS = ("model", "vds", "vdsat", "id")
+IDLE_A = 1e-9
 
 
 def parse(path):
     lines = read_text(path).splitlines()
 
-    # ngspice's show prints blocks of device, model, vds and vdsat rows;
+    # ngspice's show prints blocks of device, model, vds, vdsat and id rows;
     # the model row keeps the instance path whole up to its colon
     devices = {}
-    names = None
     rows = {}
     for line in lines + [""]:
         words = line.split()
-        if words and words[0] in ("model", "vds", "vdsat"):
+        if words and words[0] in ROWS:
             rows[words[0]] = words[1:]
             continue
         if not rows:
             continue
-        if set(rows) != {"model", "vds", "vdsat"}:
-            raise DataError(f"{path}: a block lacks {', '.join(sorted({'model', 'vds', 'vdsat'} - set(rows)))}")
+        if set(rows) != set(ROWS):
+            raise DataError(f"{path}: a block lacks {', '.join(sorted(set(ROWS) - set(rows)))}")
         names = rows["model"]
-        if not all(":" in name for name in names) or not len(names) == len(rows["vds"]) == len(rows["vdsat"]):
+        if not all(":" in name for name in names) or not all(len(rows[row]) == len(names) for row in ROWS):
             raise DataError(f"{path}: a block does not parse: {' '.join(names)}")
-        for name, vds, vdsat in zip(names, rows["vds"], rows["vdsat"]):
+        for name, *texts in zip(names, rows["vds"], rows["vdsat"], rows["id"]):
             try:
-                pair = (abs(float(vds)), abs(float(vdsat)))
+                values = tuple(abs(float(text)) for text in texts)
             except ValueError:
-                raise DataError(f"{path}: {name}: {vds} or {vdsat} is not a number") from None
-            if not all(math.isfinite(value) for value in pair):
-                raise DataError(f"{path}: {name}: {vds} or {vdsat} is not finite")
-            devices[name.split(":")[0]] = pair
+                raise DataError(f"{path}: {name}: {' or '.join(texts)} is not a number") from None
+            if not all(math.isfinite(value) for value in values):
+                raise DataError(f"{path}: {name}: {' or '.join(texts)} is not finite")
+            devices[name.split(":")[0]] = values
         rows = {}
     return devices
 
@@ -42,13 +43,20 @@ def parse(path):
 def measure(folder):
     figures = Figures()
     try:
-        devices = {name: pair for name, pair in parse(folder / "show.txt").items() if name.startswith(PREFIX)}
-        if not devices:
+        inside = {name: values for name, values in parse(folder / "show.txt").items() if name.startswith(PREFIX)}
+        if not inside:
             raise DataError(f"show.txt: no device under {PREFIX}")
+
+        # dummies and other devices with no current are left out, because an
+        # extracted layout holds dummies with every terminal tied
+        devices = {name: values for name, values in inside.items() if values[2] >= IDLE_A}
+        if not devices:
+            raise DataError(f"show.txt: every device under {PREFIX} is idle")
         worst = min(devices, key=lambda name: devices[name][0] - devices[name][1])
-        vds, vdsat = devices[worst]
+        vds, vdsat, _ = devices[worst]
         figures.add("vds_margin_v", vds - vdsat)
-        figures.note(f"vds_margin_v: {worst[len(PREFIX):]}, vds {vds:.3f} V, vdsat {vdsat:.3f} V, of {len(devices)} devices")
+        figures.note(f"vds_margin_v: {worst[len(PREFIX):]}, vds {vds:.3f} V, vdsat {vdsat:.3f} V, "
+                     f"of {len(devices)} devices ({len(inside) - len(devices)} idle left out)")
     except DataError as error:
         figures.fail("vds_margin_v", str(error))
     return figures

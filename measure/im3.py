@@ -9,11 +9,19 @@ from .wrdata import DataError
 WINDOW_S = 1e-6
 TONES_HZ = (3e6, 5e6)
 PRODUCTS_HZ = (1e6, 7e6)
-TONE_V = 0.25
 TONE_TOLERANCE_DB = 1
+STEP_DB = 6
+
+# a third-order product falls 12 dB when both tones fall 6 dB; a settling
+# step or a drift that leaks into the product bins falls 6 dB or less
+SLOPE_LEAST_DB = 9
+
+# record, figure suffix, peak per tone at the output in volts; each record
+# has a partner NAME_half.dat with both tones 6 dB lower
+CASES = (("im3", "", 0.25), ("im3_120", "_120", 0.25), ("im3_120_300", "_120_300", 0.3))
 
 
-def analyse(time, vout, figures, suffix=""):
+def analyse(time, vout, tone_v):
     span = time[-1] - time[0]
     step = float(np.max(np.diff(time)))
     if abs(span - WINDOW_S) > step:
@@ -26,35 +34,51 @@ def analyse(time, vout, figures, suffix=""):
     tones = [amplitude[round(hz * WINDOW_S)] for hz in TONES_HZ]
     products = [amplitude[round(hz * WINDOW_S)] for hz in PRODUCTS_HZ]
 
-    smaller = min(tones)
-    figures.add(f"tone{suffix}_mv", 1e3 * smaller)
-    offsets_db = [20 * np.log10(tone / TONE_V) if tone > 0 else -np.inf for tone in tones]
-    off = [f"{hz / 1e6:g} MHz tone {1e3 * tone:.1f} mV" for hz, tone, offset in zip(TONES_HZ, tones, offsets_db)
-           if abs(offset) > TONE_TOLERANCE_DB]
+    off = [f"{hz / 1e6:g} MHz tone {1e3 * tone:.1f} mV" for hz, tone in zip(TONES_HZ, tones)
+           if tone <= 0 or abs(20 * np.log10(tone / tone_v)) > TONE_TOLERANCE_DB]
     if off:
-        figures.fail(f"im3{suffix}_dbc", f"{', '.join(off)}, more than {TONE_TOLERANCE_DB} dB from {1e3 * TONE_V:g} mV peak")
-    elif max(products) == 0:
-        figures.fail(f"im3{suffix}_dbc", "both third-order products are exactly zero")
+        raise DataError(f"{', '.join(off)}, more than {TONE_TOLERANCE_DB} dB from {1e3 * tone_v:g} mV peak")
+    if max(products) == 0:
+        raise DataError("both third-order products are exactly zero")
+    smaller = min(tones)
+    return 20 * np.log10(max(products) / smaller), smaller
+
+
+def read(folder, name, tone_v):
+    try:
+        table = wrdata.read(folder / f"{name}.dat")
+        return analyse(table.scale, *table.take(1), tone_v)
+    except DataError as error:
+        raise DataError(f"{name}.dat: {error}") from None
+
+
+def case(folder, name, suffix, tone_v, figures):
+    figure = f"im3{suffix}_dbc"
+    try:
+        level, tone = read(folder, name, tone_v)
+        lower, _ = read(folder, f"{name}_half", tone_v / 2)
+    except DataError as error:
+        figures.fail(figure, str(error))
+        return
+    slope = level - lower
+    figures.add(f"tone{suffix}_mv", 1e3 * tone)
+    figures.add(f"im3{suffix}_slope_db", slope)
+    if slope < SLOPE_LEAST_DB:
+        figures.fail(figure, f"the product moves {slope:.1f} dB for {STEP_DB} dB of tone level, under "
+                             f"{SLOPE_LEAST_DB} dB, so it is not third-order distortion")
     else:
-        figures.add(f"im3{suffix}_dbc", 20 * np.log10(max(products) / smaller))
+        figures.add(figure, level)
 
 
-def measure(folder, records=(("im3.dat", ""),)):
+def measure(folder, cases=CASES):
     figures = Figures()
-    for name, suffix in records:
-        try:
-            table = wrdata.read(folder / name)
-            analyse(table.scale, *table.take(1), figures, suffix)
-        except DataError as error:
-            figures.fail(f"im3{suffix}_dbc", f"{name}: {error}")
+    for name, suffix, tone_v in cases:
+        case(folder, name, suffix, tone_v, figures)
     return figures
 
 
-def main(argv=None):
-    # each argument is FILE or FILE:SUFFIX, as im3_120.dat:_120
-    argv = sys.argv[1:] if argv is None else argv
-    records = [tuple((item.split(":", 1) + [""])[:2]) for item in argv] or [("im3.dat", "")]
-    return measure(data_dir(), records).emit()
+def main():
+    return measure(data_dir()).emit()
 
 
 if __name__ == "__main__":

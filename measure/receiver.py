@@ -12,6 +12,7 @@ WINDOW_S = 0.2e-6
 GUARD_DB = 30
 GUARD_LOW_HZ = 10e6
 GUARD_HIGH_HZ = 500e6
+SOURCE_SHARE = 0.5
 
 
 def bin_of(frequency):
@@ -43,18 +44,24 @@ def outputs(time, vi, vq, vemf, figures):
         else:
             clean[name] = None
 
+    # the source must hold its power at the rf frequency, or there is no gain to read
+    power = np.abs(spectra["vemf"]) ** 2
+    share = 2 * power[rf] / np.sum(power[1:]) if np.sum(power[1:]) > 0 else 0.0
+    source = None
+    if share < SOURCE_SHARE:
+        source = (f"vemf holds {100 * share:.1f} % of its power at {(LO_HZ + TONE_HZ) / 1e6:.0f} MHz, "
+                  f"under {100 * SOURCE_SHARE:.0f} %")
+
     # gain, baseband tone over the rf emf at its own frequency
     emf = abs(spectra["vemf"][rf])
-    if clean["vi"]:
-        figures.fail("gain_db", clean["vi"])
-    elif emf == 0:
-        figures.fail("gain_db", "vemf has no 905 MHz tone")
+    if source or clean["vi"]:
+        figures.fail("gain_db", source or clean["vi"])
     else:
         figures.add("gain_db", 20 * np.log10(abs(spectra["vi"][tone]) / emf))
 
     # image rejection of i + jq, wanted at -5 MHz
-    if clean["vi"] or clean["vq"]:
-        figures.fail("irr_db", clean["vi"] or clean["vq"])
+    if source or clean["vi"] or clean["vq"]:
+        figures.fail("irr_db", source or clean["vi"] or clean["vq"])
     else:
         combined = spectra["vi"] + 1j * spectra["vq"]
         wanted, image = abs(combined[-tone]), abs(combined[tone])

@@ -12,9 +12,9 @@ xmix RFP RFN BBIP BBIN BBQP BBQN LO0 LO1 LO2 LO3 VSS mixer
 * bias and vcm
 xbias IREF VCM BIASN_I BIASP_I BIASN_Q BIASP_Q VDD VSS bias
 
-* tias, gates and cmfb joined
-xtiai BBIP BBIN BBIP BBIN OUTIP OUTIN CMFBI CMFBI VCM BIASN_I BIASP_I VDD VSS tia
-xtiaq BBQP BBQN BBQP BBQN OUTQP OUTQN CMFBQ CMFBQ VCM BIASN_Q BIASP_Q VDD VSS tia
+* tias, gates, gff outputs and cmfb joined
+xtiai BBIP BBIN BBIP BBIN BBIP BBIN OUTIP OUTIN CMFBI CMFBI VCM BIASN_I BIASP_I VDD VSS tia
+xtiaq BBQP BBQN BBQP BBQN BBQP BBQN OUTQP OUTQN CMFBQ CMFBQ VCM BIASN_Q BIASP_Q VDD VSS tia
 
 * wire load estimate
 cw_lo0 LO0 VSS 25f

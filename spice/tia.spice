@@ -1,6 +1,6 @@
-.subckt tia VGP VGN GP GN OUTP OUTN CMO CMI VCM BIASN BIASP VDD VSS
+.subckt tia VGP VGN GP GN FFP FFN OUTP OUTN CMO CMI VCM BIASN BIASP VDD VSS
 
-xota GP GN VGP VGN OUTP OUTN CMO CMI VCM BIASN BIASP VDD VSS ota
+xota GP GN FFP FFN OUTP OUTN CMO CMI VCM BIASN BIASP VDD VSS ota
 
 * feedback
 xrfp OUTP VGP VSS sky130_fd_pr__res_high_po w=2.85 l=20.7  $ 2.5 kohm with heads

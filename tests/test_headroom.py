@@ -5,12 +5,13 @@ from measure import headroom
 
 def block(entries):
     width = 22
-    devices = "".join(f"{('m.' + name + '.msky')[:21]:>{width}}" for name, _, _, _ in entries)
-    models = "".join(f"{(name + ':' + model)[:21]:>{width}}" for name, model, _, _ in entries)
-    vds = "".join(f"{value:>{width}}" for _, _, value, _ in entries)
-    vdsat = "".join(f"{value:>{width}}" for _, _, _, value in entries)
+    entries = [entry if len(entry) == 5 else entry + ("1e-4",) for entry in entries]
+    devices = "".join(f"{('m.' + entry[0] + '.msky')[:21]:>{width}}" for entry in entries)
+    models = "".join(f"{(entry[0] + ':' + entry[1])[:21]:>{width}}" for entry in entries)
+    vds, vdsat, current = ("".join(f"{entry[column]:>{width}}" for entry in entries) for column in (2, 3, 4))
     return (" BSIM4v5: Berkeley Short Channel IGFET Model-4\n"
-            f"     device{devices}\n      model{models}\n        vds{vds}\n      vdsat{vdsat}\n\n")
+            f"     device{devices}\n      model{models}\n        vds{vds}\n      vdsat{vdsat}\n"
+            f"         id{current}\n\n")
 
 
 def write(path, *blocks):
@@ -45,6 +46,22 @@ def test_device_in_triode_reads_negative(tmp_path):
     assert figures.values["vds_margin_v"] == pytest.approx(-0.06, abs=1e-6)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_idle_dummy_is_left_out(tmp_path, order):
+    dummy = ("xdut.xota.x17", "plowvt", "0", "-0.12", "2e-15")
+    entries = [PAIR, dummy]
+    write(tmp_path / "show.txt", [entries[order[0]], entries[order[1]]])
+    figures = headroom.measure(tmp_path)
+    assert figures.values["vds_margin_v"] == pytest.approx(0.43, abs=1e-6)
+
+
+def test_every_device_idle_fails(tmp_path, run_measure):
+    write(tmp_path / "show.txt", [("xdut.xota.x3", "nshort", "0", "0.2", "0")])
+    run = run_measure("headroom", tmp_path)
+    assert run.code == 1
+    assert "idle" in run.stderr
+
+
 def test_missing_file_fails(tmp_path, run_measure):
     run = run_measure("headroom", tmp_path)
     assert run.code == 1
@@ -60,11 +77,11 @@ def test_garbled_value_fails(tmp_path, run_measure):
 
 
 def test_truncated_block_fails(tmp_path, run_measure):
-    text = block([PAIR, TAIL]).replace("      vdsat", "      other")
+    text = block([PAIR, TAIL]).replace("         id", "      other")
     (tmp_path / "show.txt").write_text(text)
     run = run_measure("headroom", tmp_path)
     assert run.code == 1
-    assert "lacks vdsat" in run.stderr
+    assert "lacks id" in run.stderr
 
 
 def test_no_ota_device_fails(tmp_path, run_measure):

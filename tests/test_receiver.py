@@ -20,7 +20,7 @@ def baseband_time(seed=3):
     return np.append(time[time > 0.37e-6], STOP)
 
 
-def outputs(gain_db=25.0, image_db=None, spur=None, swap=False, emf_volts=0.1):
+def outputs(gain_db=25.0, image_db=None, spur=None, swap=False, emf_volts=0.1, rf_hz=905e6):
     time = baseband_time()
     tone = 2 * np.pi * 5e6 * time
     amplitude = emf_volts * 10 ** (gain_db / 20)
@@ -39,7 +39,7 @@ def outputs(gain_db=25.0, image_db=None, spur=None, swap=False, emf_volts=0.1):
         vi, vq = vq, vi
 
     # a 5 MHz part in the emf must not be read as the rf amplitude
-    vemf = emf_volts * np.cos(2 * np.pi * 905e6 * time + 0.7) + 0.5 * emf_volts * np.cos(tone)
+    vemf = emf_volts * np.cos(2 * np.pi * rf_hz * time + 0.7) + 0.5 * emf_volts * np.cos(tone)
     return time, vi, vq, vemf
 
 
@@ -91,6 +91,22 @@ def test_gain_scales_with_emf():
 def test_reversed_iq_order_reads_large_and_negative():
     figures = measured_outputs(image_db=40.0, swap=True)
     assert figures.values["irr_db"] == pytest.approx(-40.0, abs=0.1)
+
+
+@pytest.mark.parametrize("rf_hz", [910e6, 900e6, 0])
+def test_source_without_the_rf_tone_gives_no_figures(rf_hz):
+    figures = measured_outputs(image_db=40.0, rf_hz=rf_hz)
+    assert "gain_db" not in figures.values
+    assert "irr_db" not in figures.values
+    assert any("of its power at 905 MHz" in text for text in figures.problems)
+
+
+def test_source_with_only_a_trace_of_the_tone_gives_no_gain():
+    time, vi, vq, vemf = outputs(image_db=40.0, rf_hz=920e6)
+    vemf = vemf + 1e-12 * np.cos(2 * np.pi * 905e6 * time)
+    figures = Figures()
+    receiver.outputs(time, vi, vq, vemf, figures)
+    assert "gain_db" not in figures.values
 
 
 @pytest.mark.parametrize("spur", [(300e6, -20), (10e6, -25), (500e6, -29)])
