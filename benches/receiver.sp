@@ -12,7 +12,10 @@ iref vdd iref 10u
 riref vdd iref 10meg
 
 * four-phase clock through 50 ohm
-vck0 cks0 0 pulse(0 {vdd} {0*per/4} {edge} {edge} {width} {per})
+* phase 0 starts high, so the operating point already joins the rf nodes to
+* the i path and charges the rf coupling to vcm, which would otherwise settle
+* through rf with a time constant of about 0.25 us after the lo starts
+vck0 cks0 0 pulse({vdd} 0 {width + edge} {edge} {edge} {per - width - 2*edge} {per})
 vck1 cks1 0 pulse(0 {vdd} {1*per/4} {edge} {edge} {width} {per})
 vck2 cks2 0 pulse(0 {vdd} {2*per/4} {edge} {edge} {width} {per})
 vck3 cks3 0 pulse(0 {vdd} {3*per/4} {edge} {edge} {width} {per})

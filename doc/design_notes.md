@@ -42,6 +42,12 @@ Each entry is a failure met while building eritia, with its cause and the fix. F
 |---|---|---|
 | Receiver power not printed | The supply voltage was taken in the operating-point plot and used after the transient | Taken from the transient plot |
 | `make` exited with an error although the receiver converted | `signoff sim` exits 1 while the model row is not measured | The main job succeeds when the receiver prints its gain and image rejection, and fails otherwise |
+| tia_im3 read -51.6 dBc at 120 Ohm, and the product stayed there when the tones fell 10 dB | Its 2 to 3 us window began 1.7 time constants of the 10 nF source coupling after the tones started, so the 1 MHz bin held the coupling's decay | The source follows VCM through an E source with no coupling capacitor, the window is 4 to 5 us (the slowest network, the output-stage gate bias, has a 0.4 us time constant), and every level is run again 6 dB lower. A product that moves less than 9 dB gives no figure. A 9 to 10 us window read within 0.25 dB at tt |
+| Every half-level IM3 record carried a DC offset | ngspice's `vector(6)` holds 0 to 5, not zeros, so the offset switch of most cases was on | `0 * vector(6)` |
+| tia_offset's 3 sigma figure was taken over magnitudes | The deck printed abs() of the offset | The signed offset is printed; 3 sigma at tt rose from 104.6 to 122.6 mV |
+| gff_y10_ms and vds_margin_v would break once the ota is extracted | One read a capacitor instance and nets inside the ota, the other device names | The tia brings Gff's outputs out (FFP, FFN), and tia_loop reads their current through 0 V probes. The headroom figure takes every ota device that carries current, so extracted dummies are left out. Reading the port current counts the output capacitors' bottom plates, 0.184 mS at tt against 0.176 mS before |
+| The receiver's gain read about 0.1 dB high and its image rejection 64 dB | The operating point was taken with every switch off, so the RF coupling capacitors charged to VCM through Rf (about 0.25 us) after the LO started, inside the 0.4 to 0.6 us window | Phase 0 of the bench clock starts high, so the operating point already joins the RF nodes to VCM. A 1.2 us run of the same deck at tt read 24.042, 24.041, 24.041 and 24.040 dB in windows ending at 0.6, 0.8, 1.0 and 1.2 us, and the image rejection 94 to 114 dB, so the 0.4 to 0.6 us window stays |
+| A receiver source with no 905 MHz tone still gave a gain (259 dB was seen) | Only an exactly zero RF bin was refused | The RF bin must hold half of the source's power, else gain and image rejection are not printed |
 
 ## Measurement code
 
