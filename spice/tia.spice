@@ -15,8 +15,8 @@ xrzp zp VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3  $ about 240 ohm, zero near
 xrzn zn VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3  $ about 240 ohm, zero near 33 mhz
 
 * lo harmonic return
-xchp VGP VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39  $ 2 pf
-xchn VGN VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39  $ 2 pf
+xchp VGP VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39  $ 3 pf
+xchn VGN VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39  $ 3 pf
 
 * wire load estimate
 cw_vgp VGP VSS 40f
