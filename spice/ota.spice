@@ -31,27 +31,27 @@ xc2n o2n VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ second-stage pole
 * class-ab output, nmos gates from cmfb with the signal ac-coupled
 xm3pp OUTP o2p VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=45 ad=104.4 as=104.4 pd=746.1 ps=746.1  $ x6 of the second-stage load
 xm3pn OUTN o2n VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=45 ad=104.4 as=104.4 pd=746.1 ps=746.1
-xm3np OUTP g3p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 nf=22 ad=52.2 as=52.2 pd=372.76 ps=372.76  $ lvt keeps cmo inside the cmfb pair range
-xm3nn OUTN g3n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 nf=22 ad=52.2 as=52.2 pd=372.76 ps=372.76  $ lvt keeps cmo inside the cmfb pair range
-xcap g3p o2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ signal onto nmos gate
-xcan g3n o2n sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ signal onto nmos gate
-xrbp CMI g3p VSS sky130_fd_pr__res_high_po w=0.35 l=300  $ cmfb to gate, dominant cm pole
-xrbn CMI g3n VSS sky130_fd_pr__res_high_po w=0.35 l=300  $ cmfb to gate, dominant cm pole
+xm3np OUTP g3p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=220 l=0.5 nf=28 ad=63.8 as=63.8 pd=456.24 ps=456.24  $ lvt keeps cmo inside the cmfb pair range
+xm3nn OUTN g3n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=220 l=0.5 nf=28 ad=63.8 as=63.8 pd=456.24 ps=456.24  $ lvt keeps cmo inside the cmfb pair range
+xcap g3p o2p sky130_fd_pr__cap_mim_m3_1 w=55 l=55  $ signal onto nmos gate
+xcan g3n o2n sky130_fd_pr__cap_mim_m3_1 w=55 l=55  $ signal onto nmos gate
+xrbp CMI g3p VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ cmfb to gate, dominant cm pole
+xrbn CMI g3n VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ cmfb to gate, dominant cm pole
 
 * feed-forward transconductor into the virtual ground
 xccp o1p fgp sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ input high-pass
 xccn o1n fgn sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ input high-pass
 * gff gates follow the lvt threshold, so the pair keeps its vds at ff_hot
 xrfb VDD fref VSS sky130_fd_pr__res_high_po w=0.35 l=25  $ sets the gff sources about 0.5 v below vdd
-xmfb fbias fbias fref fref sky130_fd_pr__pfet_01v8_lvt w=16.6 l=0.5 nf=2 ad=4.814 as=4.814 pd=34.36 ps=34.36  $ gff density replica
+xmfb fbias fbias fref fref sky130_fd_pr__pfet_01v8_lvt w=8.3 l=0.5 ad=2.407 as=2.407 pd=17.18 ps=17.18  $ gff density replica
 xmfbk fbias BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 ua
 xrcp fgp fbias VSS sky130_fd_pr__res_high_po w=0.35 l=2  $ input high-pass
 xrcn fgn fbias VSS sky130_fd_pr__res_high_po w=0.35 l=2  $ input high-pass
 xmftp fsp BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=1 nf=11 ad=26.1 as=26.1 pd=186.38 ps=186.38  $ own tail
 xmftn fsn BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=1 nf=11 ad=26.1 as=26.1 pd=186.38 ps=186.38  $ own tail
-xmfp fdp fgp fsp fsp sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=30 ad=69.6 as=69.6 pd=497.4 ps=497.4  $ gff pair, wide for gm at low vdsat
-xmfn fdn fgn fsn fsn sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=30 ad=69.6 as=69.6 pd=497.4 ps=497.4  $ gff pair, wide for gm at low vdsat
-xcdeg fsp fsn sky130_fd_pr__cap_mim_m3_1 w=49 l=49  $ capacitive degeneration
+xmfp fdp fgp fsp fsp sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7  $ gff pair, wide for gm at low vdsat
+xmfn fdn fgn fsn fsn sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7  $ gff pair, wide for gm at low vdsat
+xcdeg fsp fsn sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ capacitive degeneration
 xmflp fdp cmf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=288 l=0.5 nf=36 ad=83.52 as=83.52 pd=596.88 ps=596.88  $ diode for cm only
 xmfln fdn cmf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=288 l=0.5 nf=36 ad=83.52 as=83.52 pd=596.88 ps=596.88  $ diode for cm only
 xrfp fdp cmf VSS sky130_fd_pr__res_high_po w=1.41 l=6.6  $ low, sets the output high-pass
@@ -100,12 +100,12 @@ cw_tail1 tail1 VSS 20f
 cw_cmo CMO VSS 10f
 cw_cms cms VSS 10f
 * mim bottom plates, about 0.05 ff/um2
-cb_ffp FFP VSS 151f
-cb_ffn FFN VSS 151f
+cb_ffp FFP VSS 125f
+cb_ffn FFN VSS 125f
 cb_fgp fgp VSS 24f
 cb_fgn fgn VSS 24f
-cb_fsn fsn VSS 106f
-cb_o2p o2p VSS 24f
-cb_o2n o2n VSS 24f
+cb_fsn fsn VSS 125f
+cb_o2p o2p VSS 151f
+cb_o2n o2n VSS 151f
 cb_cms cms VSS 10f
 .ends ota
