@@ -9,16 +9,16 @@ xbp BIASP BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xm1t tail1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=1 nf=30 ad=87 as=87 pd=617.4 ps=617.4  $ x60 of biasp, 1.2 ma
 xm1p o1p INP tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12  $ gm and flicker area for about 3 nv/rthz
 xm1n o1n INN tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12  $ gm and flicker area for about 3 nv/rthz
-xm1lp o1p cm1 s1p VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 nf=38 ad=87 as=87 pd=622.04 ps=622.04  $ diode for cm only, lvt for pair vds at ff_hot
-xm1ln o1n cm1 s1n VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 nf=38 ad=87 as=87 pd=622.04 ps=622.04  $ diode for cm only, lvt for pair vds at ff_hot
+xm1lp o1p cm1 s1p VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.5 nf=32 ad=72.5 as=72.5 pd=518.56 ps=518.56  $ diode for cm only, lvt for pair vds at ff_hot
+xm1ln o1n cm1 s1n VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.5 nf=32 ad=72.5 as=72.5 pd=518.56 ps=518.56  $ diode for cm only, lvt for pair vds at ff_hot
 xrdp s1p VSS VSS sky130_fd_pr__res_high_po w=15 l=6.2  $ about 160 ohm, load gm down by 3 for noise, wide for matching
 xrdn s1n VSS VSS sky130_fd_pr__res_high_po w=15 l=6.2
 xr1p o1p cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense, high against dm gain
 xr1n o1n cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense, high against dm gain
 
 * second stage, a degenerated mirror of the first-stage loads
-xm2p o2p o1p s2p VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=8 ad=17.4 as=17.4 pd=124.64 ps=124.64  $ x1/4 of the first-stage load
-xm2n o2n o1n s2n VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=8 ad=17.4 as=17.4 pd=124.64 ps=124.64
+xm2p o2p o1p s2p VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=8 ad=14.5 as=14.5 pd=104.64 ps=104.64  $ x1/4 of the first-stage load
+xm2n o2n o1n s2n VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=8 ad=14.5 as=14.5 pd=104.64 ps=104.64
 xr2dp s2p VSS VSS sky130_fd_pr__res_high_po w=3 l=6.2  $ x4 of the load degeneration
 xr2dn s2n VSS VSS sky130_fd_pr__res_high_po w=3 l=6.2
 xm2lp o2p cm2 VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.35 nf=8 ad=17.4 as=17.4 pd=125.2 ps=125.2  $ diode for cm only
@@ -31,8 +31,8 @@ xc2n o2n VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ second-stage pole
 * class-ab output, nmos gates from cmfb with the signal ac-coupled
 xm3pp OUTP o2p VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=45 ad=104.4 as=104.4 pd=746.1 ps=746.1  $ x6 of the second-stage load
 xm3pn OUTN o2n VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=45 ad=104.4 as=104.4 pd=746.1 ps=746.1
-xm3np OUTP g3p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=220 l=0.5 nf=28 ad=63.8 as=63.8 pd=456.24 ps=456.24  $ lvt keeps cmo inside the cmfb pair range
-xm3nn OUTN g3n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=220 l=0.5 nf=28 ad=63.8 as=63.8 pd=456.24 ps=456.24  $ lvt keeps cmo inside the cmfb pair range
+xm3np OUTP g3p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=124 l=0.5 nf=16 ad=35.96 as=35.96 pd=257.28 ps=257.28  $ lvt keeps cmo inside the cmfb pair range
+xm3nn OUTN g3n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=124 l=0.5 nf=16 ad=35.96 as=35.96 pd=257.28 ps=257.28  $ lvt keeps cmo inside the cmfb pair range
 xcap g3p o2p sky130_fd_pr__cap_mim_m3_1 w=55 l=55  $ signal onto nmos gate
 xcan g3n o2n sky130_fd_pr__cap_mim_m3_1 w=55 l=55  $ signal onto nmos gate
 xrbp CMI g3p VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ cmfb to gate, dominant cm pole
