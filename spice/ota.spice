@@ -5,60 +5,60 @@ xbn BIASN BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xbp BIASP BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 ua reference
 
 * first stage
-* the pair's well is tied to vdd so that body effect lifts the tail and leaves vds for the degenerated loads at ff_hot
-xm1t tail1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=1 nf=30 ad=87 as=87 pd=617.4 ps=617.4  $ x60 of biasp, 1.2 ma
-xm1p o1p INP tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12  $ gm and flicker area for about 3 nv/rthz
-xm1n o1n INN tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12  $ gm and flicker area for about 3 nv/rthz
-xm1lp o1p cm1 s1p VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.5 nf=32 ad=72.5 as=72.5 pd=518.56 ps=518.56  $ diode for cm only, lvt for pair vds at ff_hot
-xm1ln o1n cm1 s1n VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.5 nf=32 ad=72.5 as=72.5 pd=518.56 ps=518.56  $ diode for cm only, lvt for pair vds at ff_hot
+* the pair's well is tied to vdd, so that body effect lifts the tail and leaves vds for the degenerated loads at ff_hot
+xm1t tail1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=1 nf=30 ad=87 as=87 pd=617.4 ps=617.4  $ x75 of biasp, 1.5 ma
+xm1p o1p INP tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12  $ gm and flicker area, l kept short for the first-stage pole
+xm1n o1n INN tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12
+xm1lp o1p cm1 s1p VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.5 nf=32 ad=72.5 as=72.5 pd=518.56 ps=518.56  $ diode for cm only, lvt and narrow for the first-stage pole
+xm1ln o1n cm1 s1n VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.5 nf=32 ad=72.5 as=72.5 pd=518.56 ps=518.56
 xrdp s1p VSS VSS sky130_fd_pr__res_high_po w=15 l=6.2  $ about 160 ohm, load gm down by 3 for noise, wide for matching
 xrdn s1n VSS VSS sky130_fd_pr__res_high_po w=15 l=6.2
 xr1p o1p cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense, high against dm gain
-xr1n o1n cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense, high against dm gain
+xr1n o1n cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=44
 
 * second stage, a degenerated mirror of the first-stage loads
-xm2p o2p o1p s2p VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=8 ad=14.5 as=14.5 pd=104.64 ps=104.64  $ x1/4 of the first-stage load
+xm2p o2p o1p s2p VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=8 ad=14.5 as=14.5 pd=104.64 ps=104.64  $ x1/5 of the first-stage load
 xm2n o2n o1n s2n VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=8 ad=14.5 as=14.5 pd=104.64 ps=104.64
-xr2dp s2p VSS VSS sky130_fd_pr__res_high_po w=3 l=6.2  $ x4 of the load degeneration
+xr2dp s2p VSS VSS sky130_fd_pr__res_high_po w=3 l=6.2  $ x5 of the load degeneration, so the mirror ratio holds
 xr2dn s2n VSS VSS sky130_fd_pr__res_high_po w=3 l=6.2
 xm2lp o2p cm2 VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.35 nf=8 ad=17.4 as=17.4 pd=125.2 ps=125.2  $ diode for cm only
-xm2ln o2n cm2 VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.35 nf=8 ad=17.4 as=17.4 pd=125.2 ps=125.2  $ diode for cm only
+xm2ln o2n cm2 VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.35 nf=8 ad=17.4 as=17.4 pd=125.2 ps=125.2
 xr2p o2p cm2 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense
-xr2n o2n cm2 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense
+xr2n o2n cm2 VSS sky130_fd_pr__res_high_po w=0.35 l=44
 xc2p o2p VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ second-stage pole
-xc2n o2n VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ second-stage pole
+xc2n o2n VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * class-ab output, nmos gates from cmfb with the signal ac-coupled
 xm3pp OUTP o2p VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=45 ad=104.4 as=104.4 pd=746.1 ps=746.1  $ x6 of the second-stage load
 xm3pn OUTN o2n VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=45 ad=104.4 as=104.4 pd=746.1 ps=746.1
-xm3np OUTP g3p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=124 l=0.5 nf=16 ad=35.96 as=35.96 pd=257.28 ps=257.28  $ lvt keeps cmo inside the cmfb pair range
-xm3nn OUTN g3n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=124 l=0.5 nf=16 ad=35.96 as=35.96 pd=257.28 ps=257.28  $ lvt keeps cmo inside the cmfb pair range
-xcap g3p o2p sky130_fd_pr__cap_mim_m3_1 w=55 l=55  $ signal onto nmos gate
-xcan g3n o2n sky130_fd_pr__cap_mim_m3_1 w=55 l=55  $ signal onto nmos gate
-xrbp CMI g3p VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ cmfb to gate, dominant cm pole
-xrbn CMI g3n VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ cmfb to gate, dominant cm pole
+xm3np OUTP g3p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=124 l=0.5 nf=16 ad=35.96 as=35.96 pd=257.28 ps=257.28  $ lvt keeps cmo inside the cmfb pair range, narrow for in-band loop gain
+xm3nn OUTN g3n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=124 l=0.5 nf=16 ad=35.96 as=35.96 pd=257.28 ps=257.28
+xcap g3p o2p sky130_fd_pr__cap_mim_m3_1 w=55 l=55  $ 6 pf, large against the nmos gate and its miller capacitance
+xcan g3n o2n sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xrbp CMI g3p VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ cmfb to gate, dominant cm pole, 0.6 us with the coupling capacitor
+xrbn CMI g3n VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 * feed-forward transconductor into the virtual ground
 xccp o1p fgp sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ input high-pass
-xccn o1n fgn sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ input high-pass
+xccn o1n fgn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * gff gates follow the lvt threshold, so the pair keeps its vds at ff_hot
 xrfb VDD fref VSS sky130_fd_pr__res_high_po w=0.35 l=25  $ sets the gff sources about 0.5 v below vdd
-xmfb fbias fbias fref fref sky130_fd_pr__pfet_01v8_lvt w=8.3 l=0.5 ad=2.407 as=2.407 pd=17.18 ps=17.18  $ gff density replica
+xmfb fbias fbias fref fref sky130_fd_pr__pfet_01v8_lvt w=8.3 l=0.5 ad=2.407 as=2.407 pd=17.18 ps=17.18  $ longer than the gff pair for its own vds margin at ff_hot
 xmfbk fbias BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 ua
 xrcp fgp fbias VSS sky130_fd_pr__res_high_po w=0.35 l=2  $ input high-pass
-xrcn fgn fbias VSS sky130_fd_pr__res_high_po w=0.35 l=2  $ input high-pass
-xmftp fsp BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=1 nf=11 ad=26.1 as=26.1 pd=186.38 ps=186.38  $ own tail
-xmftn fsn BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=1 nf=11 ad=26.1 as=26.1 pd=186.38 ps=186.38  $ own tail
-xmfp fdp fgp fsp fsp sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7  $ gff pair, wide for gm at low vdsat
-xmfn fdn fgn fsn fsn sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7  $ gff pair, wide for gm at low vdsat
-xcdeg fsp fsn sky130_fd_pr__cap_mim_m3_1 w=51 l=51  $ capacitive degeneration
+xrcn fgn fbias VSS sky130_fd_pr__res_high_po w=0.35 l=2
+xmftp fsp BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=1 nf=11 ad=26.1 as=26.1 pd=186.38 ps=186.38  $ own tail, x22.5 of biasp
+xmftn fsn BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=1 nf=11 ad=26.1 as=26.1 pd=186.38 ps=186.38
+xmfp fdp fgp fsp fsp sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7  $ gff pair, moderate inversion so that gm drifts less with temperature
+xmfn fdn fgn fsn fsn sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7
+xcdeg fsp fsn sky130_fd_pr__cap_mim_m3_1 w=51 l=51  $ capacitive degeneration, balances the margin at ss_cold and ff_hot
 xmflp fdp cmf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=288 l=0.5 nf=36 ad=83.52 as=83.52 pd=596.88 ps=596.88  $ diode for cm only
-xmfln fdn cmf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=288 l=0.5 nf=36 ad=83.52 as=83.52 pd=596.88 ps=596.88  $ diode for cm only
+xmfln fdn cmf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=288 l=0.5 nf=36 ad=83.52 as=83.52 pd=596.88 ps=596.88
 xrfp fdp cmf VSS sky130_fd_pr__res_high_po w=1.41 l=6.6  $ low, sets the output high-pass
-xrfn fdn cmf VSS sky130_fd_pr__res_high_po w=1.41 l=6.6  $ low, sets the output high-pass
+xrfn fdn cmf VSS sky130_fd_pr__res_high_po w=1.41 l=6.6
 * outputs crossed so that the local loop is negative for the differential mode
-xcop fdn FFP sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ series output
-xcon fdp FFN sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ series output
+xcop fdn FFP sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ series output, small enough for the gff admittance
+xcon fdp FFN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * cmfb
 xrsp OUTP cms VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense
