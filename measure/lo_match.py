@@ -1,0 +1,96 @@
+import sys
+
+import numpy as np
+
+from . import wrdata
+from .common import Figures, data_dir, window
+from .receiver import LO_HZ, clip, conduction, overlap
+from .wrdata import DataError
+
+PERIOD = 1 / LO_HZ
+PERIODS = 4
+CEILING_DB = 200
+GATE_FIGURES = ("duty_min_pct", "overlap_ps", "width_diff_ps", "skew_ps")
+IMAGE_FIGURES = ("irr_db", "iq_gain_db", "iq_phase_deg")
+
+
+def windows(time, levels, turn_on, name):
+    start, _ = window(time, PERIODS * PERIOD, name)
+    intervals, rising = [], []
+    for values in levels:
+        clipped_time, clipped = clip(time, values, start)
+        spans, rises = conduction(clipped_time, clipped, turn_on)
+        intervals.append(spans)
+        rising.append(rises)
+    return intervals, rising
+
+
+def gate_figures(intervals, rising, figures):
+    widths = [np.sum(spans[:, 1] - spans[:, 0]) / PERIODS for spans in intervals]
+    figures.add("duty_min_pct", 100 * min(widths) / PERIOD)
+    figures.add("overlap_ps", 1e12 * max(overlap(intervals[k], intervals[(k + 1) % 4]) for k in range(4)) / PERIODS)
+    figures.add("width_diff_ps", 1e12 * max(abs(widths[i] - widths[q]) for i in (0, 2) for q in (1, 3)))
+
+    # skew, mean spacing from each phase's turn-on to the next phase's
+    deviations = []
+    for phase in range(4):
+        following = rising[(phase + 1) % 4]
+        after = np.searchsorted(following, rising[phase], side="right")
+        valid = after < len(following)
+        if not np.any(valid):
+            figures.fail("skew_ps", f"no turn-on of g{(phase + 1) % 4} follows one of g{phase} in the window")
+            return
+        spacing = following[after[valid]] - rising[phase][valid]
+        deviations.append(abs(np.mean(spacing) - PERIOD / 4))
+    figures.add("skew_ps", 1e12 * max(deviations))
+
+
+def fundamental(spans):
+    omega = 2 * np.pi * LO_HZ
+    return np.sum(np.exp(-1j * omega * spans[:, 0]) - np.exp(-1j * omega * spans[:, 1])) / (1j * omega * PERIODS * PERIOD)
+
+
+def image_figures(intervals, figures):
+    paths = [fundamental(spans) for spans in intervals]
+    inphase = paths[0] - paths[2]
+    quadrature = paths[1] - paths[3]
+    if inphase == 0 or quadrature == 0:
+        for name in IMAGE_FIGURES:
+            figures.fail(name, "i or q has no conduction at the lo frequency")
+        return
+
+    # q lags i by a quarter period, so the ratio is 1 in exact quadrature
+    ratio = 1j * quadrature / inphase
+    gain, phase = abs(ratio), np.angle(ratio)
+    wanted = 1 + 2 * gain * np.cos(phase) + gain ** 2
+    image = 1 - 2 * gain * np.cos(phase) + gain ** 2
+
+    # exact quadrature would divide by zero
+    image = max(image, wanted * 10 ** (-CEILING_DB / 10))
+    figures.add("irr_db", 10 * np.log10(wanted / image))
+    figures.add("iq_gain_db", 20 * np.log10(gain))
+    figures.add("iq_phase_deg", np.degrees(phase))
+
+
+def measure(folder):
+    figures = Figures()
+    try:
+        table = wrdata.read(folder / "lo_match.dat")
+        levels = table.take(4)
+        turn_on = wrdata.read_number(folder / "turnon.txt")
+        intervals, rising = windows(table.scale, levels, turn_on, "lo_match.dat")
+    except DataError as error:
+        for name in GATE_FIGURES + IMAGE_FIGURES:
+            figures.fail(name, str(error))
+        return figures
+    gate_figures(intervals, rising, figures)
+    image_figures(intervals, figures)
+    return figures
+
+
+def main():
+    return measure(data_dir()).emit()
+
+
+if __name__ == "__main__":
+    sys.exit(main())

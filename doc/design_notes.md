@@ -42,6 +42,7 @@ Each entry is a failure met while building eritia, with its cause and the fix. F
 |---|---|---|
 | Receiver power not printed | The supply voltage was taken in the operating-point plot and used after the transient | Taken from the transient plot |
 | `make` exited with an error although the receiver converted | `signoff sim` exits 1 while the model row is not measured | The main job succeeds when the receiver prints its gain and image rejection, and fails otherwise |
+| A scratch copy of the lo_match deck read every conduction window 1.1 ps narrower than signoff's run of the same deck | signoff starts ngspice with its own .spiceinit, which sets ngbehavior=hsa | Scratch decks are run beside a copy of that .spiceinit from the run folder |
 
 ## Measurement code
 
