@@ -8,6 +8,9 @@ iref vdd iref 10u
 riref vdd iref 10meg
 xbias iref vcm bn bp bnq bpq vdd 0 bias
 
+* lo drivers on their own supply
+vlo vddlo 0 {vdd}
+
 * four-phase clock through 50 ohm
 vck0 cks0 0 pulse(0 {vdd} {0*per/4} {edge} {edge} {width} {per})
 vck1 cks1 0 pulse(0 {vdd} {1*per/4} {edge} {edge} {width} {per})
@@ -18,10 +21,10 @@ rck1 cks1 ck1 50
 rck2 cks2 ck2 50
 rck3 cks3 ck3 50
 
-xlo0 ck0 lo0 vdd 0 lo_driver
-xlo1 ck1 lo1 vdd 0 lo_driver
-xlo2 ck2 lo2 vdd 0 lo_driver
-xlo3 ck3 lo3 vdd 0 lo_driver
+xlo0 ck0 lo0 vddlo 0 lo_driver
+xlo1 ck1 lo1 vddlo 0 lo_driver
+xlo2 ck2 lo2 vddlo 0 lo_driver
+xlo3 ck3 lo3 vddlo 0 lo_driver
 
 * lo routing estimate, as in eritia
 cw_lo0 lo0 0 25f
@@ -53,7 +56,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(vcm) v(lo0) v(lo1) v(lo2) v(lo3)
+save v(vcm) v(lo0) v(lo1) v(lo2) v(lo3) v(vddlo) i(vlo)
 op
 let vton = v(vcm) + @m.xrep.msky130_fd_pr__nfet_01v8[vth]
 echo "$&vton" > turnon.txt
@@ -61,5 +64,6 @@ echo "$&vton" > turnon.txt
 * three periods to settle, four measured
 tran 0.5p 7.78n 3.3n 1p
 wrdata lo_match.dat v(lo0) v(lo1) v(lo2) v(lo3)
+wrdata lo_supply.dat v(vddlo) i(vlo)
 .endc
 .end

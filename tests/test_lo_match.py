@@ -14,23 +14,25 @@ STOP = 7.78e-9
 TURN_ON = 1.3
 SUPPLY = 1.8
 EDGE = 40e-12
+FALL_EDGE = 50e-12
 WIDTH = 270e-12
 PS = 1e-12
 CASES = Path(__file__).parent / "cases" / "lo_match"
 
 
-def gate(starts, width):
+def gate(starts, width, rise=EDGE):
     # linear edges placed so that the turn-on crossings fall exactly at start and start + width
-    low_at = starts - EDGE * TURN_ON / SUPPLY
-    fall_at = starts + width - EDGE * (SUPPLY - TURN_ON) / SUPPLY
-    corners = np.column_stack((low_at, low_at + EDGE, fall_at, fall_at + EDGE)).ravel()
+    low_at = starts - rise * TURN_ON / SUPPLY
+    fall_at = starts + width - FALL_EDGE * (SUPPLY - TURN_ON) / SUPPLY
+    corners = np.column_stack((low_at, low_at + rise, fall_at, fall_at + FALL_EDGE)).ravel()
     values = np.tile([0.0, SUPPLY, SUPPLY, 0.0], len(starts))
     return corners, values
 
 
-def gates(offsets_ps=(0, 0, 0, 0), extra_ps=(0, 0, 0, 0), stop=STOP, seed=11):
+def gates(offsets_ps=(0, 0, 0, 0), extra_ps=(0, 0, 0, 0), rises_ps=(40, 40, 40, 40), stop=STOP, seed=11):
     periods = np.arange(-1, 10) * PERIOD
-    pieces = [gate(periods + phase * QUARTER + offsets_ps[phase] * PS, WIDTH + extra_ps[phase] * PS)
+    pieces = [gate(periods + phase * QUARTER + offsets_ps[phase] * PS, WIDTH + extra_ps[phase] * PS,
+                   rises_ps[phase] * PS)
               for phase in range(4)]
     start = stop - 5 * PERIOD
     grid = np.random.default_rng(seed).uniform(start, stop, 5000)
@@ -156,6 +158,25 @@ def test_dead_pair_gives_no_image_figure():
     assert any("no conduction" in text for text in figures.problems)
 
 
+@pytest.mark.parametrize("phase", range(4))
+def test_slowest_edge_is_taken(phase):
+    rises = [40, 40, 40, 40]
+    rises[phase] = 55
+    time, levels = gates(rises_ps=rises)
+    figures = Figures()
+    lo_match.edge_figures(time, levels, SUPPLY, figures)
+    assert figures.ok, figures.problems
+    assert figures.values["rise_ps"] == pytest.approx(0.6 * 55, abs=1e-3)
+    assert figures.values["fall_ps"] == pytest.approx(0.6 * FALL_EDGE / PS, abs=1e-3)
+
+
+def test_power_over_whole_periods():
+    time, _ = gates(stop=STOP + 0.37 * PERIOD)
+    current = -(5e-3 + 4e-3 * np.sin(2 * np.pi * 0.9e9 * time + 0.3) + 1e-3 * np.cos(4 * np.pi * 0.9e9 * time))
+    power = lo_match.supply_power(time, np.full_like(time, SUPPLY), current)
+    assert power == pytest.approx(SUPPLY * 5e-3, rel=1e-4)
+
+
 @pytest.fixture
 def case(request):
     folder = CASES / request.node.name.replace("[", "_").rstrip("]")
@@ -168,6 +189,8 @@ def write_bench(folder, write_table, **options):
     time, levels = gates(**options)
     write_table(folder / "lo_match.dat", ["time", "v(lo0)", "v(lo1)", "v(lo2)", "v(lo3)"], [time] + levels)
     (folder / "turnon.txt").write_text(f"{TURN_ON}\n")
+    current = -(7e-3 + 3e-3 * np.cos(2 * np.pi * 0.9e9 * time))
+    write_table(folder / "lo_supply.dat", ["time", "v(vddlo)", "i(vlo)"], [time, np.full_like(time, SUPPLY), current])
 
 
 def test_script_prints_every_figure(case, write_table, run_measure):
@@ -175,8 +198,11 @@ def test_script_prints_every_figure(case, write_table, run_measure):
     run = run_measure("lo_match", case)
     assert run.code == 0, run.stderr
     assert set(run.figures) == {"duty_min_pct", "overlap_ps", "width_diff_ps", "skew_ps",
-                                "irr_db", "iq_gain_db", "iq_phase_deg"}
+                                "irr_db", "iq_gain_db", "iq_phase_deg", "rise_ps", "fall_ps", "lo_power_mw"}
     assert run.figures["irr_db"] == pytest.approx(expected_irr_db(skew_change(2)), abs=0.02)
+    assert run.figures["rise_ps"] == pytest.approx(24.0, abs=1e-3)
+    assert run.figures["fall_ps"] == pytest.approx(30.0, abs=1e-3)
+    assert run.figures["lo_power_mw"] == pytest.approx(1000 * SUPPLY * 7e-3, rel=1e-3)
 
 
 @pytest.mark.parametrize("name", ["lo_match.dat", "turnon.txt"])
@@ -200,6 +226,23 @@ def test_script_garbled_record_fails(case, write_table, run_measure):
     assert "does not parse" in run.stderr
 
 
+@pytest.mark.parametrize("garble", ["missing", "garbled"])
+def test_script_bad_supply_record_fails_its_figures(case, write_table, run_measure, garble):
+    write_bench(case, write_table)
+    path = case / "lo_supply.dat"
+    if garble == "missing":
+        path.unlink()
+    else:
+        lines = path.read_text().splitlines()
+        lines[300] = " ".join(lines[300].split()[:2])
+        path.write_text("\n".join(lines) + "\n")
+    run = run_measure("lo_match", case)
+    assert run.code == 1
+    assert not {"rise_ps", "fall_ps", "lo_power_mw"} & set(run.figures)
+    assert "irr_db" in run.figures
+    assert "lo_supply.dat" in run.stderr
+
+
 def test_script_garbled_turn_on_fails(case, write_table, run_measure):
     write_bench(case, write_table)
     (case / "turnon.txt").write_text("vton = about one volt\n")
@@ -214,6 +257,8 @@ def test_script_short_record_fails(case, write_table, run_measure):
     write_table(case / "lo_match.dat", ["time", "v(lo0)", "v(lo1)", "v(lo2)", "v(lo3)"],
                 [time[keep]] + [values[keep] for values in levels])
     (case / "turnon.txt").write_text(f"{TURN_ON}\n")
+    write_table(case / "lo_supply.dat", ["time", "v(vddlo)", "i(vlo)"],
+                [time[keep], np.full(np.count_nonzero(keep), SUPPLY), np.full(np.count_nonzero(keep), -7e-3)])
     run = run_measure("lo_match", case)
     assert run.code == 1
     assert run.figures == {}
