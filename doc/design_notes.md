@@ -12,7 +12,46 @@ Each entry is a failure met while building eritia, with its cause and the fix. F
 | A pfet-heavy first stage (1/4 um) lost the pulse, with no LO at ss_cold | High trip point and weak pull-down into a large fanout | Moderate p/n ratio |
 | A minimum-size first stage (1.2/3 um) gave 8 to 11 ps of skew under mismatch | Small devices, large Vth spread | 3.6/9 um with fanout 4, 3 ps or less |
 | Output rise of 43 ps and 23.2 % duty at ss_cold with a 40/100 um output stage | Output stage too weak for 0.35 pF of switch gates | 66/200 um output and a larger third stage, at about 4 mW more |
-| Four LO drivers take 12.7 mW at tt against an 8 mW budget | The switch gates alone take 4.1 mW, and a 30 ps rise at ss_cold needs the 200 um output pfet | Kept for the first cut, since the 40 mW limit holds. A 10.6 mW variant gave a 32.4 ps rise at ss_cold. |
+| Four LO drivers take 12.7 mW at tt against an 8 mW budget | The switch gates alone take 4.1 mW, and a 30 ps rise at ss_cold needs the 200 um output pfet | Kept for the first cut, since the 40 mW limit holds. A 10.6 mW variant gave a 32.4 ps rise at ss_cold. Later resized to 11.6 mW, still over the budget (see LO driver power) |
+
+## LO driver power
+
+In the first cut the output stage took 6.0 mW of the drivers' 12.7 mW at tt, the third stage 4.5 mW, the second 1.3 mW and the first 0.85 mW, each read from its own supply in a scratch copy of lo_match. The switch gates are about 4.1 mW of the output stage's share and cannot be sized away, and the third stage spends most of its share on the output stage's gates. Each attempt below was run in lo_match at the three locked corners without mismatch. Widths are in um and only those changed from the first cut are listed (xn1 3.6, xp1 9, xn2 16, xp2 30, xn3 18, xp3 45, xn4 66, xp4 200).
+
+| attempt | widths changed | power at tt (mW) | rise / fall at ss_cold (ps) | duty at ss_cold (%) | overlap at ss_cold / ff_hot (ps) | duty at ff_hot (%) | result |
+|---|---|---|---|---|---|---|---|
+| 0 | none (first cut) | 12.70 | 30.26 / 26.51 | 25.22 | 2.41 / 0 | 24.13 | rise 0.26 ps over |
+| 1 | xn3 27 | 12.95 | 27.07 / 26.71 | 27.18 | 24.2 / 6.9 | 25.62 | overlap |
+| 2 | xn3 27, xp3 36 | 12.74 | 26.90 / 29.53 | 28.99 | 44.3 / 19.0 | 26.71 | overlap |
+| 3 | xp4 170, xn4 56 | 11.91 | 31.72 / 27.10 | 24.90 | 0 / 0 | 24.16 | rise |
+| 4 | xp4 170, xn4 56, xn3 27, xp2 20 | 11.98 | 29.53 / 27.38 | 24.19 | 0 / 0 | 24.18 | holds |
+| 5 | as 4 with xp2 14 | 11.85 | 29.20 / 27.67 | 21.44 | 0 / 0 | 22.71 | duty |
+| 6 | xp4 140, xn4 50, xn3 36, xp2 20 | 11.51 | 32.34 / 27.70 | 24.15 | 0 / 0 | 24.61 | rise |
+| 7 | xp4 150, xn4 52, xn3 32, xp2 20 | 11.63 | 31.11 / 27.49 | 24.17 | 0 / 0 | 24.45 | rise |
+| 8 | xp4 170, xn4 56, xn3 27, xp3 38, xp2 17 | 11.77 | 29.59 / 29.04 | 24.50 | 0 / 0 | 24.39 | holds |
+| 9 | xp4 170, xn4 48, xn3 27, xp2 20 | 11.76 | 29.04 / 29.38 | 24.47 | 0 / 0 | 24.50 | holds |
+| 10 | xp4 160, xn4 48, xn3 32, xp2 20 | 11.70 | 29.59 / 28.98 | 24.63 | 0 / 0 | 24.79 | holds |
+| 11 | xp4 170, xn4 48, xn3 27, xp3 40, xp2 18 | 11.60 | 29.07 / 30.40 | 24.68 | 0 / 0 | 24.66 | fall |
+| 12 | xp4 150, xn4 48, xn3 38, xp2 22 | 11.72 | 30.44 / 28.61 | 25.39 | 4.3 / 3.9 | 25.35 | rise, overlap |
+| 13 | xp4 160, xn4 48, xn3 32, xp3 42, xp2 18 | 11.59 | 29.63 / 29.56 | 24.37 | 0 / 0 | 24.69 | holds, but one of 30 mismatch samples reads 23.995 % at ss_cold |
+| 14 | as 13 with xp1 7 | 11.58 | 29.56 / 29.43 | 25.93 | 10.3 / 8.5 | 25.77 | overlap |
+| 15 | as 13 with xp2 19 | 11.61 | 29.59 / 29.51 | 24.77 | 0 / 0 | 24.91 | holds, little gap at ff_hot |
+| 16 | as 13 with xp2 18.5 | 11.60 | 29.61 / 29.53 | 24.58 | 0 / 0 | 24.80 | kept |
+
+Attempt 16 is the present lo_driver, 1.1 mW below the first cut. A wider xn3 turns the output pfet on sooner, so a smaller output stage keeps its rise, but it also advances the rise and widens the pulse. A narrower xp2 delays the rise again and takes the width back, and it is a sensitive trim (about 0.2 % of duty at ss_cold for 0.5 um). The 8 mW budget is not reached by sizing, because about 1 ps of rise at ss_cold is lost for every 10 % taken off the output stage, and the first cut had no rise margin left.
+
+Under the same 30 mismatch samples the kept driver compares with the first cut as follows.
+
+| figure | first cut | attempt 16 |
+|---|---|---|
+| tt: largest I/Q width difference | 3.54 ps | 3.39 ps |
+| tt: largest skew | 2.93 ps | 2.89 ps |
+| tt: irr_db, mean less 3 sigma | 40.4 dB | 42.0 dB |
+| ss_cold: lowest duty | 24.88 % | 24.20 % |
+| ss_cold: largest overlap | 6.2 ps | 0 ps |
+| ss_cold: largest skew | 4.00 ps | 4.32 ps |
+
+The kept driver shows no overlap at ff_hot in any of the 30 samples. Skew at ss_cold exceeds 3.5 ps in both, and the lo_mismatch row is judged at tt only.
 
 ## Bias
 
