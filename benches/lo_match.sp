@@ -37,8 +37,12 @@ cw_lo3 lo3 0 25f
 * turn-on level stays that of the operating point.
 xmix rfp rfn bbip bbin bbqp bbqn lo0 lo1 lo2 lo3 0 mixer
 evcm vcmhold 0 vcm 0 1
+
+* rf through the source's 50 ohm
 rrfp rfp vcmhold 50
 rrfn rfn vcmhold 50
+
+* baseband into a low impedance and ch, as at the tia inputs
 rbbip bbip vcmhold 10
 rbbin bbin vcmhold 10
 rbbqp bbqp vcmhold 10

@@ -38,7 +38,7 @@ In the first cut the output stage took 6.0 mW of the drivers' 12.7 mW at tt, the
 | 15 | as 13 with xp2 19 | 11.61 | 29.59 / 29.51 | 24.77 | 0 / 0 | 24.91 | holds, little gap at ff_hot |
 | 16 | as 13 with xp2 18.5 | 11.60 | 29.61 / 29.53 | 24.58 | 0 / 0 | 24.80 | kept |
 
-Attempt 16 is the present lo_driver, 1.1 mW below the first cut. A wider xn3 turns the output pfet on sooner, so a smaller output stage keeps its rise, but it also advances the rise and widens the pulse. A narrower xp2 delays the rise again and takes the width back, and it is a sensitive trim (about 0.2 % of duty at ss_cold for 0.5 um). The 8 mW budget is not reached by sizing, because about 1 ps of rise at ss_cold is lost for every 10 % taken off the output stage, and the first cut had no rise margin left.
+Attempt 16 is the present lo_driver, 1.1 mW below the first cut. A wider xn3 turns the output pfet on sooner, so a smaller output stage keeps its rise, but it also advances the rise and widens the pulse. A narrower xp2 delays the rise again and takes the width back, and it is a sensitive trim (about 0.2 % of duty at ss_cold for 0.5 um). In the receiver at tt the kept driver gives 26.6 mW in all (27.7 mW before), a gain of 24.13 dB and a lowest duty of 24.73 %, which lo_match reads as 24.76 %. The 8 mW budget is not reached by sizing, because about 1 ps of rise at ss_cold is lost for every 10 % taken off the output stage, and the first cut had no rise margin left.
 
 Under the same 30 mismatch samples the kept driver compares with the first cut as follows.
 
