@@ -104,19 +104,20 @@ def overlap(first, second):
     return total
 
 
-def gates(time, levels, turn_on, figures):
-    start, stop = window(time, WINDOW_S, "lo.dat")
-    periods = WINDOW_S * LO_HZ
-    period = 1 / LO_HZ
-
+def windows(time, levels, turn_on, length, name):
+    start, _ = window(time, length, name)
     intervals, rising = [], []
     for values in levels:
         clipped_time, clipped = clip(time, values, start)
         spans, rises = conduction(clipped_time, clipped, turn_on)
         intervals.append(spans)
         rising.append(rises)
-    widths = [np.sum(spans[:, 1] - spans[:, 0]) / periods for spans in intervals]
+    return intervals, rising
 
+
+def gate_figures(intervals, rising, periods, figures):
+    period = 1 / LO_HZ
+    widths = [np.sum(spans[:, 1] - spans[:, 0]) / periods for spans in intervals]
     figures.add("duty_min_pct", 100 * min(widths) / period)
     figures.add("overlap_ps", 1e12 * max(overlap(intervals[k], intervals[(k + 1) % 4]) for k in range(4)) / periods)
     figures.add("width_diff_ps", 1e12 * max(abs(widths[i] - widths[q]) for i in (0, 2) for q in (1, 3)))
@@ -133,6 +134,11 @@ def gates(time, levels, turn_on, figures):
         spacing = following[after[valid]] - rising[phase][valid]
         deviations.append(abs(np.mean(spacing) - period / 4))
     figures.add("skew_ps", 1e12 * max(deviations))
+
+
+def gates(time, levels, turn_on, figures):
+    intervals, rising = windows(time, levels, turn_on, WINDOW_S, "lo.dat")
+    gate_figures(intervals, rising, WINDOW_S * LO_HZ, figures)
 
 
 def measure(folder):
