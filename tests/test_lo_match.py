@@ -1,6 +1,3 @@
-import shutil
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -17,7 +14,6 @@ EDGE = 40e-12
 FALL_EDGE = 50e-12
 WIDTH = 270e-12
 PS = 1e-12
-CASES = Path(__file__).parent / "cases" / "lo_match"
 
 
 def gate(starts, width, rise=EDGE):
@@ -178,11 +174,8 @@ def test_power_over_whole_periods():
 
 
 @pytest.fixture
-def case(request):
-    folder = CASES / request.node.name.replace("[", "_").rstrip("]")
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    return folder
+def case(tmp_path):
+    return tmp_path
 
 
 def write_bench(folder, write_table, **options):
