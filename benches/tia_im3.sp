@@ -6,8 +6,9 @@ eritia tia two-tone im3, 3 and 5 MHz at two levels 6 dB apart, at 500 and 120 oh
 .param a3 = 0.1 a5 = 0.1
 .param offset_on = 0
 
-* 3 sigma output offset from tia_offset at tt (30 samples), differential
-.param voff = 0.125
+* 3 sigma output offset, the largest of tt, ss_cold and ff_hot in tia_offset
+* (30 samples), rounded up, differential
+.param voff = 0.095
 
 * two-tone source at the vcm level, rs per side
 * the source follows vcm with no coupling capacitor, so nothing but the tia

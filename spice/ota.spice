@@ -1,12 +1,12 @@
 .subckt ota INP INN FFP FFN OUTP OUTN CMO CMI VCM BIASN BIASP VDD VSS
 
 * bias diodes
-xbn BIASN BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 ua reference
-xbp BIASP BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 ua reference
+xbn BIASN BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA reference
+xbp BIASP BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 uA reference
 
 * first stage
 * the pair's well is tied to vdd, so that body effect lifts the tail and leaves vds for the degenerated loads at ff_hot
-xm1t tail1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=1 nf=30 ad=87 as=87 pd=617.4 ps=617.4  $ x75 of biasp, 1.5 ma
+xm1t tail1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=1 nf=30 ad=87 as=87 pd=617.4 ps=617.4  $ x75 of biasp, 1.5 mA
 xm1p o1p INP tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12  $ gm and flicker area, l kept short for the first-stage pole
 xm1n o1n INN tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12
 xm1lp o1p cm1 s1p VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.5 nf=32 ad=72.5 as=72.5 pd=518.56 ps=518.56  $ diode for cm only, lvt and narrow for the first-stage pole
@@ -33,7 +33,7 @@ xm3pp OUTP o2p VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=45 ad=104.4 as=10
 xm3pn OUTN o2n VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=45 ad=104.4 as=104.4 pd=746.1 ps=746.1
 xm3np OUTP g3p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=124 l=0.5 nf=16 ad=35.96 as=35.96 pd=257.28 ps=257.28  $ lvt keeps cmo inside the cmfb pair range, narrow for in-band loop gain
 xm3nn OUTN g3n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=124 l=0.5 nf=16 ad=35.96 as=35.96 pd=257.28 ps=257.28
-xcap g3p o2p sky130_fd_pr__cap_mim_m3_1 w=55 l=55  $ 6 pf, large against the nmos gate and its miller capacitance
+xcap g3p o2p sky130_fd_pr__cap_mim_m3_1 w=55 l=55  $ 6 pF, large against the nmos gate and its miller capacitance
 xcan g3n o2n sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xrbp CMI g3p VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ cmfb to gate, dominant cm pole, 0.6 us with the coupling capacitor
 xrbn CMI g3n VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -44,7 +44,7 @@ xccn o1n fgn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * gff gates follow the lvt threshold, so the pair keeps its vds at ff_hot
 xrfb VDD fref VSS sky130_fd_pr__res_high_po w=0.35 l=25  $ sets the gff sources about 0.5 v below vdd
 xmfb fbias fbias fref fref sky130_fd_pr__pfet_01v8_lvt w=8.3 l=0.5 ad=2.407 as=2.407 pd=17.18 ps=17.18  $ longer than the gff pair for its own vds margin at ff_hot
-xmfbk fbias BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 ua
+xmfbk fbias BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA
 xrcp fgp fbias VSS sky130_fd_pr__res_high_po w=0.35 l=2  $ input high-pass
 xrcn fgn fbias VSS sky130_fd_pr__res_high_po w=0.35 l=2
 xmftp fsp BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=1 nf=11 ad=26.1 as=26.1 pd=186.38 ps=186.38  $ own tail, x22.5 of biasp
@@ -66,7 +66,7 @@ xrsn OUTN cms VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense
 xcsp OUTP cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ sense bypass
 xcsn OUTN cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ sense bypass
 xcvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27  $ vcm is a 40 kohm divider, keep cmo off it
-xmct tailc BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=3 ad=5.8 as=5.8 pd=41.74 ps=41.74  $ 100 ua
+xmct tailc BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=3 ad=5.8 as=5.8 pd=41.74 ps=41.74  $ 100 uA
 xmcs VSS cms tailc tailc sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.74 ps=41.74  $ sense side
 xmcr CMO VCM tailc tailc sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.74 ps=41.74  $ reference side
 xmcd CMO CMO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ weak diode for gain
