@@ -67,8 +67,8 @@ xcsp OUTP cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ sense bypass
 xcsn OUTN cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ sense bypass
 xcvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27  $ vcm is a 40 kohm divider, keep cmo off it
 xmct tailc BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=3 ad=5.8 as=5.8 pd=41.74 ps=41.74  $ 100 uA
-xmcs VSS cms tailc tailc sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.74 ps=41.74  $ sense side
-xmcr CMO VCM tailc tailc sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.74 ps=41.74  $ reference side
+xmcs VSS cms tailc VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.74 ps=41.74  $ sense side, well at vdd so the reference device stays saturated at fs, hot
+xmcr CMO VCM tailc VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.74 ps=41.74  $ reference side
 xmcd CMO CMO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ weak diode for gain
 xmck CMO BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ takes most of the branch current
 

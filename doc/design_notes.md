@@ -85,6 +85,7 @@ The kept driver shows no overlap at ff_hot in any of the 30 samples. Skew at ss_
 | IM3 at 300 mV per tone, 120 Ohm, with the bench's 125 mV offset: -66.9, -68.0 and -66.7 dBc | The output stage's own IM3 is about -42 dBc there and the 1 pF gate coupling capacitor gave the NMOS less than half of the second-stage swing | 6 pF coupling capacitor and a 124 um output NMOS: -68.7, -70.2 and -68.1 dBc. A 260 to 300 um NMOS read 0.7 to 1.3 dB worse, because its gate takes more of the coupled swing and the in-band loop gain falls |
 | Start-up took 1.07 us at ss_cold, and tia_im3's window was not settled | 274 kOhm gate resistors with the 6 pF coupling capacitor, a 1.7 us time constant | 91 kOhm, 0.6 us. Start-up 0.23 to 0.33 us, CM margin 74 deg |
 | CMFB pair wells at VDD lifted the reference device's margin at ff_hot but left the CMFB tail 0.084 V at ss_cold | The tail rose with the pair's threshold | Dropped. The reference device keeps 0.104 V at ff_hot and 0.053 V at ff, 1.7 V, 85 C with low passives |
+| At fs, 1.9 V, 85 C with low passives the outputs settled 23 mV above VCM, so startup never entered its 20 mV band, and the CMFB reference device was 15 mV into triode | The reference device's drain (CMO, the output NMOS gate) sits about 0.15 V above its gate (VCM), which needs a PMOS threshold above 0.15 V, and the lvt device there has 0.14 V | CMFB pair wells at VDD after all. Start-up at that corner 0.30 us, worst headroom 0.024 V (input pair), and the CMFB tail keeps 0.084 V at ss_cold |
 
 ## Output swing
 
