@@ -78,6 +78,15 @@ foreach record im3 im3_half im3_120 im3_120_half im3_120_300 im3_120_300_half
   tran 1n 5u 4u 1n
   let vout = v(outp) - v(outn)
   wrdata {$record}.dat vout
+
+  * lowest output in the 300 mV case with the offset
+  if k = 4
+    let lowest = vecmin(v(outp))
+    if vecmin(v(outn)) < lowest
+      let lowest = vecmin(v(outn))
+    end
+    echo "out_min_120_300_v = $&lowest"
+  end
   let k = k + 1
 end
 .endc

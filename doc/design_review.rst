@@ -107,3 +107,98 @@ The plan was reviewed twice before circuit work, by reading the specification an
      - serious
      - cm_pm_deg takes the smallest margin over 500 Ohm, 120 Ohm and the open input, and the 10 dB target on the positive loop's peak applies at all three.
      - cm_phase_margin row; tests/test_loop.py
+
+Review of the first circuit
+---------------------------
+
+The first circuit was measured against the plan once it converted at every corner, and the plan's budgets were then revised for the drive that the running mixer presents (about 120 Ohm per side). The revised plan was read again by working cases by hand, with no simulation. Findings 20 to 28 come from the measurements, findings 29 to 35 from the second reading of the revised budgets. Each fix below is built, and the run or test named covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 20
+     - tia_im3 measured the decay of its own 10 nF source coupling. Its window began 1.7 time constants after the tones started at 120 Ohm, and the 1 MHz product stayed at -51.8 dBc when the tones fell 10 dB.
+     - serious
+     - The source follows VCM with no coupling capacitor, the window is 4 to 5 us, and each level is run again 6 dB lower. A product that moves less than 9 dB for 6 dB of tone gives no figure.
+     - tia_im3 (im3_slope_db and its partners); tests/test_im3.py with a decaying exponential and a ramp, which fail; a 9 to 10 us window read within 0.25 dB (design notes)
+   * - 21
+     - At 120 Ohm per side the output noise was 310 uV at tt, 55 % of its power from the first-stage loads, whose gm exceeded the input pair's.
+     - serious
+     - Degenerated first-stage loads (gm down by 3), a wider input pair at 1.5 mA, a degenerated second-stage mirror.
+     - tia_noise (vn_120_uv at every corner); the crossed-corner sweep
+   * - 22
+     - The settled IM3 put the cubic optimum near 0.42 V per tone, which swings an output to about 0.09 V, below where the output NMOS saturates.
+     - serious
+     - The 300 mV case is measured with the 3 sigma offset applied, the output NMOS gets its full gate swing through a 6 pF coupling capacitor, and the swing limit is stated per corner.
+     - tia_im3 (im3_120_300_dbc); doc/running_drive.md
+   * - 23
+     - At crossed corners the bandwidth fell to 8.85 to 8.92 MHz with high passives at 85 C and rose to 16.05 MHz with low passives at -40 C, and the DM margin fell to 52.3 and 53.3 deg.
+     - serious
+     - Typical bandwidth 11.75 MHz. Crossings of supply and temperature on a locked corner are rows of the project's own. The rest are recorded by make crossed, and each miss is listed in signoff/pending.
+     - make crossed (doc/sweeps/crossed.txt); project rows in signoff/eritia.toml
+   * - 24
+     - tia_offset printed the magnitude of the offset, so its 3 sigma statistic described a folded distribution.
+     - minor
+     - The signed offset is printed.
+     - output_offset row
+   * - 25
+     - Gff's admittance and the headroom figure read device and net names inside the ota, which an extraction renumbers.
+     - minor
+     - The tia brings Gff's outputs out and tia_loop reads their current at the ports. The headroom figure takes every ota device that carries current, so dummies are left out.
+     - tia_loop (gff_y10_ms); tests/test_headroom.py with an idle dummy
+   * - 26
+     - The receiver printed a gain (259 dB was seen) when its source had no tone at 905 MHz.
+     - minor
+     - The RF bin must hold half of the source's power, or no gain and no image rejection is printed.
+     - tests/test_receiver.py with sources at 900 MHz, 910 MHz and DC
+   * - 27
+     - The receiver's window began 1.6 time constants after the LO started. The gain read about 0.1 dB high and the image rejection (62 to 64 dB) was the start-up transient.
+     - minor
+     - The bench clock starts in phase 0, so the operating point already charges the RF coupling to VCM.
+     - receiver; a 1.2 us run read the gain within 0.002 dB from the 0.4 to 0.6 us window to the 1.0 to 1.2 us window (design notes)
+   * - 28
+     - The documents claimed that every unmet figure was on signoff/pending and named checks that did not exist yet, and the README's figures named no run.
+     - minor
+     - Stretch misses are printed, not listed. Each results table names its commit and command.
+     - README; this table
+   * - 29
+     - 280 uV of noise and -66 dBc at 300 mV per tone give 59.5 dB at 120 Ohm, under the 60 dB target. The 85 C high-passive crossing (419 uV) gives 57.1 dB before distortion.
+     - serious
+     - 230 uV at tt and 260 uV at every locked corner, -68 dBc at 300 mV per tone. The estimate is recorded per corner.
+     - tia_noise and tia_im3 at 120 Ohm; doc/running_drive.md; later the model's sndr_opt row (pending)
+   * - 30
+     - 300 mV per tone takes one output to 0.17 V at ss_cold, and a 60 mV share of the 3 sigma offset takes it to 0.11 V, where the output NMOS leaves saturation.
+     - serious
+     - The 300 mV figure is taken with the 3 sigma offset applied as a DC current into one virtual ground.
+     - tia_im3 (im3_120_300_dbc); make mismatch
+   * - 31
+     - A 58 deg schematic target left about 52.7 deg at a crossing before extraction.
+     - serious
+     - 60 deg at the locked corners and 57 deg at the crossings, on the schematic, with 2 deg budgeted for extraction.
+     - tia_loop at the locked corners; make crossed; the extracted ota row (pending with the layout)
+   * - 32
+     - The bench table gave sndr_opt_db at 500 Ohm and the source-impedance section at 120 Ohm, 8 dB apart.
+     - serious
+     - sndr_opt_db is taken at 120 Ohm per side, with the 500 Ohm value printed beside it.
+     - the model bench (pending)
+   * - 33
+     - The receiver's window reads the gain about 0.1 dB high, against a 1 dB agreement row for the model.
+     - minor
+     - Same fix as finding 27.
+     - receiver
+   * - 34
+     - A typical bandwidth near 12.0 MHz put the -40 C low-passive crossing at 16.45 MHz.
+     - minor
+     - Typical bandwidth 11.75 MHz (Cf trimmed).
+     - bandwidth row; make crossed
+   * - 35
+     - The gain target was given as 23.5 dB in one place and 22.5 dB in another.
+     - minor
+     - 23.0 dB at every corner.
+     - conversion_gain row (the design target is read from its printed figures)
