@@ -51,11 +51,11 @@ xmftp fsp BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=1 nf=11 ad=26.1 as=26.1 p
 xmftn fsn BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=1 nf=11 ad=26.1 as=26.1 pd=186.38 ps=186.38
 xmfp fdp fgp fsp fsp sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7  $ gff pair, moderate inversion so that gm drifts less with temperature
 xmfn fdn fgn fsn fsn sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7
-xcdeg fsp fsn sky130_fd_pr__cap_mim_m3_1 w=51 l=51  $ capacitive degeneration, balances the margin at ss_cold and ff_hot
+xcdeg fsp fsn sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ capacitive degeneration, small for the gff admittance at ss_cold
 xmflp fdp cmf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=288 l=0.5 nf=36 ad=83.52 as=83.52 pd=596.88 ps=596.88  $ diode for cm only
 xmfln fdn cmf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=288 l=0.5 nf=36 ad=83.52 as=83.52 pd=596.88 ps=596.88
-xrfp fdp cmf VSS sky130_fd_pr__res_high_po w=1.41 l=6.6  $ low, sets the output high-pass
-xrfn fdn cmf VSS sky130_fd_pr__res_high_po w=1.41 l=6.6
+xrfp fdp cmf VSS sky130_fd_pr__res_high_po w=1.41 l=5  $ low, sets the output high-pass above the band
+xrfn fdn cmf VSS sky130_fd_pr__res_high_po w=1.41 l=5
 * outputs crossed so that the local loop is negative for the differential mode
 xcop fdn FFP sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ series output, small enough for the gff admittance
 xcon fdp FFN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -104,7 +104,7 @@ cb_ffp FFP VSS 125f
 cb_ffn FFN VSS 125f
 cb_fgp fgp VSS 24f
 cb_fgn fgn VSS 24f
-cb_fsn fsn VSS 130f
+cb_fsn fsn VSS 101f
 cb_o2p o2p VSS 151f
 cb_o2n o2n VSS 151f
 cb_cms cms VSS 10f

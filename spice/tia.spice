@@ -9,23 +9,24 @@ xcfp OUTP VGP sky130_fd_pr__cap_mim_m3_1 w=54.75 l=54.75  $ 11.75 MHz at tt, tri
 xcfn OUTN VGN sky130_fd_pr__cap_mim_m3_1 w=54.75 l=54.75  $ 11.75 MHz at tt, trimmed in simulation
 
 * virtual-ground shunt with the stability zero
-xcsp VGP zp sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ 20 pF, widens the flat rz region
-xcsn VGN zn sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ 20 pF, widens the flat rz region
-xrzp zp VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3  $ about 240 Ohm, zero near 33 MHz
-xrzn zn VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3  $ about 240 Ohm, zero near 33 MHz
+* rz is placed on the virtual-ground side so that the bottom plate of cs sits at vss and does not shunt rz
+xrzp VGP zp VSS sky130_fd_pr__res_high_po w=6.4 l=3  $ about 215 Ohm, zero near 22 MHz
+xrzn VGN zn VSS sky130_fd_pr__res_high_po w=6.4 l=3  $ about 215 Ohm, zero near 22 MHz
+xcsp zp VSS sky130_fd_pr__cap_mim_m3_1 w=130 l=130  $ 34 pF, widens the flat rz region for the hot corners
+xcsn zn VSS sky130_fd_pr__cap_mim_m3_1 w=130 l=130  $ 34 pF, widens the flat rz region for the hot corners
 
 * lo harmonic return
-xchp VGP VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39  $ 3 pF
-xchn VGN VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39  $ 3 pF
+xchp VGP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 1.9 pF, more shunts the loop at ff_hot
+xchn VGN VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 1.9 pF, more shunts the loop at ff_hot
 
 * wire load estimate
 cw_vgp VGP VSS 40f
 cw_vgn VGN VSS 40f
 cw_outp OUTP VSS 30f
 cw_outn OUTN VSS 30f
+cw_zp zp VSS 20f
+cw_zn zn VSS 20f
 * mim bottom plates, about 0.05 ff/um2
 cb_vgp VGP VSS 150f
 cb_vgn VGN VSS 150f
-cb_zp zp VSS 500f
-cb_zn zn VSS 500f
 .ends tia
