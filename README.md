@@ -18,43 +18,70 @@ eritia has no synthesised logic. Every block is a hand-written SPICE subcircuit 
 
 ## Results
 
-All figures below come from one `signoff run signoff/eritia.toml` on the schematic netlists (no block is drawn yet), at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low). Noise figures are .noise estimates on one TIA, because .noise cannot see noise that the mixer folds down. The worst corner is given where a row holds at every corner.
+Every figure below comes from the schematic netlists (no block is drawn yet), in one `signoff run signoff/eritia.toml` at commit 47c31c4, at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low). Noise figures are .noise estimates on one TIA, because .noise cannot see noise that the mixer folds down.
 
-| row | limit | tt | ss_cold | ff_hot | source |
-|---|---|---|---|---|---|
-| conversion gain (receiver.gain_db) | 22 to 32 dB | 24.1 | 24.6 | 23.0 | schematic |
-| image rejection (receiver.irr_db) | 30 dB or more | 64.0 | 59.7 | 67.8 | schematic |
-| total power (receiver.power_mw) | 40 mW or less at tt | 27.7 | 24.0 | 31.9 | schematic |
-| IM3 at 500 Ohm (tia_im3.im3_dbc) | -50 dBc or less | -62.9 | -62.7 | -63.2 | schematic |
-| DM phase margin (tia_loop.dm_pm_deg) | 55 deg or more | 69.7 | 58.6 | 56.2 | schematic |
-| CM phase margin (tia_loop.cm_pm_deg) | 50 deg or more | 61.9 | 57.7 | 65.9 | schematic |
-| -3 dB bandwidth (tia_ac.bw_mhz) | 9 to 16 MHz | 11.71 | 9.42 | 15.21 | schematic |
-| output noise 0.1 to 10 MHz (tia_noise.vn_uv) | 150 uV or less at tt | 119.6 | 106.1 | 126.4 | schematic, .noise estimate |
-| start-up (startup.settle_us) | 2 us or less | 0.02 | 0.07 | 0.09 | schematic |
-| output offset, 3 sigma of 30 samples (tia_offset.offset_mv) | 20 mV (stretch) | 104.6 | | | schematic, missed |
-| optimum SNDR (model.sndr_opt_db) | 58 dB or more | | | | model not built |
-| model gain error (receiver.model_gain_error_db) | 1 dB or less | | | | model not built |
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| conversion gain (receiver.gain_db) | 22 to 32 dB | 23.98 | 24.26 | 23.07 |
+| image rejection (receiver.irr_db) | 30 dB or more | 93.6 | 92.6 | 94.5 |
+| total power (receiver.power_mw) | 40 mW or less at tt | 26.89 | 23.67 | 30.33 |
+| IM3 at 500 Ohm, 250 mV per tone (tia_im3.im3_dbc) | -50 dBc or less | -83.4 | -85.7 | -82.2 |
+| DM phase margin (tia_loop.dm_pm_deg) | 55 deg or more | 75.5 | 66.0 | 64.2 |
+| CM phase margin (tia_loop.cm_pm_deg) | 50 deg or more | 76.3 | 74.4 | 76.9 |
+| -3 dB bandwidth (tia_ac.bw_mhz) | 9 to 16 MHz | 11.78 | 9.46 | 15.30 |
+| output noise 0.1 to 10 MHz (tia_noise.vn_uv) | 150 uV or less at tt | 96.1 | 87.5 | 100.3 |
+| start-up (startup.settle_us) | 2 us or less | 0.19 | 0.31 | 0.32 |
+| optimum SNDR (model.sndr_opt_db) | 58 dB or more | | | |
+| model gain error (receiver.model_gain_error_db) | 1 dB or less | | | |
 
-The noise row binds at tt only. At the other corners the figure is held to the 125 uV design target as a stretch row, which ff_hot misses by 1.4 uV.
+The model is not built, so its two rows print no figure and stand in signoff/pending. The project adds rows of its own in the same run:
+
+| row | limit | result |
+|---|---|---|
+| lo_mismatch (lo_match.irr_db, 3 sigma of 30 samples at tt) | 30 dB or more | 42.0 dB |
+| dm_phase_margin_crossed (1.7 and 1.9 V, -40 and 85 C on every locked corner) | 55 deg or more | 60.3 deg worst (ff, 1.7 V, 85 C) |
+| cm_phase_margin_crossed | 50 deg or more | 73.8 deg worst |
+| startup_crossed | 2 us or less | 0.37 us worst |
+| im3_crossed | -50 dBc or less | -74.4 dBc worst |
+
+Stretch rows are printed by the run and gate nothing. Of these, the output offset is missed: -86.1 to 81.4 mV at 3 sigma of 30 samples at tt, untrimmed, against 20 mV (the stage offsets reach the output with a DC noise gain of about 22 when the inputs are joined by 240 Ohm). The others are met: IM3 at 500 Ohm under -60 dBc, noise under 125 uV at every corner, noise at 120 Ohm per side under 260 uV (193.7 to 245.3 uV), and IM3 at 120 Ohm and 300 mV per tone with the 3 sigma offset under -68 dBc (-70.9 to -68.1 dBc).
 
 Design figures from the same run:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| switch conduction at VCM + Vth, lowest phase (receiver.duty_min_pct) | 24.4 % | 25.2 % | 24.1 % |
-| I/Q overlap at VCM + Vth (receiver.overlap_ps) | 0 ps | 2.0 ps | 0 ps |
+| switch conduction at VCM + Vth, lowest phase (receiver.duty_min_pct) | 24.7 % | 24.6 % | 24.8 % |
+| I/Q overlap at VCM + Vth (receiver.overlap_ps) | 0 ps | 0 ps | 0 ps |
 | VCM (receiver.vcm_v) | 0.500 V | 0.472 V | 0.528 V |
-| DM phase margin at 500 / 120 Ohm / open | 74.4 / 69.7 / 60.8 deg | 58.6 / 90.6 / 49.6 deg | 56.2 / 61.6 / 55.4 deg |
-| DM loop gain at 7 MHz, 500 Ohm (tia_loop.dm_t7_db) | 37.6 dB | 39.7 dB | 35.1 dB |
-| peak CM return ratio at the virtual ground (tia_loop.cm_peak_db) | -23.1 dB | -19.4 dB | -25.3 dB |
-| CMFB loop gain at 1 kHz (tia_loop.cmfb_dc_db) | 34.9 dB | 37.6 dB | 32.5 dB |
-| Gff admittance at 10 MHz (tia_loop.gff_y10_ms) | 0.18 mS | 0.36 mS | 0.19 mS |
-| worst VDS - VDSAT in the ota (tia_ac.vds_margin_v) | 0.21 V (Gff tail) | 0.15 V (CMFB tail) | 0.09 V (Gff bias diode) |
-| bandwidth at 120 Ohm (tia_ac.bw_120_mhz) | 10.7 MHz | 8.7 MHz | 13.7 MHz |
-| IM3 at 120 Ohm (tia_im3.im3_120_dbc) | -51.6 dBc | -51.4 dBc | -51.8 dBc |
-| noise at 120 Ohm (tia_noise.vn_120_uv) | 310 uV | | |
+| DM phase margin at 500 Ohm / 120 Ohm / open input | 84.2 / 75.5 / 70.0 deg | 66.0 / 99.4 / 56.2 deg | 64.2 / 66.5 / 63.8 deg |
+| DM loop gain at 7 MHz, 500 Ohm (tia_loop.dm_t7_db) | 36.7 dB | 38.0 dB | 35.5 dB |
+| peak CM return ratio at the virtual ground (tia_loop.cm_peak_db) | -14.4 dB | -10.9 dB | -17.4 dB |
+| CMFB loop gain at 1 kHz (tia_loop.cmfb_dc_db) | 36.2 dB | 38.1 dB | 34.6 dB |
+| Gff admittance at 10 MHz (tia_loop.gff_y10_ms) | 0.16 mS | 0.28 mS | 0.18 mS |
+| worst VDS - VDSAT in the ota (tia_ac.vds_margin_v) | 0.225 V | 0.084 V (CMFB tail) | 0.125 V |
+| bandwidth at 120 Ohm (tia_ac.bw_120_mhz) | 10.80 MHz | 8.76 MHz | 13.84 MHz |
+| noise at 120 Ohm (tia_noise.vn_120_uv) | 223.2 uV | 193.7 uV | 245.3 uV |
+| IM3 at 120 Ohm, 250 mV per tone (tia_im3.im3_120_dbc) | -74.8 dBc | -77.2 dBc | -73.3 dBc |
+| IM3 at 120 Ohm, 300 mV per tone, 3 sigma offset (tia_im3.im3_120_300_dbc) | -69.1 dBc | -70.9 dBc | -68.1 dBc |
+| IM3 change for 6 dB of tone, 500 Ohm / 120 Ohm 300 mV (im3_slope_db) | 14.1 / 15.5 dB | 14.2 / 15.9 dB | 14.0 / 15.2 dB |
 
-Every figure not yet met, and every part of the specification not yet built, is listed in signoff/pending. The design's failures and their fixes are kept in doc/design_notes.md, and the review of the plan in doc/design_review.rst.
+Each IM3 figure is printed only when its product moves 9 dB or more for 6 dB of tone level, so a settling step or drift cannot pass as distortion. The products move 14 to 16 dB rather than 12, because fifth-order terms (which land on the same bins) begin where the output NMOS nears the edge of saturation. The TIA at the receiver's own drive, its swing and an SNDR estimate per corner are in doc/running_drive.md.
+
+The four LO drivers take 11.6 mW at tt (lo_match.lo_power_mw, 9.9 mW at ss_cold, 13.7 mW at ff_hot), against an 8 mW design budget that sizing alone cannot reach (doc/design_notes.md).
+
+## Recorded sweeps
+
+These run outside CI and write their output, failures included, to doc/sweeps/. Each record names the commit that made it.
+
+| target | what it runs | record |
+|---|---|---|
+| make crossed | tia_ac, tia_loop, tia_noise, tia_im3, startup and lo_match at 14 crossings of process (tt, ss, ff, sf, fs), supply, temperature and passive corner (sweeps/crossed.toml) | doc/sweeps/crossed.txt |
+| make crossed-receiver | the receiver at the four crossings that bind the LO drivers and the gain | doc/sweeps/crossed_receiver.txt |
+| make mismatch | tia_loop and tia_im3 at tt under 10 mismatch samples (sweeps/mismatch.toml) | doc/sweeps/mismatch.txt |
+
+What the crossings show, and which of them became rows, is in doc/crossed_corners.md.
+
+Every row that is not met and every part of the specification not yet built is listed in signoff/pending, which CI prints. Stretch rows that are missed are printed by the run, not listed. The design's failures and their fixes are kept in doc/design_notes.md, and the review of the plan in doc/design_review.rst.
 
 ## Set-up
 
@@ -74,10 +101,10 @@ make test     # measurement tests, then signoff run on each configuration in sig
 | cell | file | contents |
 |---|---|---|
 | mixer | spice/mixer.spice | 8 nfet_01v8 switches of 150 um / 0.15 um. Phase k connects RFP to path k and RFN to path k+2 |
-| lo_driver | spice/lo_driver.spice | four-inverter chain from one bench phase to the two switch gates of that phase |
-| ota | spice/ota.spice | lvt PMOS input stage, NMOS second stage, class-AB output, Gff with its three high-pass orders, CMFB |
+| lo_driver | spice/lo_driver.spice | four-inverter chain from one bench phase to the two switch gates of that phase, 11.6 mW for all four at tt |
+| ota | spice/ota.spice | lvt PMOS input pair at 1.5 mA with source-degenerated NMOS loads, degenerated NMOS second stage, class-AB output with the NMOS gate driven from the CMFB and AC-coupled to the second stage, Gff with its three high-pass orders, CMFB |
 | bias | spice/bias.spice | mirrors of the 10 uA reference to 20 uA lines for each OTA, and VCM as 5/18 of VDD |
-| tia | spice/tia.spice | ota with Rf, Cf, Cs with Rz, and Ch per side |
+| tia | spice/tia.spice | ota with Rf (2.5 kOhm), Cf (about 6 pF), Rz in series with Cs (34 pF) and Ch (1.9 pF) per side |
 | eritia | spice/eritia.spice | mixer, four lo_driver, bias, two tia |
 
 ## Ports of eritia
@@ -93,18 +120,19 @@ make test     # measurement tests, then signoff run on each configuration in sig
 
 With this phase order a tone above the LO puts Q 90 degrees ahead of I, so the wanted tone lies at -5 MHz in I + jQ and its image at +5 MHz.
 
-The tia cell brings out the OTA's input-pair gates (GP, GN) apart from the virtual grounds (VGP, VGN), and the CMFB output (CMO) apart from the control input it steers (CMI). Every user joins each pair, and only the tia_loop bench keeps them apart to inject in series with the gates and at the CMFB control node.
+The tia cell brings out the OTA's input-pair gates (GP, GN) and Gff's outputs (FFP, FFN) apart from the virtual grounds (VGP, VGN), and the CMFB output (CMO) apart from the control input it steers (CMI). Every user joins them. Only the tia_loop bench keeps them apart, to inject in series with the gates and at the CMFB control node, and to read Gff's current through 0 V probes, which an extracted ota keeps.
 
 ## Benches
 
 | bench | what it runs | figures |
 |---|---|---|
-| receiver | whole circuit, 0.6 us transient with the last 0.2 us measured, 905 MHz tone from a 100 Ohm source | gain_db, irr_db, power_mw, duty_min_pct, overlap_ps, width_diff_ps, skew_ps |
+| receiver | whole circuit, 0.6 us transient with the last 0.2 us measured, 905 MHz tone from a 100 Ohm source. The clock starts in phase 0, so the operating point already holds the RF coupling at VCM | gain_db, irr_db, power_mw, duty_min_pct, overlap_ps, width_diff_ps, skew_ps |
 | tia_ac | operating point, then AC transimpedance at 500 and 120 Ohm per side | bw_mhz, bw_120_mhz, vds_margin_v |
 | tia_loop | double injection in series with the gates and at the CMFB control node, at 500 Ohm, 120 Ohm and open input | dm_pm_deg, cm_pm_deg, margins per case, gff_y10_ms |
 | tia_noise | .noise from 0.1 to 10 MHz at 500 and 120 Ohm per side | vn_uv, vn_120_uv |
-| tia_im3 | tones at 3 and 5 MHz scaled to 250 mV each at the output, 2 us settling, 1 us coherent window | im3_dbc, im3_120_dbc |
+| tia_im3 | tones at 3 and 5 MHz from a source that follows VCM with no coupling capacitor, 4 us settling, 1 us coherent window, each level run again 6 dB lower: 250 mV per tone at 500 and 120 Ohm, and 300 mV at 120 Ohm with the 3 sigma offset current | im3_dbc, im3_120_dbc, im3_120_300_dbc, their slopes, out_min_120_300_v |
 | startup | supply ramp of 1 us with the LO stopped, 6 us run | settle_us |
-| tia_offset | operating point under 30 mismatch samples, inputs joined by 240 Ohm | offset_mv |
+| tia_offset | operating point under 30 mismatch samples, inputs joined by 240 Ohm | offset_mv, signed |
+| lo_match | the four LO drivers into the mixer's gates, 3 LO periods to settle and 4 measured, 30 mismatch samples | irr_db that the conduction windows allow, width_diff_ps, skew_ps, duty_min_pct, overlap_ps, rise_ps, fall_ps, lo_power_mw |
 
 Every output carries 2 pF per side and 10 kOhm differential. The measurement scripts in measure/ read the data that the decks write, and tests/ holds their tests. A planted fault in tests/faults/ (Gff's outputs wired straight) must fail the differential phase margin.

@@ -113,7 +113,7 @@ Cs is the only knob that lifts the hot corners without costing the cold ones, be
 | C2 of 40 um with Cs of 120 um and Ch of 35 um gave 64.0 deg at ss_cold and 58.5 deg at the worst crossed corner, but -67.0 dBc at 300 mV per tone, 120 Ohm, at ff_hot | The lower second-stage pole alone takes 1.1 to 1.2 dB of loop gain at 7 MHz | C2 unchanged at 35 um |
 | Cs of 39 pF (140 um) gave -67.97 dBc at 300 mV per tone, 120 Ohm, at ff_hot | Cs lowers the feedback factor at 7 MHz, 1.7 dB of loop gain at 500 Ohm | 34 pF (130 um), -68.09 dBc |
 | The netlist read 1.2 to 1.7 deg below the scan at the hot corners once the bottom-plate estimate was scaled to the larger Cs | The bottom plate of Cs sat on the Rz node and shunted Rz | Rz and Cs swapped, bottom plate at VSS. The hot corners gained 3 to 4 deg |
-| A 130 or 240 Ohm resistor in series with the degeneration capacitor, meant to steady Gff's gm against temperature, cost 3 to 14 deg at every corner | It takes away the degeneration's phase lead near the crossover | Dropped |
+| A 130 or 240 Ohm resistor in series with the degeneration capacitor, meant to steady Gff's gm against temperature, cost 3 to 14 deg at every corner | It takes away the phase that the degeneration adds near the crossover | Dropped |
 
 The larger Cs raises the noise gain near 10 MHz and lowers the in-band loop gain. Against the earlier sizes the output noise rises by about 3 uV at 500 Ohm and 120 Ohm, and IM3 at 300 mV per tone, 120 Ohm, by 0.3 to 0.5 dB at the locked corners. No bias current was changed. In the receiver at tt the power reads 26.89 mW against 26.90 mW, and the gain 23.98 dB against 24.14 dB. The smaller Ch, which returns less of the mixer's harmonic current, is the likely cause, but this was not isolated in simulation.
 
