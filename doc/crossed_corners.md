@@ -1,6 +1,6 @@
 # Crossed corners
 
-The lock holds three corners: tt, ss_cold (ss, 1.7 V, -40 C, high passives) and ff_hot (ff, 1.9 V, 85 C, low passives). The specification's ranges allow other pairings, so each block's shortest benches also run at 14 crossings of process (tt, ss, ff, sf, fs), supply, temperature and passive corner, listed in sweeps/crossed.toml. `make crossed` runs tia_ac, tia_loop, tia_noise, tia_im3, startup and lo_match there, and `make crossed-receiver` runs the receiver at the four crossings that bind the LO drivers and the gain. Their whole output, failures included, is kept in doc/sweeps/crossed.txt and doc/sweeps/crossed_receiver.txt. The figures below come from those records, made at commit 47c31c4 on the schematic.
+The lock holds three corners: tt, ss_cold (ss, 1.7 V, -40 C, high passives) and ff_hot (ff, 1.9 V, 85 C, low passives). The specification's ranges allow other pairings, so each block's shortest benches also run at 14 crossings of process (tt, ss, ff, sf, fs), supply, temperature and passive corner, listed in sweeps/crossed.toml. `make crossed` runs tia_ac, tia_loop, tia_noise, tia_im3, startup and lo_match there, and `make crossed-receiver` runs the receiver at the four crossings that bind the LO drivers and the gain. Their whole output, failures included, is kept in doc/sweeps/crossed.txt and doc/sweeps/crossed_receiver.txt. The figures below come from those records, made at commit 70528e6 on the schematic.
 
 ## Rows of the project's own
 
