@@ -18,7 +18,7 @@ eritia has no synthesised logic. Every block is a hand-written SPICE subcircuit 
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), in one `signoff run signoff/eritia.toml` at commit 47c31c4, at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low). Noise figures are .noise estimates on one TIA, because .noise cannot see noise that the mixer folds down.
+Every figure below comes from the schematic netlists (no block is drawn yet), in one `signoff run signoff/eritia.toml` at commit 43a76dc, at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low). Noise figures are .noise estimates on one TIA, because .noise cannot see noise that the mixer folds down.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

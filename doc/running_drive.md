@@ -4,7 +4,7 @@ In the receiver each baseband side reaches the 100 Ohm source through two switch
 
 ## Figures at 120 Ohm per side
 
-All figures are from the schematic, in `signoff run signoff/eritia.toml` at commit 47c31c4 (tia_noise and tia_im3). Noise is a .noise estimate integrated from 0.1 to 10 MHz. The 300 mV case carries the 3 sigma output offset (95 mV differential, the largest of the three locked corners in tia_offset) as a DC current into one virtual ground, which moves one output toward VSS by 47.5 mV.
+All figures are from the schematic, in `signoff run signoff/eritia.toml` at commit 43a76dc (tia_noise and tia_im3). Noise is a .noise estimate integrated from 0.1 to 10 MHz. The 300 mV case carries the 3 sigma output offset (95 mV differential, the largest of the three locked corners in tia_offset) as a DC current into one virtual ground, which moves one output toward VSS by 47.5 mV.
 
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
