@@ -155,6 +155,10 @@ These design targets are missed on the schematic. Each attempt is listed with th
 |---|---|---|
 | Output offset 3 sigma of 20 mV at tt | 81.4 mV (30 samples, signed) | The input pair sets most of it. A pair of four times the area read 29 mV of sigma against 55 mV (magnitudes), and L = 0.5 and 0.7 um read 62 and 57 mV, but both longer pairs lost the loop (see above) |
 | Third-order slope at 300 mV per tone, 120 Ohm | 15.2 to 16.0 dB per 6 dB | The product is read anyway. At the lowest peak the output NMOS keeps 43 to 51 mV of VDS above VDSAT, so fifth-order terms start there |
+| Gain of 23.0 dB at every corner, crossings included | 22.61 dB at ff, 1.7 V, 85 C with low passives (make crossed-receiver); 23.07 dB at ff_hot | Not attempted. Ch fell from 3 to 1.9 pF for the DM margin at the hot corners, which took about 0.16 dB of gain at tt. The row's 22 dB holds |
+| VDS - VDSAT of 0.1 V in the ota | 0.084 V at ss_cold (CMFB tail), 0.024 V at fs, 1.9 V, 85 C, low passives (input pair) | The CMFB wells at VDD cost the tail its margin at ss_cold. With the pair's wells at their sources instead, start-up failed at fs, 1.9 V, 85 C (see above) |
+| No LO overlap and 24 % conduction at the skew crossings | 3.4 ps of overlap at sf, 1.7 V, -40 C, high passives (7.2 ps under mismatch), 23.7 % at fs, 1.7 V, -40 C under mismatch | Not attempted. The targets are set at ss_cold and ff_hot, where they hold. The pulse width follows the balance of NMOS and PMOS, which the skew corners move, and gain and image rejection hold there |
+| IM3 at 300 mV per tone of -68 dBc under mismatch | 2 of 10 samples above -68 dBc at tt (worst -67.5 dBc, make mismatch) | Not attempted. Each sample adds its own offset to the 3 sigma offset that the bench applies, so the case counts the offset twice |
 
 ## Benches
 
