@@ -67,7 +67,7 @@ Design figures from the same run:
 
 Each IM3 figure is printed only when its product moves 9 dB or more for 6 dB of tone level, so a settling step or drift cannot pass as distortion. The products move 14 to 16 dB rather than 12, because fifth-order terms (which land on the same bins) begin where the output NMOS nears the edge of saturation. The TIA at the receiver's own drive, its swing and an SNDR estimate per corner are in doc/running_drive.md.
 
-The four LO drivers take 11.6 mW at tt (lo_match.lo_power_mw, 9.9 mW at ss_cold, 13.7 mW at ff_hot), against an 8 mW design budget that sizing alone cannot reach (doc/design_notes.md).
+The four LO drivers take 11.6 mW at tt (lo_match.lo_power_mw in the same run), and 9.9 mW at ss_cold and 13.7 mW at ff_hot in `signoff sim signoff/eritia.toml lo_match --samples 0` at those corners, against an 8 mW design budget that sizing alone cannot reach (doc/design_notes.md).
 
 ## Recorded sweeps
 
