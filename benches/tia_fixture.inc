@@ -1,4 +1,5 @@
 * supply, reference current and bias for one tia
+.include spice/bias.spice
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 riref vdd iref 10meg

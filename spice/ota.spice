@@ -13,8 +13,8 @@ xm1lp o1p cm1 s1p VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.5 nf=32 ad=72.5 as=7
 xm1ln o1n cm1 s1n VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.5 nf=32 ad=72.5 as=72.5 pd=518.56 ps=518.56
 xrdp s1p VSS VSS sky130_fd_pr__res_high_po w=15 l=6.2  $ about 160 ohm, load gm down by 3 for noise, wide for matching
 xrdn s1n VSS VSS sky130_fd_pr__res_high_po w=15 l=6.2
-xr1p o1p cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense, high against dm gain
-xr1n o1n cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=44
+xr1p o1p cm1 VSS sky130_fd_pr__res_high_po_0p35 l=44  $ cm sense, high against dm gain
+xr1n o1n cm1 VSS sky130_fd_pr__res_high_po_0p35 l=44
 
 * second stage, a degenerated mirror of the first-stage loads
 xm2p o2p o1p s2p VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=8 ad=14.5 as=14.5 pd=104.64 ps=104.64  $ x1/5 of the first-stage load
@@ -23,10 +23,10 @@ xr2dp s2p VSS VSS sky130_fd_pr__res_high_po w=3 l=6.2  $ x5 of the load degenera
 xr2dn s2n VSS VSS sky130_fd_pr__res_high_po w=3 l=6.2
 xm2lp o2p cm2 VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.35 nf=8 ad=17.4 as=17.4 pd=125.2 ps=125.2  $ diode for cm only
 xm2ln o2n cm2 VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.35 nf=8 ad=17.4 as=17.4 pd=125.2 ps=125.2
-xr2p o2p cm2 VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense
-xr2n o2n cm2 VSS sky130_fd_pr__res_high_po w=0.35 l=44
-xc2p o2p VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ second-stage pole
-xc2n o2n VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xr2p o2p cm2 VSS sky130_fd_pr__res_high_po_0p35 l=44  $ cm sense
+xr2n o2n cm2 VSS sky130_fd_pr__res_high_po_0p35 l=44
+xc2p o2p VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33  $ second-stage pole
+xc2n o2n VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 
 * class-ab output, nmos gates from cmfb with the signal ac-coupled
 xm3pp OUTP o2p VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=45 ad=104.4 as=104.4 pd=746.1 ps=746.1  $ x6 of the second-stage load
@@ -35,34 +35,34 @@ xm3np OUTP g3p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=124 l=0.5 nf=16 ad=35.96 as
 xm3nn OUTN g3n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=124 l=0.5 nf=16 ad=35.96 as=35.96 pd=257.28 ps=257.28
 xcap g3p o2p sky130_fd_pr__cap_mim_m3_1 w=55 l=55  $ 6 pF, large against the nmos gate and its miller capacitance
 xcan g3n o2n sky130_fd_pr__cap_mim_m3_1 w=55 l=55
-xrbp CMI g3p VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ cmfb to gate, dominant cm pole, 0.6 us with the coupling capacitor
-xrbn CMI g3n VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrbp CMI g3p VSS sky130_fd_pr__res_high_po_0p35 l=100  $ cmfb to gate, dominant cm pole, 0.6 us with the coupling capacitor
+xrbn CMI g3n VSS sky130_fd_pr__res_high_po_0p35 l=100
 
 * feed-forward transconductor into the virtual ground
 xccp o1p fgp sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ input high-pass
 xccn o1n fgn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * gff gates follow the lvt threshold, so the pair keeps its vds at ff_hot
-xrfb VDD fref VSS sky130_fd_pr__res_high_po w=0.35 l=25  $ sets the gff sources about 0.5 v below vdd
+xrfb VDD fref VSS sky130_fd_pr__res_high_po_0p35 l=25  $ sets the gff sources about 0.5 v below vdd
 xmfb fbias fbias fref fref sky130_fd_pr__pfet_01v8_lvt w=8.3 l=0.5 ad=2.407 as=2.407 pd=17.18 ps=17.18  $ longer than the gff pair for its own vds margin at ff_hot
 xmfbk fbias BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA
-xrcp fgp fbias VSS sky130_fd_pr__res_high_po w=0.35 l=2  $ input high-pass
-xrcn fgn fbias VSS sky130_fd_pr__res_high_po w=0.35 l=2
+xrcp fgp fbias VSS sky130_fd_pr__res_high_po_0p35 l=2  $ input high-pass
+xrcn fgn fbias VSS sky130_fd_pr__res_high_po_0p35 l=2
 xmftp fsp BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=1 nf=11 ad=26.1 as=26.1 pd=186.38 ps=186.38  $ own tail, x22.5 of biasp
 xmftn fsn BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=1 nf=11 ad=26.1 as=26.1 pd=186.38 ps=186.38
-xmfp fdp fgp fsp fsp sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7  $ gff pair, moderate inversion so that gm drifts less with temperature
-xmfn fdn fgn fsn fsn sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7
+xmfp fdp fgp fsp fsp sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=16 ad=34.8 as=34.8 pd=248.7 ps=248.7  $ gff pair, moderate inversion so that gm drifts less with temperature
+xmfn fdn fgn fsn fsn sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=16 ad=34.8 as=34.8 pd=248.7 ps=248.7
 xcdeg fsp fsn sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ capacitive degeneration, small for the gff admittance at ss_cold
 xmflp fdp cmf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=288 l=0.5 nf=36 ad=83.52 as=83.52 pd=596.88 ps=596.88  $ diode for cm only
 xmfln fdn cmf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=288 l=0.5 nf=36 ad=83.52 as=83.52 pd=596.88 ps=596.88
-xrfp fdp cmf VSS sky130_fd_pr__res_high_po w=1.41 l=5  $ low, sets the output high-pass above the band
-xrfn fdn cmf VSS sky130_fd_pr__res_high_po w=1.41 l=5
+xrfp fdp cmf VSS sky130_fd_pr__res_high_po_1p41 l=5  $ low, sets the output high-pass above the band
+xrfn fdn cmf VSS sky130_fd_pr__res_high_po_1p41 l=5
 * outputs crossed so that the local loop is negative for the differential mode
 xcop fdn FFP sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ series output, small enough for the gff admittance
 xcon fdp FFN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * cmfb
-xrsp OUTP cms VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense
-xrsn OUTN cms VSS sky130_fd_pr__res_high_po w=0.35 l=44  $ cm sense
+xrsp OUTP cms VSS sky130_fd_pr__res_high_po_0p35 l=44  $ cm sense
+xrsn OUTN cms VSS sky130_fd_pr__res_high_po_0p35 l=44  $ cm sense
 xcsp OUTP cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ sense bypass
 xcsn OUTN cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ sense bypass
 xcvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27  $ vcm is a 40 kohm divider, keep cmo off it
@@ -72,40 +72,4 @@ xmcr CMO VCM tailc VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=3 ad=5.8 as=5.8
 xmcd CMO CMO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ weak diode for gain
 xmck CMO BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ takes most of the branch current
 
-* wire load estimate
-cw_o1p o1p VSS 20f
-cw_o1n o1n VSS 20f
-cw_s1p s1p VSS 10f
-cw_s1n s1n VSS 10f
-cw_s2p s2p VSS 5f
-cw_s2n s2n VSS 5f
-cw_o2p o2p VSS 15f
-cw_o2n o2n VSS 15f
-cw_outp OUTP VSS 30f
-cw_outn OUTN VSS 30f
-cw_inp INP VSS 20f
-cw_inn INN VSS 20f
-cw_ffp FFP VSS 20f
-cw_ffn FFN VSS 20f
-cw_fdp fdp VSS 15f
-cw_fdn fdn VSS 15f
-cw_fgp fgp VSS 10f
-cw_fgn fgn VSS 10f
-cw_fsp fsp VSS 15f
-cw_fsn fsn VSS 15f
-cw_fbias fbias VSS 10f
-cw_g3p g3p VSS 10f
-cw_g3n g3n VSS 10f
-cw_tail1 tail1 VSS 20f
-cw_cmo CMO VSS 10f
-cw_cms cms VSS 10f
-* mim bottom plates, about 0.05 ff/um2
-cb_ffp FFP VSS 125f
-cb_ffn FFN VSS 125f
-cb_fgp fgp VSS 24f
-cb_fgn fgn VSS 24f
-cb_fsn fsn VSS 101f
-cb_o2p o2p VSS 151f
-cb_o2n o2n VSS 151f
-cb_cms cms VSS 10f
 .ends ota

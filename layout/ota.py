@@ -1,0 +1,461 @@
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
+    "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20), "rpm": (86, 20),
+    "polyres": (66, 13), "m3pin": (70, 16), "m3txt": (70, 5),
+}
+
+# rows from the bottom; each island or segment names schematic instances
+# a flipped row is drawn mirrored, so that its drains face the row below
+# pair: abba units of two fingers, shared tail, tail-tied dummies at both ends
+# gff: a | bb | a, each half in the well of its own source
+# loads: ab interdigitated islands, vss dummies at both ends
+PLAN = [
+    ("nmos", [("VSS", ["xm3np", "xm3nn", "xmflp", "xmfln", "xmcd"])], False),
+    ("res", ["xrdp", "xrdn", "xr2dp", "xr2dn", "xrfp", "xrfn", "xrcp", "xrcn", "xrfb",
+             "xr1p", "xr1n", "xr2p", "xr2n", "xrsp", "xrsn", "xrbp", "xrbn"], True),
+    ("nmos", [("VSS", ["loads", "xm2p", "xm2n", "xbn", "xmfbk", "xmck"])], False),
+    ("pmos", [("VDD", ["pair", "xm1t"]), ("fsp", ["gffa1"]), ("fsn", ["gffb"]),
+              ("fsp", ["gffa2"]), ("fref", ["xmfb"])], True),
+    ("cap", ["xcop", "xcon", "xccp", "xccn"], False),
+    ("pmos", [("VDD", ["xm3pp", "xm3pn", "xm2lp", "xm2ln", "xmct", "xmcs", "xmcr", "xbp",
+                       "xmftp", "xmftn"])], False),
+    ("cap", ["xc2p", "xc2n", "xcvcm", "xcsp", "xcsn", "xcdeg"], False),
+    ("cap", ["xcap", "xcan"], False),
+]
+# the first-stage outputs get room on both sides, and drains on local interconnect
+ROOMY = {"o1p": 1.5, "o1n": 1.5}
+# and spines of their own beside the pair's end, in row coordinates, not in the spine field
+LOCAL = {"o1p": 93.0, "o1n": 96.0}
+SEGMENTS = {"nseg": {"xr1p": 2, "xr1n": 2, "xr2p": 2, "xr2n": 2, "xrsp": 2, "xrsn": 2,
+                     "xrbp": 4, "xrbn": 4}}
+PORTS = ["INP", "INN", "FFP", "FFN", "OUTP", "OUTN", "CMO", "CMI", "VCM", "BIASN", "BIASP",
+         "VDD", "VSS"]
+WIDE = {"VDD": 1.0, "VSS": 1.0, "OUTP": 0.8, "OUTN": 0.8, "tail1": 0.8}
+SPINE = {"VDD": 2.0, "VSS": 2.0, "OUTP": 1.0, "OUTN": 1.0, "tail1": 1.0}
+# nets that carry no differential signal; any two others get one of these, or a vss shield, between them
+QUIET = {"VDD", "VSS", "BIASN", "BIASP", "CMO", "CMI", "VCM", "tail1", "cm1", "cm2", "cmf", "cms",
+         "fbias", "fref", "tailc"}
+
+
+def shielded(nets):
+    sig = sorted(n for n in nets if n not in QUIET)
+    quiet = sorted(n for n in nets if n in QUIET)
+    seq = []
+    for n in sig:
+        if seq and seq[-1] not in QUIET:
+            seq.append(quiet.pop(0) if quiet else "VSS")
+        seq.append(n)
+    return seq + quiet
+
+
+def um(v):
+    return int(round(v * 200)) * 5
+
+
+class Cell:
+    def __init__(self, layout, cell):
+        self.ly = layout
+        self.cell = cell
+        self.idx = {k: layout.layer(*v) for k, v in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.cell.shapes(self.idx[layer]).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
+
+    def sq(self, layer, cx, cy, s):
+        self.box(layer, cx - s / 2, cy - s / 2, cx + s / 2, cy + s / 2)
+
+    def text(self, layer, s, x, y):
+        self.cell.shapes(self.idx[layer]).insert(db.Text(s, db.Trans(um(x), um(y))))
+
+
+def read_netlist(path):
+    devs = {}
+    for line in open(path):
+        line = line.split("$")[0].strip()
+        if not line.lower().startswith("x"):
+            continue
+        f = line.split()
+        params = dict(p.split("=") for p in f if "=" in p)
+        words = [p for p in f[1:] if "=" not in p]
+        devs[f[0]] = (words[:-1], words[-1], {k: float(v) for k, v in params.items()})
+    return devs
+
+
+def snap(v):
+    return round(v * 100) / 100
+
+
+class Island:
+    """one diffusion: columns of nets, fingers with gate nets or dummy ties"""
+
+    def __init__(self, model, w, l, cols, gates, up):
+        self.model, self.w, self.l = model, snap(w), l
+        self.cols, self.gates, self.up = cols, gates, up
+        self.p = l + 0.29
+        self.width = len(gates) * self.p + 0.29
+
+    def draw(self, c, x0, y0):
+        w, l, p = self.w, self.l, self.p
+        pch = "pfet" in self.model
+        terms = []
+        c.box("diff", x0, y0, x0 + self.width, y0 + w)
+        c.box("psdm" if pch else "nsdm", x0 - 0.125, y0 - 0.125, x0 + self.width + 0.125, y0 + w + 0.125)
+        if "lvt" in self.model:
+            c.box("lvtn", x0 - 0.18, y0 - 0.18, x0 + self.width + 0.18, y0 + w + 0.18)
+        c.box("npc", x0 - 0.1, y0 - 0.57, x0 + self.width + 0.1, y0 - 0.2)
+        nl = int((w - 0.29) / 0.34 + 1e-9) + 1
+        ly0 = y0 + (w - (nl - 1) * 0.34 - 0.17) / 2
+        nm = int((w - 0.37) / 0.36 + 1e-9) + 1
+        my0 = y0 + (w - (nm - 1) * 0.36 - 0.17) / 2
+        cx = [x0 + i * p + 0.145 for i in range(len(self.cols))]
+        for i, net in enumerate(self.cols):
+            x = cx[i]
+            for k in range(nl):
+                c.box("licon", x - 0.085, ly0 + k * 0.34, x + 0.085, ly0 + k * 0.34 + 0.17)
+            for k in range(nm if net not in ROOMY else 0):
+                c.box("mcon", x - 0.085, my0 + k * 0.36, x + 0.085, my0 + k * 0.36 + 0.17)
+            if net in ROOMY:
+                c.box("li", x - 0.085, y0 - 0.02, x + 0.085, y0 + w + 0.45)
+                c.box("mcon", x - 0.085, y0 + w + 0.2, x + 0.085, y0 + w + 0.37)
+                c.box("m1", x - 0.13, y0 + w + 0.14, x + 0.13, y0 + w + 0.43)
+                terms.append((x, y0 + w + 0.14, "top", net, "m1"))
+                continue
+            c.box("li", x - 0.085, y0 - 0.02, x + 0.085, y0 + w + 0.02)
+            c.box("m1", x - 0.13, y0, x + 0.13, y0 + w)
+            if net in self.up:
+                terms.append((x, y0 + w, "top", net, "m1"))
+            else:
+                terms.append((x, y0, "bot", net, "m1"))
+        for i in range(len(self.gates)):
+            gx = x0 + 0.29 + i * p
+            c.box("poly", gx, y0 - 0.55, gx + l, y0 + w + 0.13)
+        # gate bars, one per run of equal gates
+        i = 0
+        while i < len(self.gates):
+            j = i
+            while j + 1 < len(self.gates) and self.gates[j + 1] == self.gates[i]:
+                j += 1
+            g = self.gates[i]
+            bx1 = x0 + 0.29 + i * p
+            bx2 = x0 + 0.29 + j * p + l
+            lic = [x0 + 0.29 + k * p + l / 2 for k in range(i, j + 1)]
+            if g == "tieL":
+                bx1 = x0
+                stub = cx[i]
+                c.box("li", stub - 0.085, y0 - 0.47, stub + 0.085, y0)
+            elif g == "tieR":
+                bx2 = x0 + self.width
+                stub = cx[j + 1]
+                c.box("li", stub - 0.085, y0 - 0.47, stub + 0.085, y0)
+            else:
+                ups = [k for k in range(i, j + 2) if self.cols[k] in self.up]
+                mid = (i + j + 1) / 2
+                k = min(ups, key=lambda k: abs(k - mid))
+                stub = cx[k]
+                c.box("mcon", stub - 0.085, y0 - 0.47, stub + 0.085, y0 - 0.30)
+                c.box("m1", stub - 0.13, y0 - 0.53, stub + 0.13, y0 - 0.24)
+                terms.append((stub, y0 - 0.53, "bot", g, "m1"))
+            c.box("poly", bx1, y0 - 0.55, bx2, y0 - 0.22)
+            for x in lic:
+                c.box("licon", x - 0.085, y0 - 0.47, x + 0.085, y0 - 0.30)
+            xs = lic + [stub]
+            c.box("li", min(xs) - 0.165, y0 - 0.47, max(xs) + 0.165, y0 - 0.30)
+            i = j + 1
+        return terms
+
+
+def mos_islands(devs, key, bodies):
+    if key == "pair":
+        a, b = devs["xm1p"], devs["xm1n"]
+        w = a[2]["w"] / a[2]["nf"]
+        cols, gates = ["tail1"], ["tieL"]
+        for unit in "ABBA" * 16:
+            d, g = ("o1p", "INP") if unit == "A" else ("o1n", "INN")
+            cols += [d, "tail1"]
+            gates += [g, g]
+        cols = ["tail1"] + cols
+        gates += ["tieR"]
+        cols += ["tail1"]
+        return [Island(a[1], w, a[2]["l"], cols, gates, {"o1p", "o1n"})]
+    if key == "loads":
+        d = devs["xm1lp"]
+        w = d[2]["w"] / d[2]["nf"]
+        out = [Island(d[1], w, d[2]["l"], ["VSS", "VSS"], ["tieL"], set())]
+        for k in range(int(d[2]["nf"]) // 2):
+            for s, o in (("s1p", "o1p"), ("s1n", "o1n")):
+                out.append(Island(d[1], w, d[2]["l"], [s, o, s], ["cm1", "cm1"], {o}))
+        out.append(Island(d[1], w, d[2]["l"], ["VSS", "VSS"], ["tieR"], set()))
+        return out
+    if key.startswith("gff"):
+        d = devs["xmfp"]
+        w = d[2]["w"] / d[2]["nf"]
+        half = int(d[2]["nf"]) // 2
+        s, dr, g = ("fsp", "fdp", "fgp") if "a" in key else ("fsn", "fdn", "fgn")
+        n = half if "a" in key else 2 * half
+        cols = [s, s] + [dr, s] * (n // 2) + [s]
+        gates = ["tieL"] + [g] * n + ["tieR"]
+        return [Island(d[1], w, d[2]["l"], cols, gates, {dr})]
+    nodes, model, pr = devs[key]
+    dr, g, s, _ = nodes
+    nf = int(pr.get("nf", 1))
+    cols = [s if i % 2 == 0 else dr for i in range(nf + 1)]
+    return [Island(model, pr["w"] / nf, pr["l"], cols, [g] * nf, {dr})]
+
+
+def draw_mos_row(c, devs, kind, segments, x0, y0):
+    terms = []
+    x = x0
+    hmax = 0
+    prev = None
+    boxes = []
+    for body, keys in segments:
+        isl = [i for k in keys for i in mos_islands(devs, k, None)]
+        if prev is not None:
+            x += 2.2 if prev != body else 0.5
+        sx = x
+        xi = sx + 1.2
+        for it in isl:
+            terms += it.draw(c, xi, y0)
+            hmax = max(hmax, it.w)
+            xi += it.width + 1.0
+        ex = xi - 0.5
+        boxes.append((body, sx, ex))
+        x = ex
+        prev = body
+    ty = y0 + hmax + 0.5
+    for body, sx, ex in boxes:
+        c.box("tap", sx, ty, ex, ty + 0.41)
+        c.box("nsdm" if kind == "pmos" else "psdm", sx - 0.125, ty - 0.125, ex + 0.125, ty + 0.535)
+        n = int((ex - sx - 0.24 - 0.17) / 0.34 + 1e-9) + 1
+        for k in range(n):
+            c.box("licon", sx + 0.12 + k * 0.34, ty + 0.12, sx + 0.29 + k * 0.34, ty + 0.29)
+        c.box("li", sx + 0.04, ty + 0.12, ex - 0.04, ty + 0.29)
+        c.box("mcon", sx + 0.215, ty + 0.12, sx + 0.385, ty + 0.29)
+        c.box("m1", sx + 0.17, ty + 0.06, sx + 0.43, ty + 0.35)
+        terms.append((sx + 0.3, ty + 0.35, "top", body, "m1"))
+        if kind == "pmos":
+            c.box("nwell", sx - 0.3, y0 - 0.3, ex + 0.3, ty + 0.71)
+    return terms, x, y0 - 0.6, ty + 0.75
+
+
+def draw_res_row(c, devs, names, x0, y0):
+    terms = []
+    x = x0
+    top = 0
+    for name in names:
+        (a, b, _), model, pr = devs[name]
+        w = {"sky130_fd_pr__res_high_po_0p35": 0.35, "sky130_fd_pr__res_high_po_1p41": 1.41}.get(model, pr.get("w"))
+        n = SEGMENTS["nseg"].get(name, 1)
+        lb = pr["l"] / n
+        h = lb + 4.16
+        top = max(top, h)
+        xs = [x + k * (w + 1.0) for k in range(n)]
+        ns = max(1, int((w - 0.72) / 0.71 + 1e-9) + 1)
+        s0 = (w - (ns - 1) * 0.71 - 0.19) / 2
+        nmx = int((w - 0.16 - 0.17) / 0.36 + 1e-9) + 1
+        mx0 = (w - (nmx - 1) * 0.36 - 0.17) / 2
+        for k, sx in enumerate(xs):
+            c.box("poly", sx, y0, sx + w, y0 + h)
+            c.box("polyres", sx, y0 + 2.08, sx + w, y0 + 2.08 + lb)
+            for hy in (y0, y0 + h - 2.16):
+                c.box("li", sx, hy, sx + w, hy + 2.16)
+                c.box("m1", sx + 0.05, hy + 0.03, sx + w - 0.05, hy + 2.13)
+                for m in range(6):
+                    for q in range(nmx):
+                        c.box("mcon", sx + mx0 + q * 0.36, hy + 0.095 + m * 0.36,
+                              sx + mx0 + q * 0.36 + 0.17, hy + 0.265 + m * 0.36)
+            for hy in (y0 + 0.08, y0 + h - 2.08):
+                for q in range(ns):
+                    c.box("licon", sx + s0 + q * 0.71, hy, sx + s0 + q * 0.71 + 0.19, hy + 2.0)
+        for k in range(n - 1):
+            hy = y0 + h - 1.6 if k % 2 == 0 else y0 + 0.6
+            c.box("m1", xs[k] + w / 2, hy, xs[k + 1] + w / 2, hy + 1.0)
+        terms.append((xs[0] + w / 2, y0 + 0.03, "bot", a, "m1"))
+        if n % 2:
+            terms.append((xs[-1] + w / 2, y0 + h - 0.03, "top", b, "m1"))
+        else:
+            terms.append((xs[-1] + w / 2, y0 + 0.03, "bot", b, "m1"))
+        ex = xs[-1] + w
+        for lay, e in (("rpm", 0.46), ("psdm", 0.11), ("npc", 0.095)):
+            c.box(lay, x - e, y0 - (0.2 if lay == "rpm" else e), ex + e, y0 + h + (0.2 if lay == "rpm" else e))
+        x = ex + 2.5
+    return terms, x, y0 - 0.4, y0 + top + 0.4
+
+
+def draw_cap_row(c, devs, names, x0, y0):
+    terms = []
+    x = x0
+    top = 0
+    for name in names:
+        (t, b), model, pr = devs[name]
+        w, l = pr["w"], pr["l"]
+        c.box("m3", x, y0, x + w + 0.4, y0 + l + 0.4)
+        c.box("capm", x + 0.2, y0 + 0.2, x + 0.2 + w, y0 + 0.2 + l)
+        c.box("m4", x + 0.4, y0 + 0.4, x + w, y0 + l)
+        n = int((w - 0.8) / 2.0) + 1
+        off = (w - (n - 1) * 2.0) / 2 + 0.2
+        for i in range(n):
+            for j in range(n):
+                c.sq("via3", x + off + i * 2.0, y0 + off + j * 2.0, 0.2)
+        c.box("m3", x + 1.0, y0 + 0.5, x + 2.0, y0 - 0.1)
+        c.box("m4", x + w - 2.0, y0 + 1.0, x + w - 1.0, y0 - 0.1)
+        terms.append((x + 1.5, y0 - 0.1, "bot", b, "m3"))
+        terms.append((x + w - 1.5, y0 - 0.1, "bot", t, "m4"))
+        top = max(top, l + 0.4)
+        x += w + 0.4 + 3.0
+    return terms, x, y0 - 1.6, y0 + top
+
+
+def channel(c, terms, side, edge, chans):
+    """m2 tracks stacked away from the row edge, signal tracks kept apart"""
+    mine = [t for t in terms if t[2] == side]
+    span = {}
+    for t in mine:
+        a, b = span.get(t[3], (t[0], t[0]))
+        span[t[3]] = (min(a, t[0]), max(b, t[0]))
+    seq = shielded(span)
+    ys = []
+    y = edge
+    for k, net in enumerate(seq):
+        tw = WIDE.get(net, 0.4)
+        gap = max(0.5, ROOMY.get(net, 0), ROOMY.get(seq[k - 1], 0) if k else 0)
+        if side == "bot":
+            y -= gap + tw
+            ys.append(y + tw / 2)
+        else:
+            y += gap + tw
+            ys.append(y - tw / 2)
+    for t in mine:
+        x, ty, _, net, layer = t
+        yt = ys[seq.index(net)]
+        hw, ov = (0.13, 0.16) if layer == "m1" else (0.5, 0.3)
+        if side == "bot":
+            c.box(layer, x - hw, ty, x + hw, yt - ov)
+        else:
+            c.box(layer, x - hw, ty, x + hw, yt + ov)
+        if layer == "m1":
+            c.sq("via1", x, yt, 0.15)
+        elif layer == "m3":
+            c.sq("via2", x, yt, 0.2)
+        else:
+            c.sq("via3", x, yt, 0.2)
+            c.sq("m3", x, yt, 0.6)
+            c.sq("via2", x, yt, 0.2)
+    for k, net in enumerate(seq):
+        if net in span and seq.index(net) == k:
+            a, b = span[net]
+        else:
+            near = [span[n] for n in seq[max(0, k - 1):k + 2] if n in span]
+            a, b = min(v[0] for v in near), max(v[1] for v in near)
+        chans.append((net, a - 0.5, b + 0.5, ys[k], WIDE.get(net, 0.4)))
+    last = max(0.5, ROOMY.get(seq[-1], 0)) if seq else 0.5
+    return y - last if side == "bot" else y + last
+
+
+def build(netlist, out):
+    devs = read_netlist(netlist)
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("ota")
+    c = Cell(ly, top)
+    rows = []
+    y = 0.0
+    for kind, spec, flip in PLAN:
+        # draw at a trial origin, then move: rows are placed bottom-up
+        trial = db.Layout()
+        trial.dbu = 0.001
+        tcell = trial.create_cell("row")
+        tc = Cell(trial, tcell)
+        fn = {"res": draw_res_row, "cap": draw_cap_row}.get(kind)
+        if fn:
+            terms, _, lo, hi = fn(tc, devs, spec, 0.0, 0.0)
+        else:
+            terms, _, lo, hi = draw_mos_row(tc, devs, kind, spec, 0.0, 0.0)
+        if flip:
+            tcell.transform(db.Trans(db.Trans.M0))
+            terms = [(x, -y, {"top": "bot", "bot": "top"}[sd], n, lay) for x, y, sd, n, lay in terms]
+            lo, hi = -hi, -lo
+        rows.append((trial, tcell, terms, lo, hi))
+    # channels and rows, bottom-up
+    placed = []
+    for trial, tcell, terms, lo, hi in rows:
+        sub = []
+        ybot = channel(Cell(trial, tcell), terms, "bot", lo, sub)
+        ytop = channel(Cell(trial, tcell), terms, "top", hi, sub)
+        dy = y - ybot
+        placed.append((trial, tcell, dy, sub))
+        y = dy + ytop + 1.0
+    nets = sorted({s[0] for p in placed for s in p[3]})
+    count = {}
+    for p in placed:
+        for s in p[3]:
+            count[s[0]] = count.get(s[0], 0) + 1
+    spine_nets = [n for n in nets if (count[n] > 1 or n in PORTS) and n not in LOCAL]
+    # vss leftmost, so that every vss track crosses the shield spines
+    order = ["VSS"] + shielded([n for n in spine_nets if n != "VSS"])
+    sx = {}
+    shields = []
+    xs = 0.0
+    for k, n in enumerate(order):
+        sw = SPINE.get(n, 0.6) if k == 0 or n != "VSS" else 0.6
+        xs += max(ROOMY.get(n, 0), ROOMY.get(order[k - 1], 0) if k else 0)
+        if k and n == "VSS":
+            shields.append(xs + sw / 2)
+        else:
+            sx[n] = (xs + sw / 2, sw)
+        xs += sw + 0.8
+    xoff = xs + 2.0
+    for n in LOCAL:
+        sx[n] = (xoff + LOCAL[n], 0.6)
+    spines = {}
+    for trial, tcell, dy, sub in placed:
+        t = db.Trans(um(xoff), um(dy))
+        for li in trial.layer_indices():
+            info = trial.get_info(li)
+            top.shapes(ly.layer(info.layer, info.datatype)).insert(tcell.shapes(li), t)
+        for net, a, b, yc, tw in sub:
+            a += xoff
+            b += xoff
+            yc += dy
+            if net in sx:
+                a = min(a, sx[net][0] - sx[net][1] / 2)
+                b = max(b, sx[net][0] + sx[net][1] / 2)
+                c.sq("via2", sx[net][0], yc, 0.2)
+                spines.setdefault(net, []).append(yc)
+            c.box("m2", a, yc - tw / 2, b, yc + tw / 2)
+    for net, (x, sw) in sx.items():
+        ys = spines[net]
+        y1, y2 = min(ys) - 0.5, max(ys) + 0.5
+        if y2 - y1 < 3:
+            y2 = y1 + 3
+        c.box("m3", x - sw / 2, y1, x + sw / 2, y2)
+        if net in PORTS:
+            c.box("m3pin", x - sw / 2, y1, x + sw / 2, y1 + 2.0)
+            c.text("m3pin", net, x, y1 + 1.0)
+            c.text("m3txt", net, x, y1 + 1.0)
+    lo, hi = min(spines["VSS"]) - 0.5, max(spines["VSS"]) + 0.5
+    for x in shields:
+        c.box("m3", x - 0.3, lo, x + 0.3, hi)
+        for yc in spines["VSS"]:
+            c.sq("via2", x, yc, 0.2)
+    for li in list(ly.layer_indices()):
+        r = db.Region(top.shapes(li))
+        info = ly.get_info(li)
+        if (info.layer, info.datatype) in (LAYERS["m3txt"], LAYERS["m3pin"]):
+            continue
+        top.shapes(li).clear()
+        top.shapes(li).insert(r.merged())
+    ly.write(out)
+
+
+if __name__ == "__main__":
+    build(sys.argv[1], sys.argv[2])
