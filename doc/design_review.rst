@@ -21,7 +21,7 @@ The plan was reviewed twice before circuit work, by reading the specification an
      - Rf Cf moves by x1.30 with high passives at 85 C and by x0.74 with low passives at -40 C. Both fit 9 to 16 MHz only for a typical bandwidth of 11.72 to 11.90 MHz.
      - serious
      - The locked corners stay, with the slow corner cold for headroom. The typical bandwidth is centred at 11.7 MHz, and the other pairings are left to a recorded sweep.
-     - bandwidth row; the sweep is not built yet (pending)
+     - bandwidth row; make crossed (doc/sweeps/crossed.txt), whose misses stand in signoff/pending (crossed_bandwidth)
    * - 3
      - Each baseband side sees about 120 Ohm in the receiver, not 500 Ohm. Loop gain drops 11 dB and the noise gain rises from 6 to 22, so an SNDR taken from 500 Ohm benches reads about 60 dB where the receiver reaches 52 to 56 dB.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed twice before circuit work, by reading the specification an
      - Q pulses 1.5 % of the period shorter than I give 29.3 dB of image rejection, under the 30 dB row.
      - serious
      - I and Q widths within 5 ps and skew within 3.5 ps.
-     - downconversion rows; receiver prints width_diff_ps and skew_ps; the LO mismatch sweep is not built yet (pending)
+     - downconversion rows; receiver prints width_diff_ps and skew_ps; lo_match bench and its lo_mismatch row (30 samples)
    * - 9
      - Taking the lower margin of the loops that cross 0 dB passes a CMFB loop that lost its gain, and reads a positive common-mode loop that crosses 0 dB as a large margin.
      - serious
@@ -181,7 +181,7 @@ The first circuit was measured against the plan once it converted at every corne
      - A 58 deg schematic target left about 52.7 deg at a crossing before extraction.
      - serious
      - 60 deg at the locked corners and 57 deg at the crossings, on the schematic, with 2 deg budgeted for extraction.
-     - tia_loop at the locked corners; make crossed; the extracted ota row (pending with the layout)
+     - tia_loop at the locked corners; make crossed; dm_phase_margin in signoff/ota.toml on the extracted ota
    * - 32
      - The bench table gave sndr_opt_db at 500 Ohm and the source-impedance section at 120 Ohm, 8 dB apart.
      - serious
@@ -202,3 +202,18 @@ The first circuit was measured against the plan once it converted at every corne
      - minor
      - 23.0 dB at every corner.
      - conversion_gain row (the design target is read from its printed figures)
+   * - 36
+     - The first drawing lost 3.9 deg of DM margin at ff_hot (60.35 against 64.2 deg), twice the 2 deg budget. Each first-stage output carried 354 fF against a 20 fF estimate, and removing it restored 69.9 deg.
+     - serious
+     - Drains of the pair and the loads on local interconnect, the rows holding the first-stage outputs placed together, their spines beside the pair, and room around their tracks: 229 and 213 fF.
+     - dm_phase_margin in signoff/ota.toml and signoff/eritia.toml, on the extracted ota
+   * - 37
+     - Magic's netlist of the drawn ota holds every finger as a device, and the receiver bench ran past 21 minutes a corner against its 25 minute limit.
+     - minor
+     - Parallel fingers are joined (layout/merge.py). signoff's pex check holds the joined netlist to the schematic and to Magic's capacitance, and the same benches on both netlists agree (design notes).
+     - pex in signoff/ota.toml; tests/test_layout.py
+   * - 38
+     - With the drawn second-stage load, IM3 at 120 Ohm and 300 mV per tone read -67.7 dBc at ff_hot, under the -68 dBc target.
+     - minor
+     - C2 trimmed from 35 to 33 um for the extra load.
+     - im3_120_300 stretch row on the extracted ota
