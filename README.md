@@ -14,37 +14,39 @@ eritia is the baseband of a mixer-first auxiliary receiver for a SKY130 full-dup
   IREF (10 uA) ---- bias ---- bias lines, VCM ------+
 ```
 
-eritia has no synthesised logic. Every block is a hand-written SPICE subcircuit on the kit's devices.
+eritia has no synthesised logic. Every block is a hand-written SPICE subcircuit on the kit's devices, and the ota is also drawn.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), in one `signoff run signoff/eritia.toml` at commit 43a76dc, at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low). Noise figures are .noise estimates on one TIA, because .noise cannot see noise that the mixer folds down.
+The ota is drawn (layout/ota.py) and every bench simulates its Magic extraction, with capacitance only. The mixer, LO drivers and bias are simulated from their schematics. Every figure below comes from one `signoff run signoff/eritia.toml` at commit 073d4ea, at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low). Noise figures are .noise estimates on one TIA, because .noise cannot see noise that the mixer folds down.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| conversion gain (receiver.gain_db) | 22 to 32 dB | 23.98 | 24.26 | 23.07 |
-| image rejection (receiver.irr_db) | 30 dB or more | 93.6 | 92.6 | 94.5 |
+| conversion gain (receiver.gain_db) | 22 to 32 dB | 24.01 | 24.28 | 23.10 |
+| image rejection (receiver.irr_db) | 30 dB or more | 94.1 | 92.9 | 95.3 |
 | total power (receiver.power_mw) | 40 mW or less at tt | 26.89 | 23.67 | 30.33 |
-| IM3 at 500 Ohm, 250 mV per tone (tia_im3.im3_dbc) | -50 dBc or less | -83.4 | -85.7 | -82.2 |
-| DM phase margin (tia_loop.dm_pm_deg) | 55 deg or more | 75.5 | 66.0 | 64.2 |
-| CM phase margin (tia_loop.cm_pm_deg) | 50 deg or more | 76.3 | 74.4 | 76.9 |
-| -3 dB bandwidth (tia_ac.bw_mhz) | 9 to 16 MHz | 11.78 | 9.46 | 15.30 |
-| output noise 0.1 to 10 MHz (tia_noise.vn_uv) | 150 uV or less at tt | 96.1 | 87.5 | 100.3 |
-| start-up (startup.settle_us) | 2 us or less | 0.19 | 0.31 | 0.32 |
+| IM3 at 500 Ohm, 250 mV per tone (tia_im3.im3_dbc) | -50 dBc or less | -83.7 | -86.0 | -82.3 |
+| DM phase margin (tia_loop.dm_pm_deg) | 55 deg or more | 77.2 | 64.8 | 63.9 |
+| CM phase margin (tia_loop.cm_pm_deg) | 50 deg or more | 74.6 | 73.3 | 74.6 |
+| -3 dB bandwidth (tia_ac.bw_mhz) | 9 to 16 MHz | 11.79 | 9.46 | 15.33 |
+| output noise 0.1 to 10 MHz (tia_noise.vn_uv) | 150 uV or less at tt | 96.5 | 87.9 | 100.7 |
+| start-up (startup.settle_us) | 2 us or less | 0.21 | 0.36 | 0.37 |
 | optimum SNDR (model.sndr_opt_db) | 58 dB or more | | | |
 | model gain error (receiver.model_gain_error_db) | 1 dB or less | | | |
 
-The model is not built, so its two rows print no figure and stand in signoff/pending. The project adds rows of its own in the same run:
+The model is not built, so its two rows print no figure and stand in signoff/pending. The output noise on the schematic, from `signoff sim signoff/eritia.toml tia_noise --corner tt,ss_cold,ff_hot --schematic` at the same commit, is 96.0, 87.4 and 100.3 uV (223.2, 193.7 and 245.2 uV at 120 Ohm per side), against 96.5, 87.9 and 100.7 uV extracted.
+
+The project adds rows of its own in the same run:
 
 | row | limit | result |
 |---|---|---|
 | lo_mismatch (lo_match.irr_db, 3 sigma of 30 samples at tt) | 30 dB or more | 42.0 dB |
-| dm_phase_margin_crossed (1.7 and 1.9 V, -40 and 85 C on every locked corner) | 55 deg or more | 60.3 deg worst (ff, 1.7 V, 85 C) |
-| cm_phase_margin_crossed | 50 deg or more | 73.8 deg worst |
-| startup_crossed | 2 us or less | 0.37 us worst |
-| im3_crossed | -50 dBc or less | -74.4 dBc worst |
+| dm_phase_margin_crossed (1.7 and 1.9 V, -40 and 85 C on every locked corner) | 55 deg or more | 60.4 deg worst (ss, 1.9 V, -40 C) |
+| cm_phase_margin_crossed | 50 deg or more | 72.5 deg worst |
+| startup_crossed | 2 us or less | 0.43 us worst |
+| im3_crossed | -50 dBc or less | -74.5 dBc worst |
 
-Stretch rows are printed by the run and gate nothing. Of these, the output offset is missed: -86.1 to 81.4 mV at 3 sigma of 30 samples at tt, untrimmed, against 20 mV (the stage offsets reach the output with a DC noise gain of about 22 when the inputs are joined by 240 Ohm). The others are met: IM3 at 500 Ohm under -60 dBc, noise under 125 uV at every corner, noise at 120 Ohm per side under 260 uV (193.7 to 245.3 uV), and IM3 at 120 Ohm and 300 mV per tone with the 3 sigma offset under -68 dBc (-70.9 to -68.1 dBc).
+Stretch rows are printed by the run and gate nothing. Of these, the output offset is missed: -76.6 to 64.4 mV at 3 sigma of 30 samples at tt, untrimmed, against 20 mV (the stage offsets reach the output with a DC noise gain of about 22 when the inputs are joined by 240 Ohm). The others are met: IM3 at 500 Ohm under -60 dBc, noise under 125 uV at every corner, noise at 120 Ohm per side under 260 uV (193.8 to 245.4 uV), and IM3 at 120 Ohm and 300 mV per tone with the 3 sigma offset under -68 dBc (-71.2 to -68.2 dBc).
 
 Design figures from the same run:
 
@@ -53,21 +55,47 @@ Design figures from the same run:
 | switch conduction at VCM + Vth, lowest phase (receiver.duty_min_pct) | 24.7 % | 24.6 % | 24.8 % |
 | I/Q overlap at VCM + Vth (receiver.overlap_ps) | 0 ps | 0 ps | 0 ps |
 | VCM (receiver.vcm_v) | 0.500 V | 0.472 V | 0.528 V |
-| DM phase margin at 500 Ohm / 120 Ohm / open input | 84.2 / 75.5 / 70.0 deg | 66.0 / 99.4 / 56.2 deg | 64.2 / 66.5 / 63.8 deg |
-| DM loop gain at 7 MHz, 500 Ohm (tia_loop.dm_t7_db) | 36.7 dB | 38.0 dB | 35.5 dB |
-| peak CM return ratio at the virtual ground (tia_loop.cm_peak_db) | -14.4 dB | -10.9 dB | -17.4 dB |
+| DM phase margin at 500 Ohm / 120 Ohm / open input | 77.3 / 77.2 / 65.2 deg | 64.8 / 101.4 / 54.5 deg | 63.9 / 67.8 / 61.0 deg |
+| DM loop gain at 7 MHz, 500 Ohm (tia_loop.dm_t7_db) | 36.2 dB | 37.6 dB | 35.0 dB |
+| peak CM return ratio at the virtual ground (tia_loop.cm_peak_db) | -9.9 dB | -6.4 dB | -12.6 dB |
 | CMFB loop gain at 1 kHz (tia_loop.cmfb_dc_db) | 36.2 dB | 38.1 dB | 34.6 dB |
-| Gff admittance at 10 MHz (tia_loop.gff_y10_ms) | 0.16 mS | 0.28 mS | 0.18 mS |
+| Gff admittance at 10 MHz (tia_loop.gff_y10_ms) | 0.17 mS | 0.33 mS | 0.18 mS |
 | worst VDS - VDSAT in the ota (tia_ac.vds_margin_v) | 0.225 V | 0.084 V (CMFB tail) | 0.125 V |
-| bandwidth at 120 Ohm (tia_ac.bw_120_mhz) | 10.80 MHz | 8.76 MHz | 13.84 MHz |
-| noise at 120 Ohm (tia_noise.vn_120_uv) | 223.2 uV | 193.7 uV | 245.3 uV |
-| IM3 at 120 Ohm, 250 mV per tone (tia_im3.im3_120_dbc) | -74.8 dBc | -77.2 dBc | -73.3 dBc |
-| IM3 at 120 Ohm, 300 mV per tone, 3 sigma offset (tia_im3.im3_120_300_dbc) | -69.1 dBc | -70.9 dBc | -68.1 dBc |
-| IM3 change for 6 dB of tone, 500 Ohm / 120 Ohm 300 mV (im3_slope_db) | 14.1 / 15.5 dB | 14.2 / 15.9 dB | 14.0 / 15.2 dB |
+| bandwidth at 120 Ohm (tia_ac.bw_120_mhz) | 10.78 MHz | 8.75 MHz | 13.81 MHz |
+| noise at 120 Ohm (tia_noise.vn_120_uv) | 223.4 uV | 193.8 uV | 245.4 uV |
+| IM3 at 120 Ohm, 250 mV per tone (tia_im3.im3_120_dbc) | -75.0 dBc | -77.5 dBc | -73.4 dBc |
+| IM3 at 120 Ohm, 300 mV per tone, 3 sigma offset (tia_im3.im3_120_300_dbc) | -69.3 dBc | -71.2 dBc | -68.2 dBc |
+| IM3 change for 6 dB of tone, 500 Ohm / 120 Ohm 300 mV (im3_slope_db) | 14.0 / 15.3 dB | 14.2 / 15.7 dB | 13.9 / 15.1 dB |
 
 Each IM3 figure is printed only when its product moves 9 dB or more for 6 dB of tone level, so a settling step or drift cannot pass as distortion. The products move 14 to 16 dB rather than 12, because fifth-order terms (which land on the same bins) begin where the output NMOS nears the edge of saturation. The TIA at the receiver's own drive, its swing and an SNDR estimate per corner are in doc/running_drive.md.
 
 The four LO drivers take 11.6 mW at tt (lo_match.lo_power_mw in the same run), and 9.9 mW at ss_cold and 13.7 mW at ff_hot in `signoff sim signoff/eritia.toml lo_match --samples 0` at those corners, against an 8 mW design budget that sizing alone cannot reach (doc/design_notes.md).
+
+## Layout
+
+![ota layout](doc/ota_layout.png)
+
+The ota cell, with its CMFB, is drawn by layout/ota.py, a klayout.db script that draws every device from layers and reads its sizes and wiring from spice/ota.spice. `make gds` writes build/gds/ota.gds, and `make layout-png` writes the picture above from it (generated, committed with its generator). Devices stand in rows (NMOS, resistors, NMOS, PMOS, capacitors, PMOS, capacitors from the bottom), each row with its own taps and an m2 channel above and below, joined by m3 spines on the left.
+
+| group | arrangement |
+|---|---|
+| input pair (xm1p, xm1n) | one diffusion, units of two fingers in ABBA order 16 times, shared tail, a tail-tied dummy finger at each end |
+| Gff pair (xmfp, xmfn) | A, BB, A halves, each in the well of its own source, dummy fingers at every end |
+| first-stage loads (xm1lp, xm1ln) | islands of two fingers in AB order, VSS dummies at both ends, the second-stage mirror beside them |
+| first-stage outputs (o1p, o1n) | drains on local interconnect, spines of their own beside the pair, 1.5 um of room around every track |
+| signal tracks and spines | never side by side: a quiet net or a VSS shield lies between |
+
+signoff/ota.toml (kind analog) lists the ota alone and runs the kit's KLayout deck, Magic's full rules, netgen LVS, Magic's extraction (capacitance only) and the locked DM phase margin on the extracted cell. The extracted netlist that every bench simulates is Magic's, with its parallel fingers joined into one device each by layout/merge.py (`make extracted`), because the receiver bench took over 21 minutes a corner with every finger apart. signoff's pex check holds the joined netlist to the schematic and to Magic's capacitance, and tia_loop, tia_noise, tia_ac and tia_im3 read the same on both netlists at tt (design notes).
+
+| figure (`signoff run signoff/ota.toml` at commit 073d4ea) | value |
+|---|---|
+| DRC (KLayout deck, Magic's rules) | 0 errors |
+| LVS (netgen) | match |
+| area | 98,390 um2 (the bounding box) |
+| Magic's wiring capacitance | 5.06 pF (ota.wiring_fF), the capacitors' fringe and bottom plates included |
+| DM phase margin, extracted, tt / ss_cold / ff_hot | 77.2 / 64.8 / 63.9 deg |
+
+Antenna rules and density are not checked. The planted layout fault (tests/faults/pair_drain_cut.patch) leaves one drain of the input pair on a track of its own, and LVS must fail.
 
 ## Recorded sweeps
 
@@ -85,16 +113,16 @@ Every row that is not met and every part of the specification not yet built is l
 
 ## Set-up
 
-The two commands below do all the set-up on a fresh machine with ngspice, the SKY130 kit under $PDK_ROOT (sky130A) and the sign-off command `signoff` on the PATH. They make a Python virtual environment in .venv with numpy, scipy and pytest.
+The two commands below do all the set-up on a fresh machine with ngspice, Magic, netgen, the SKY130 kit under $PDK_ROOT (sky130A) and the sign-off command `signoff` on the PATH. They make a Python virtual environment in .venv with numpy, scipy, pytest and the klayout module, and build the ota's GDS and its extraction before any simulation.
 
 ```
 make          # the whole receiver at tt, with its figures printed
-make test     # measurement tests, then signoff run on each configuration in signoff/
+make test     # measurement and layout-script tests, then signoff run on each configuration in signoff/
 ```
 
 `make bench BENCH=tia_loop CORNER=ss_cold` runs one bench at one corner. CI runs `.ci/run`, which checks the tools and runs `make test`.
 
-`signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, which means that everything that failed is on signoff/pending.
+`signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today signoff/eritia.toml ends SIGNOFF OPEN, which means that everything that failed is on signoff/pending, and signoff/ota.toml ends SIGNOFF PASS.
 
 ## Cells
 
@@ -102,7 +130,7 @@ make test     # measurement tests, then signoff run on each configuration in sig
 |---|---|---|
 | mixer | spice/mixer.spice | 8 nfet_01v8 switches of 150 um / 0.15 um. Phase k connects RFP to path k and RFN to path k+2 |
 | lo_driver | spice/lo_driver.spice | four-inverter chain from one bench phase to the two switch gates of that phase, 11.6 mW for all four at tt |
-| ota | spice/ota.spice | lvt PMOS input pair at 1.5 mA with source-degenerated NMOS loads, degenerated NMOS second stage, class-AB output with the NMOS gate driven from the CMFB and AC-coupled to the second stage, Gff with its three high-pass orders, CMFB |
+| ota | spice/ota.spice, layout/ota.py | lvt PMOS input pair at 1.5 mA with source-degenerated NMOS loads, degenerated NMOS second stage, class-AB output with the NMOS gate driven from the CMFB and AC-coupled to the second stage, Gff with its three high-pass orders, CMFB |
 | bias | spice/bias.spice | mirrors of the 10 uA reference to 20 uA lines for each OTA, and VCM as 5/18 of VDD |
 | tia | spice/tia.spice | ota with Rf (2.5 kOhm), Cf (about 6 pF), Rz in series with Cs (34 pF) and Ch (1.9 pF) per side |
 | eritia | spice/eritia.spice | mixer, four lo_driver, bias, two tia |
@@ -135,4 +163,4 @@ The tia cell brings out the OTA's input-pair gates (GP, GN) and Gff's outputs (F
 | tia_offset | operating point under 30 mismatch samples, inputs joined by 240 Ohm | offset_mv, signed |
 | lo_match | the four LO drivers into the mixer's gates, 3 LO periods to settle and 4 measured, 30 mismatch samples | irr_db that the conduction windows allow, width_diff_ps, skew_ps, duty_min_pct, overlap_ps, rise_ps, fall_ps, lo_power_mw |
 
-Every output carries 2 pF per side and 10 kOhm differential. The measurement scripts in measure/ read the data that the decks write, and tests/ holds their tests. A planted fault in tests/faults/ (Gff's outputs wired straight) must fail the differential phase margin.
+Every output carries 2 pF per side and 10 kOhm differential. The measurement scripts in measure/ read the data that the decks write, and tests/ holds their tests. Two planted faults stand in tests/faults/. Gff's outputs wired straight (gff_uncrossed.patch, in the schematic, which the layout follows) must fail the differential phase margin, and a drain of the input pair cut off in the layout script (pair_drain_cut.patch) must fail LVS.

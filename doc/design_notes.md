@@ -149,16 +149,16 @@ The swing below VCM is set by the output NMOS (124 um, lvt), which runs at about
 
 ## Open targets
 
-These design targets are missed on the schematic. Each attempt is listed with the figure it gave.
+These design targets are missed. Each attempt is listed with the figure it gave. Figures are from `signoff run signoff/eritia.toml` and the sweeps at commits 073d4ea and a99c616, with the ota extracted, unless named.
 
 | target | figure now | attempts |
 |---|---|---|
-| Output offset 3 sigma of 20 mV at tt | 81.4 mV (30 samples, signed) | The input pair sets most of it. A pair of four times the area read 29 mV of sigma against 55 mV (magnitudes), and L = 0.5 and 0.7 um read 62 and 57 mV, but both longer pairs lost the loop (see above) |
-| Third-order slope at 300 mV per tone, 120 Ohm | 15.2 to 16.0 dB per 6 dB | The product is read anyway. At the lowest peak the output NMOS keeps 43 to 51 mV of VDS above VDSAT, so fifth-order terms start there |
-| Gain of 23.0 dB at every corner, crossings included | 22.61 dB at ff, 1.7 V, 85 C with low passives (make crossed-receiver); 23.07 dB at ff_hot | Not attempted. Ch fell from 3 to 1.9 pF for the DM margin at the hot corners, which took about 0.16 dB of gain at tt. The row's 22 dB holds |
+| Output offset 3 sigma of 20 mV at tt | -76.6 to 64.4 mV (30 samples, signed, about the mean) | The input pair sets most of it. A pair of four times the area read 29 mV of sigma against 55 mV (magnitudes), and L = 0.5 and 0.7 um read 62 and 57 mV, but both longer pairs lost the loop (see above) |
+| Third-order slope at 300 mV per tone, 120 Ohm | 15.1 to 15.7 dB per 6 dB | The product is read anyway. At the lowest peak the output NMOS keeps 43 to 51 mV of VDS above VDSAT, so fifth-order terms start there |
+| Gain of 23.0 dB at every corner, crossings included | 22.63 dB at ff, 1.7 V, 85 C with low passives (make crossed-receiver); 23.10 dB at ff_hot | Not attempted. Ch fell from 3 to 1.9 pF for the DM margin at the hot corners, which took about 0.16 dB of gain at tt. The row's 22 dB holds |
 | VDS - VDSAT of 0.1 V in the ota | 0.084 V at ss_cold (CMFB tail), 0.024 V at fs, 1.9 V, 85 C, low passives (input pair) | The CMFB wells at VDD cost the tail its margin at ss_cold. With the pair's wells at their sources instead, start-up failed at fs, 1.9 V, 85 C (see above) |
 | No LO overlap and 24 % conduction at the skew crossings | 3.4 ps of overlap at sf, 1.7 V, -40 C, high passives (7.2 ps under mismatch), 23.7 % at fs, 1.7 V, -40 C under mismatch | Not attempted. The targets are set at ss_cold and ff_hot, where they hold. The pulse width follows the balance of NMOS and PMOS, which the skew corners move, and gain and image rejection hold there |
-| IM3 at 300 mV per tone of -68 dBc under mismatch | 2 of 10 samples above -68 dBc at tt (worst -67.5 dBc, make mismatch) | Not attempted. Each sample adds its own offset to the 3 sigma offset that the bench applies, so the case counts the offset twice |
+| Open-input DM margin of 55 deg | 54.5 deg at ss_cold (56.2 deg on the schematic before the ota was drawn) | Not attempted. The loop is stable there, and the rows take the 500 and 120 Ohm drives |
 
 ## Drawn ota
 
@@ -167,7 +167,7 @@ Figures from `signoff sim signoff/eritia.toml tia_loop` (and tia_im3) at the nam
 | failure | cause | fix |
 |---|---|---|
 | The schematic's resistors of 0.35 and 1.41 um would not have matched the drawn ones (found in Magic's device table before the first LVS) | Magic names a res_high_po of those widths sky130_fd_pr__res_high_po_0p35 and _1p41 | The schematic uses the kit's fixed-width resistors, which the kit defines as the generic one at that width, so the simulation is unchanged |
-| Magic's netlist kept every finger as a device (568 in the ota), and the receiver bench ran past 21 minutes a corner, against its 25 minute limit and about 4 minutes on the schematic | ngspice's time grows with the device count | layout/merge.py joins parallel fingers (same model, length, gate, body and pair of diffusion nets) into one device with nf and the summed widths, areas and perimeters, and keeps every capacitor and resistor. signoff's pex check holds the joined netlist to the schematic and to Magic's capacitance. tia_loop at tt, ss_cold and ff_hot read 73.17, 65.61 and 60.33 deg on it against 73.18, 65.37 and 60.35 deg on Magic's own netlist |
+| Magic's netlist kept every finger as a device (568 in the ota), and the receiver bench ran past 21 minutes a corner, against its 25 minute limit and about 4 minutes on the schematic | ngspice's time grows with the device count | layout/merge.py joins parallel fingers (same model, length, gate, body and pair of diffusion nets) into one device with nf and the summed widths, areas and perimeters, and keeps every capacitor and resistor. signoff's pex check holds the joined netlist to the schematic and to Magic's capacitance. tia_loop at tt, ss_cold and ff_hot read 73.17, 65.61 and 60.33 deg on it against 73.18, 65.37 and 60.35 deg on Magic's own netlist (first drawing). On the present drawing at tt, tia_noise read 96.51 and 223.41 uV against 96.44 and 223.20 uV, tia_ac 11.789 MHz on both, and tia_im3 -83.655 and -69.303 dBc on both (`signoff sim ... -D merged=` each netlist) |
 | First extraction: DM margin 60.35 deg at ff_hot against 64.2 deg on the schematic, 2 deg over the budget | 354 fF on each first-stage output against the schematic's 20 fF estimate. Removing all of it gave 69.9 deg; removing o1 to VSS alone 63.0, o1 to tail1 62.2, o1p to o1n 60.8. The pair's drain columns ran in metal 1 beside its source columns, o1p and o1n ran side by side in every channel and in the spine field, and every o1 track ran to a spine at the cell's edge | Drains of the pair and of the loads on local interconnect, the rows that hold o1 made neighbours (the pair's row and the resistor row drawn mirrored, so that their o1 terminals face the loads' row), spines of their own for o1p and o1n beside the pair's end, and 1.5 um of room on each side of their tracks and spines: 229 and 213 fF, 63.5 deg |
 | VSS shields between every two signal tracks took the ff_hot margin from 60.35 to 59.78 deg | They moved o1's coupling to ground rather than removing it | Kept for the other nets, which the margin hardly sees; o1 gets room instead of shields |
 | IM3 at 120 Ohm, 300 mV per tone, with the offset: -67.73 dBc at ff_hot against the -68 dBc target | The drawn second-stage outputs carry about 240 fF to VSS (the 55 um coupling capacitor's bottom plate and C2's own fringe) against the schematic's 166 fF estimate; removing o2's capacitance alone gave -68.40 dBc | C2 trimmed from 35 to 33 um for the extra load: -68.20 dBc at ff_hot, DM margin 77.2, 64.8 and 63.9 deg |
