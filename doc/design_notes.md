@@ -155,7 +155,7 @@ These design targets are missed. Each attempt is listed with the figure it gave.
 |---|---|---|
 | Output offset 3 sigma of 20 mV at tt | -76.6 to 64.4 mV (30 samples, signed, about the mean) | The input pair sets most of it. A pair of four times the area read 29 mV of sigma against 55 mV (magnitudes), and L = 0.5 and 0.7 um read 62 and 57 mV, but both longer pairs lost the loop (see above) |
 | Third-order slope at 300 mV per tone, 120 Ohm | 15.1 to 15.7 dB per 6 dB | The product is read anyway. At the lowest peak the output NMOS keeps 43 to 51 mV of VDS above VDSAT, so fifth-order terms start there |
-| Gain of 23.0 dB at every corner, crossings included | 22.63 dB at ff, 1.7 V, 85 C with low passives (make crossed-receiver); 23.10 dB at ff_hot | Not attempted. Ch fell from 3 to 1.9 pF for the DM margin at the hot corners, which took about 0.16 dB of gain at tt. The row's 22 dB holds |
+| Gain of 23.0 dB at every corner, crossings included | 22.63 dB at ff, 1.7 V, 85 C with low passives (make crossed-receiver); 23.10 dB at ff_hot | Three attempts at that crossing on copies of commit df30081 (`signoff sim sweeps/crossed.toml receiver --corner ff_hot_low_1v7`): Ch of 3 pF (39 um) read 22.74 dB; mixer switches of 200 um read 22.96 dB and 26.28 mW against 25.15 mW; both read 23.09 dB at 26.29 mW. Not adopted, because the wider switches load the LO drivers, which already take 11.6 mW against their 8 mW budget, and the row's 22 dB holds with 0.63 dB to spare |
 | VDS - VDSAT of 0.1 V in the ota | 0.084 V at ss_cold (CMFB tail), 0.024 V at fs, 1.9 V, 85 C, low passives (input pair) | The CMFB wells at VDD cost the tail its margin at ss_cold. With the pair's wells at their sources instead, start-up failed at fs, 1.9 V, 85 C (see above) |
 | No LO overlap and 24 % conduction at the skew crossings | 3.4 ps of overlap at sf, 1.7 V, -40 C, high passives (7.2 ps under mismatch), 23.7 % at fs, 1.7 V, -40 C under mismatch | Not attempted. The targets are set at ss_cold and ff_hot, where they hold. The pulse width follows the balance of NMOS and PMOS, which the skew corners move, and gain and image rejection hold there |
 | Open-input DM margin of 55 deg | 54.5 deg at ss_cold (56.2 deg on the schematic before the ota was drawn) | Not attempted. The loop is stable there, and the rows take the 500 and 120 Ohm drives |
