@@ -75,7 +75,7 @@ The four LO drivers take 11.6 mW at tt (lo_match.lo_power_mw in the same run), a
 
 ![ota layout](doc/ota_layout.png)
 
-The ota cell, with its CMFB, is drawn by layout/ota.py, a klayout.db script that draws every device from layers and reads its sizes and wiring from spice/ota.spice. `make gds` writes build/gds/ota.gds, and `make layout-png` writes the picture above from it (generated, committed with its generator). Devices stand in rows (NMOS, resistors, NMOS, PMOS, capacitors, PMOS, capacitors from the bottom), each row with its own taps and an m2 channel above and below, joined by m3 spines on the left.
+The ota cell, with its CMFB, is drawn by layout/ota.py, a klayout.db script that draws every device from layers and reads its sizes and wiring from spice/ota.spice. `make gds` writes build/gds/ota.gds, and `make layout-png` writes the picture above from it (generated, committed with its generator). Devices stand in rows (from the bottom NMOS, resistors, NMOS, PMOS, capacitors, PMOS and two rows of capacitors), each row with its own taps and an m2 channel above and below, joined by m3 spines on the left.
 
 | group | arrangement |
 |---|---|
@@ -83,7 +83,7 @@ The ota cell, with its CMFB, is drawn by layout/ota.py, a klayout.db script that
 | Gff pair (xmfp, xmfn) | A, BB, A halves, each in the well of its own source, dummy fingers at every end |
 | first-stage loads (xm1lp, xm1ln) | islands of two fingers in AB order, VSS dummies at both ends, the second-stage mirror beside them |
 | first-stage outputs (o1p, o1n) | drains on local interconnect, spines of their own beside the pair, 1.5 um of room around every track |
-| signal tracks and spines | never side by side: a quiet net or a VSS shield lies between |
+| signal tracks and spines | a quiet net or a VSS shield between any two, except the spines of o1p and o1n, which stand 2.4 um apart |
 
 signoff/ota.toml (kind analog) lists the ota alone and runs the kit's KLayout deck, Magic's full rules, netgen LVS, Magic's extraction (capacitance only) and the locked DM phase margin on the extracted cell. The extracted netlist that every bench simulates is Magic's, with its parallel fingers joined into one device each by layout/merge.py (`make extracted`), because the receiver bench took over 21 minutes a corner with every finger apart. signoff's pex check holds the joined netlist to the schematic and to Magic's capacitance, and tia_loop, tia_noise, tia_ac and tia_im3 read the same on both netlists at tt (design notes).
 
