@@ -167,6 +167,8 @@ Figures from `signoff sim signoff/eritia.toml tia_loop` (and tia_im3) at the nam
 | failure | cause | fix |
 |---|---|---|
 | The schematic's resistors of 0.35 and 1.41 um would not have matched the drawn ones (found in Magic's device table before the first LVS) | Magic names a res_high_po of those widths sky130_fd_pr__res_high_po_0p35 and _1p41 | The schematic uses the kit's fixed-width resistors, which the kit defines as the generic one at that width, so the simulation is unchanged |
+| The first GDS failed DRC on 184 gate bars (li.5), 12 via2 and 12 via3 enclosures, and 12 capacitor spacings (capm.2b_a, capm.11) | The local interconnect on each gate bar was only as long as its contacts, the capacitor stubs ended 0.06 um past their vias, and the via stacks of the top plates sat 0.7 um below the capacitors | Gate bars 0.08 um longer at each end, capacitor stubs 0.3 um past their vias, and the capacitor rows' channels start 1.6 um below the plates. The next run had no error in either deck |
+| `signoff extract` refused to run while the configuration named a joined netlist that did not exist yet | It checks every file that the configuration names | The joined netlist's path is a variable of signoff/ota.toml, emptied for the extraction (`-D merged=`) |
 | Magic's netlist kept every finger as a device (568 in the ota), and the receiver bench ran past 21 minutes a corner, against its 25 minute limit and about 4 minutes on the schematic | ngspice's time grows with the device count | layout/merge.py joins parallel fingers (same model, length, gate, body and pair of diffusion nets) into one device with nf and the summed widths, areas and perimeters, and keeps every capacitor and resistor. signoff's pex check holds the joined netlist to the schematic and to Magic's capacitance. tia_loop at tt, ss_cold and ff_hot read 73.17, 65.61 and 60.33 deg on it against 73.18, 65.37 and 60.35 deg on Magic's own netlist (first drawing). On the present drawing at tt, tia_noise read 96.51 and 223.41 uV against 96.44 and 223.20 uV, tia_ac 11.789 MHz on both, and tia_im3 -83.655 and -69.303 dBc on both (`signoff sim ... -D merged=` each netlist) |
 | First extraction: DM margin 60.35 deg at ff_hot against 64.2 deg on the schematic, 2 deg over the budget | 354 fF on each first-stage output against the schematic's 20 fF estimate. Removing all of it gave 69.9 deg; removing o1 to VSS alone 63.0, o1 to tail1 62.2, o1p to o1n 60.8. The pair's drain columns ran in metal 1 beside its source columns, o1p and o1n ran side by side in every channel and in the spine field, and every o1 track ran to a spine at the cell's edge | Drains of the pair and of the loads on local interconnect, the rows that hold o1 made neighbours (the pair's row and the resistor row drawn mirrored, so that their o1 terminals face the loads' row), spines of their own for o1p and o1n beside the pair's end, and 1.5 um of room on each side of their tracks and spines: 229 and 213 fF, 63.5 deg |
 | VSS shields between every two signal tracks took the ff_hot margin from 60.35 to 59.78 deg | They moved o1's coupling to ground rather than removing it | Kept for the other nets, which the margin hardly sees; o1 gets room instead of shields |
