@@ -160,8 +160,52 @@ def measure(folder):
     return figures
 
 
-def main():
-    return measure(data_dir()).emit()
+def model_gain(folder, figures):
+    # the model's gain from its own block simulations at this corner
+    from . import hdl, model
+
+    try:
+        _, arguments = model.linear_parameters(folder, Figures())
+        gain = model.gain_db(hdl.Icarus(folder / "icarus"), arguments, folder / "icarus")
+    except DataError as error:
+        figures.fail("model_gain_error_db", str(error))
+        return
+    figures.add("model_gain_db", gain)
+    if "gain_db" in figures.values:
+        figures.add("model_gain_error_db", abs(gain - figures.values["gain_db"]))
+    else:
+        figures.fail("model_gain_error_db", "the transistors give no gain to compare with")
+
+
+def run(folder):
+    from . import spice
+
+    try:
+        log = spice.run(spice.ROOT / "benches/receiver.sp", folder / "receiver",
+                        outputs=("receiver.dat", "lo.dat", "turnon.txt"))
+        values = {name: spice.echoed(log, name) for name in ("vcm_v", "power_mw")}
+    except DataError as error:
+        figures = Figures()
+        for name in ("gain_db", "irr_db", "power_mw", "model_gain_error_db"):
+            figures.fail(name, str(error))
+        return figures
+    figures = measure(folder / "receiver")
+    for name, value in values.items():
+        figures.add(name, value)
+    model_gain(folder, figures)
+    return figures
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+
+    # "analyse" reads the records of an earlier run in SIGNOFF_DIR
+    if arguments == ["analyse"]:
+        return measure(data_dir()).emit()
+    if arguments:
+        print(f"error: unknown arguments {arguments}", file=sys.stderr)
+        return 2
+    return run(data_dir()).emit()
 
 
 if __name__ == "__main__":

@@ -172,7 +172,7 @@ def write_bench(folder, write_table, **options):
 
 def test_script_prints_every_figure(tmp_path, write_table, run_measure):
     write_bench(tmp_path, write_table, gain_db=26.0, image_db=45.0)
-    run = run_measure("receiver", tmp_path)
+    run = run_measure("receiver", tmp_path, "analyse")
     assert run.code == 0, run.stderr
     assert set(run.figures) == {"gain_db", "irr_db", "duty_min_pct", "overlap_ps", "width_diff_ps", "skew_ps"}
     assert run.figures["gain_db"] == pytest.approx(26.0, abs=0.1)
@@ -182,7 +182,7 @@ def test_script_prints_every_figure(tmp_path, write_table, run_measure):
 
 def test_script_oscillation_fails_without_gain(tmp_path, write_table, run_measure):
     write_bench(tmp_path, write_table, image_db=45.0, spur=(300e6, -20))
-    run = run_measure("receiver", tmp_path)
+    run = run_measure("receiver", tmp_path, "analyse")
     assert run.code == 1
     assert "gain_db" not in run.figures
     assert "300 MHz" in run.stderr
@@ -191,7 +191,7 @@ def test_script_oscillation_fails_without_gain(tmp_path, write_table, run_measur
 def test_script_missing_output_file_fails(tmp_path, write_table, run_measure):
     write_bench(tmp_path, write_table)
     (tmp_path / "receiver.dat").unlink()
-    run = run_measure("receiver", tmp_path)
+    run = run_measure("receiver", tmp_path, "analyse")
     assert run.code == 1
     assert "gain_db" not in run.figures and "irr_db" not in run.figures
     assert "duty_min_pct" in run.figures
@@ -204,7 +204,7 @@ def test_script_garbled_files_fail(tmp_path, write_table, run_measure):
     lines[500] = lines[500].replace("e-", "x-", 1)
     (tmp_path / "receiver.dat").write_text("\n".join(lines) + "\n")
     (tmp_path / "turnon.txt").write_text("about one volt\n")
-    run = run_measure("receiver", tmp_path)
+    run = run_measure("receiver", tmp_path, "analyse")
     assert run.code == 1
     assert run.figures == {}
 

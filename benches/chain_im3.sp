@@ -1,0 +1,60 @@
+eritia whole-chain two-tone, rf tones at lo + 3 and lo + 5 MHz, about 250 mV per tone on i
+.include spice/tia.spice
+.include spice/eritia.spice
+
+.param per = {1/0.9e9}
+.param edge = 50p
+.param width = {per/4 - edge}
+
+* emf per tone for 250 mV at the i output, from the receiver gain at tt
+* (24.0 dB at 5 MHz) and the tia roll-off between 3 and 5 MHz
+.param emf3 = 15.1m
+.param emf5 = 15.8m
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+riref vdd iref 10meg
+
+* four-phase clock through 50 ohm, phase 0 high at the operating point
+vck0 cks0 0 pulse({vdd} 0 {width + edge} {edge} {edge} {per - width - 2*edge} {per})
+vck1 cks1 0 pulse(0 {vdd} {1*per/4} {edge} {edge} {width} {per})
+vck2 cks2 0 pulse(0 {vdd} {2*per/4} {edge} {edge} {width} {per})
+vck3 cks3 0 pulse(0 {vdd} {3*per/4} {edge} {edge} {width} {per})
+rck0 cks0 ck0 50
+rck1 cks1 ck1 50
+rck2 cks2 ck2 50
+rck3 cks3 ck3 50
+
+* two-tone rf source, 100 ohm differential, ac-coupled
+vrfp3 rfsp rfsp5 sin(0 {emf3/2} 903meg)
+vrfp5 rfsp5 0 sin(0 {emf5/2} 905meg)
+vrfn3 rfsn rfsn5 sin(0 {-emf3/2} 903meg)
+vrfn5 rfsn5 0 sin(0 {-emf5/2} 905meg)
+rrfp rfsp rfa 50
+rrfn rfsn rfb 50
+crfp rfa rfp 100p
+crfn rfb rfn 100p
+
+xdut rfp rfn ck0 ck1 ck2 ck3 iref outip outin outqp outqn vcm vdd 0 eritia
+
+* adc load
+cl1 outip 0 2p
+cl2 outin 0 2p
+cl3 outqp 0 2p
+cl4 outqn 0 2p
+rl1 outip outin 10k
+rl2 outqp outqn 10k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save v(outip) v(outin)
+
+* the window starts after 1 us, four times the lo start-up time constant
+tran 2p 2u 1u 5p
+let vout = v(outip) - v(outin)
+wrdata chain.dat vout
+.endc
+.end

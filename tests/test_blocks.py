@@ -1,0 +1,70 @@
+import numpy as np
+import pytest
+
+from measure import blocks, chain
+from measure.common import Figures
+from measure.wrdata import DataError
+
+
+def test_input_network_from_the_tia_impedance():
+    frequency = np.logspace(5, 9.7, 190)
+    omega = 2 * np.pi * frequency
+    lossy_cap = 1 / (1j * omega * 4.3e-12 + 1 / 150)
+    lossy_coil = 2.0 + 1j * omega * 100e-9
+    impedance = np.where(frequency > 1e8, lossy_cap, lossy_coil)
+    network = blocks.input_network(frequency, impedance)
+    assert network["cin"] == pytest.approx(4.3e-12, rel=1e-9)
+    assert network["rin"] == pytest.approx(150, rel=1e-9)
+    assert network["rvg"] == pytest.approx(2.0, rel=1e-9)
+    assert network["lvg"] == pytest.approx(100e-9, rel=1e-9)
+
+
+def test_input_network_refuses_a_wrong_sign():
+    frequency = np.logspace(5, 9.7, 190)
+    impedance = np.full(frequency.shape, 2.0 - 5j)
+    with pytest.raises(DataError, match="5 MHz"):
+        blocks.input_network(frequency, np.where(frequency > 1e8, 1 / (1j * 2 * np.pi * frequency * 4e-12 + 1e-2),
+                                                 impedance))
+
+
+def test_input_network_needs_its_frequencies():
+    with pytest.raises(DataError, match="no point"):
+        blocks.input_network(np.logspace(5, 7, 20), np.ones(20, dtype=complex))
+
+
+@pytest.mark.parametrize("conductance", [3.4e-3, 6.8e-3])
+def test_conversion_is_baseband_current_over_rf_emf(tmp_path, write_table, conductance):
+    generator = np.random.default_rng(4)
+    time = np.cumsum(generator.uniform(2e-12, 5e-12, 90000))
+    time = time[time < 0.3e-6]
+    emf = 6e-3 * np.sin(2 * np.pi * 905e6 * time + 0.3)
+    current = conductance * 6e-3 * np.cos(2 * np.pi * 5e6 * time) + 1e-4 * np.cos(2 * np.pi * 1.8e9 * time)
+    write_table(tmp_path / "mixer.dat", ["time", "ibb", "vemf"], [time, current, emf])
+    assert blocks.conversion(tmp_path) == pytest.approx(conductance, rel=1e-3)
+
+
+def test_conversion_needs_the_whole_window(tmp_path, write_table):
+    time = np.linspace(0.2e-6, 0.3e-6, 40000)
+    write_table(tmp_path / "mixer.dat", ["time", "ibb", "vemf"], [time, np.cos(time), np.sin(time)])
+    with pytest.raises(DataError, match="needs the last 0.2 us"):
+        blocks.conversion(tmp_path)
+
+
+def chain_record(cube, tone=0.25):
+    time = 1e-6 + np.linspace(0, 1e-6, 20001)
+    x = tone * (np.cos(2 * np.pi * 3e6 * time) + np.cos(2 * np.pi * 5e6 * time))
+    return time, x + cube * x ** 3
+
+
+@pytest.mark.parametrize("cube", [-2.4e-3, -4.8e-3, 2.4e-3])
+def test_chain_cubic_coefficient(cube):
+    figures = Figures()
+    chain.analyse(*chain_record(cube), figures)
+    assert figures.values["cube_per_v2"] == pytest.approx(abs(cube), rel=1e-2)
+    assert figures.values["im3_dbc"] == pytest.approx(20 * np.log10(0.75 * abs(cube) * 0.25 ** 2), abs=0.05)
+    assert figures.values["tone_mv"] == pytest.approx(250, rel=1e-2)
+
+
+def test_chain_missing_record_fails(tmp_path):
+    figures = chain.measure(tmp_path)
+    assert not figures.ok and "missing" in figures.problems[0]
