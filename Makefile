@@ -73,6 +73,11 @@ extracted: gds tools
 	signoff extract signoff/ota.toml ota -D merged=
 	$(VENV)/bin/python layout/merge.py build/extracted/ota.spice build/extracted/ota.merged.spice
 
+# the datasheet's curves, from the model and tia_loop at the three locked corners
+plots: $(VENV)/ok tools extracted layout-png
+	-signoff sim signoff/eritia.toml model tia_loop --corner tt,ss_cold,ff_hot -j 6 --out build/plots
+	$(VENV)/bin/python doc/plot.py build/plots/spec doc/plots
+
 layout-png: gds
 	$(VENV)/bin/python layout/png.py build/gds/ota.gds doc/ota_layout.png 540 800
 

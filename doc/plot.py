@@ -47,7 +47,7 @@ def loop(runs, out):
     _, (gain, phase) = plt.subplots(2, 1, figsize=(5.5, 4.6), sharex=True)
     for corner, color in CORNERS.items():
         for drive, style in DRIVES.items():
-            table = wrdata.read(need(runs / "tia_loop" / corner / f"loop_{drive}_dm.dat"))
+            table = wrdata.read(need(runs / "tia_loop" / corner / f"loop_r{drive}_dm.dat"))
             loop_gain = table.take(1, complex_ok=True)[0]
             gain.semilogx(table.scale, 20 * np.log10(np.abs(loop_gain)), style, color=color, label=f"{corner}, {drive} Ohm")
             phase.semilogx(table.scale, np.degrees(np.unwrap(np.angle(loop_gain))), style, color=color,
