@@ -9,10 +9,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 all: receiver
 
-# signoff sim exits 1 while the model row is open, so the main job stands
-# on the receiver's own figures being printed
+# the main job fails if signoff sim fails or the receiver prints no gain
 receiver: $(VENV)/ok tools extracted
-	signoff sim signoff/eritia.toml receiver --corner tt | tee build/receiver_tt.log
+	@signoff sim signoff/eritia.toml receiver --corner tt > build/receiver_tt.log 2>&1; status=$$?; \
+	  cat build/receiver_tt.log; exit $$status
 	@grep -Eq 'gain_db=[-0-9.]+, irr_db=[-0-9.]+' build/receiver_tt.log
 
 # one bench at one corner: make bench BENCH=tia_loop CORNER=ss_cold

@@ -41,7 +41,7 @@ The plan was reviewed twice before circuit work, by reading the specification an
      - LO-harmonic currents return through Rz and Cs, adding about 19 Ohm to the source loop, and the switch conducts only above VCM + Vth. The gain falls to 23.0 dB at tt and 21.5 dB at ss_cold, and a model built on Ron and a half-swing duty reads 1.75 dB high.
      - serious
      - Ch per baseband node with no series resistance, VCM of 0.50 V, switches of about 150 um, conduction measured at VCM + Vth, and the model's mixer factor taken from a mixer bench loaded by the TIA's input network.
-     - conversion_gain row; model_agreement row (pending with the model)
+     - conversion_gain row; model_agreement row (benches/model/mixer.sp loads the mixer with the TIA's input impedance; 0.15 to 0.19 dB)
    * - 7
      - A duty measured at half swing hides 1.3 to 2.6 % of lost conduction at ss_cold and allows 17 ps of I/Q overlap at ff_hot.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed twice before circuit work, by reading the specification an
      - The thesis formula (2/3)(IIP3 - N) reads 0.8 to 2.8 dB above the measured highest S/(N+D).
      - minor
      - The locked figure is the highest S/(N+D) measured on a two-tone record, with the formula printed beside it.
-     - sndr_opt row (pending with the model)
+     - sndr_opt row; the model bench prints thesis_db beside it (4.1 to 4.9 dB above the measured optimum)
    * - 13
      - With CK1 a quarter period after CK0, a tone above the LO lies at -5 MHz in I + jQ. Code with the opposite sign reports about -40 dB for a correct circuit.
      - minor
@@ -96,7 +96,7 @@ The plan was reviewed twice before circuit work, by reading the specification an
      - The SNDR row is judged from 500 Ohm figures, but the running receiver drives each TIA from about 120 Ohm. Scaling the budget to that drive gives about 52 dB against the required 58 dB.
      - serious
      - The model takes the TIA's IM3 and noise at 120 Ohm per side for sndr_opt_db, and prints the 500 Ohm value beside it. OTA noise and loop gain are budgeted for 58 dB at 120 Ohm. The separate IM3 and noise rows stay at 500 Ohm.
-     - sndr_opt row (pending with the model); 120 Ohm figures of tia_noise and tia_im3. Still open: the thesis formula gives about 54 dB at 120 Ohm at tt, listed in signoff/pending
+     - sndr_opt row at 120 Ohm per side (59.9 to 61.8 dB) with sndr_opt_500_db beside it; 120 Ohm figures of tia_noise and tia_im3
    * - 18
      - Double injection at a single OTA input net that joins the pair's gates and Gff's outputs counts Gff as a load. The bench then reads a/(p + f) in place of (a + f)/p and can miss a loop about 1 dB from oscillation, and the positive common-mode loop hides the same way.
      - serious
@@ -171,12 +171,12 @@ The first circuit was measured against the plan once it converted at every corne
      - 280 uV of noise and -66 dBc at 300 mV per tone give 59.5 dB at 120 Ohm, under the 60 dB target. The 85 C high-passive crossing (419 uV) gives 57.1 dB before distortion.
      - serious
      - 230 uV at tt and 260 uV at every locked corner, -68 dBc at 300 mV per tone. The estimate is recorded per corner.
-     - tia_noise and tia_im3 at 120 Ohm; doc/running_drive.md; later the model's sndr_opt row (pending)
+     - tia_noise and tia_im3 at 120 Ohm; doc/running_drive.md; the model's sndr_opt row, 59.9 dB at ff_hot against the 60 dB target (doc/design_notes.md); make crossed-model
    * - 30
      - 300 mV per tone takes one output to 0.17 V at ss_cold, and a 60 mV share of the 3 sigma offset takes it to 0.11 V, where the output NMOS leaves saturation.
      - serious
      - The 300 mV figure is taken with the 3 sigma offset applied as a DC current into one virtual ground.
-     - tia_im3 (im3_120_300_dbc); make mismatch
+     - tia_im3 (im3_120_300_dbc); make mismatch; the model's characteristic is fitted to stepped two-tone records with the same offset applied (benches/model/tia_steps.sp)
    * - 31
      - A 58 deg schematic target left about 52.7 deg at a crossing before extraction.
      - serious
@@ -186,7 +186,7 @@ The first circuit was measured against the plan once it converted at every corne
      - The bench table gave sndr_opt_db at 500 Ohm and the source-impedance section at 120 Ohm, 8 dB apart.
      - serious
      - sndr_opt_db is taken at 120 Ohm per side, with the 500 Ohm value printed beside it.
-     - the model bench (pending)
+     - the model bench and its planted fault (tail_tenth)
    * - 33
      - The receiver's window reads the gain about 0.1 dB high, against a 1 dB agreement row for the model.
      - minor

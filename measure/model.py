@@ -20,6 +20,7 @@ LOW_PEAK_V = 0.15
 SIMULATOR_TOLERANCE_V = 1e-9
 OFF_CLIP_V = 1e3
 WORST_FIT_DB = 3.0
+WORST_ZT_DB = 0.5
 
 
 def step_offset():
@@ -39,6 +40,9 @@ def linear_parameters(folder, figures):
     gain, pole, q = fit.fit_transimpedance(frequency, response)
     error_db, error_deg = fit.fit_error((gain, pole, q), frequency, response)
     figures.add("zt_fit_error_deg", error_deg)
+    if error_db > WORST_ZT_DB:
+        raise DataError(f"the two-pole transimpedance misses the ac response by {error_db:.2f} dB in band, "
+                        f"more than {WORST_ZT_DB:g} dB")
     figures.add("conversion_ms", 1e3 * conversion)
     figures.add("duty_pct", duty)
     figures.add("zt_dbohm", 20 * np.log10(abs(gain)))

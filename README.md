@@ -14,11 +14,11 @@ eritia is the baseband of a mixer-first auxiliary receiver for a SKY130 full-dup
   IREF (10 uA) ---- bias ---- bias lines, VCM ------+
 ```
 
-eritia has no synthesised logic. Every block is a hand-written SPICE subcircuit on the kit's devices, and the ota is also drawn.
+eritia has no synthesised logic. Every block is a hand-written SPICE subcircuit on the kit's devices, and the ota is also drawn. A real-number SystemVerilog model gives the optimum SNDR. The datasheet is doc/datasheet.md.
 
 ## Results
 
-The ota is drawn (layout/ota.py) and every bench simulates its Magic extraction, with capacitance only. The mixer, LO drivers and bias are simulated from their schematics. Every figure below comes from one `signoff run signoff/eritia.toml` at commit 073d4ea, at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low). Noise figures are .noise estimates on one TIA, because .noise cannot see noise that the mixer folds down.
+The ota is drawn (layout/ota.py) and every bench simulates its Magic extraction, with capacitance only. The mixer, LO drivers and bias are simulated from their schematics. Every figure below comes from one `signoff run signoff/eritia.toml` (`make signoff`) at commit ac62a19, at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low). Noise figures are .noise estimates on one TIA, because .noise cannot see noise that the mixer folds down.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -31,10 +31,10 @@ The ota is drawn (layout/ota.py) and every bench simulates its Magic extraction,
 | -3 dB bandwidth (tia_ac.bw_mhz) | 9 to 16 MHz | 11.79 | 9.46 | 15.33 |
 | output noise 0.1 to 10 MHz (tia_noise.vn_uv) | 150 uV or less at tt | 96.5 | 87.9 | 100.7 |
 | start-up (startup.settle_us) | 2 us or less | 0.21 | 0.36 | 0.37 |
-| optimum SNDR (model.sndr_opt_db) | 58 dB or more | | | |
-| model gain error (receiver.model_gain_error_db) | 1 dB or less | | | |
+| optimum SNDR at 120 Ohm per side (model.sndr_opt_db) | 58 dB or more | 60.5 | 61.8 | 59.9 |
+| model gain error (receiver.model_gain_error_db) | 1 dB or less | 0.17 | 0.15 | 0.19 |
 
-The model is not built, so its two rows print no figure and stand in signoff/pending. The output noise on the schematic, from `signoff sim signoff/eritia.toml tia_noise --corner tt,ss_cold,ff_hot --schematic` at the same commit, is 96.0, 87.4 and 100.3 uV (223.2, 193.7 and 245.2 uV at 120 Ohm per side), against 96.5, 87.9 and 100.7 uV extracted.
+The optimum SNDR comes from the real-number model, whose parameters are fitted to block simulations of the same netlists at the same corner, and the model gain error compares its conversion gain with the receiver transient. The output noise on the schematic, from `signoff sim signoff/eritia.toml tia_noise --corner tt,ss_cold,ff_hot --schematic` at commit 073d4ea (the circuit has not changed since), is 96.0, 87.4 and 100.3 uV (223.2, 193.7 and 245.2 uV at 120 Ohm per side), against 96.5, 87.9 and 100.7 uV extracted.
 
 The project adds rows of its own in the same run:
 
@@ -46,7 +46,7 @@ The project adds rows of its own in the same run:
 | startup_crossed | 2 us or less | 0.43 us worst |
 | im3_crossed | -50 dBc or less | -74.5 dBc worst |
 
-Stretch rows are printed by the run and gate nothing. Of these, the output offset is missed: -76.6 to 64.4 mV at 3 sigma of 30 samples at tt, untrimmed, against 20 mV (the stage offsets reach the output with a DC noise gain of about 22 when the inputs are joined by 240 Ohm). The others are met: IM3 at 500 Ohm under -60 dBc, noise under 125 uV at every corner, noise at 120 Ohm per side under 260 uV (193.8 to 245.4 uV), and IM3 at 120 Ohm and 300 mV per tone with the 3 sigma offset under -68 dBc (-71.2 to -68.2 dBc).
+Stretch rows are printed by the run and gate nothing. Of these, the optimum SNDR is missed (59.9 to 61.8 dB against 66 dB), and so is the output offset: -76.6 to 64.4 mV at 3 sigma of 30 samples at tt, untrimmed, against 20 mV (the stage offsets reach the output with a DC noise gain of about 22 when the inputs are joined by 240 Ohm). The others are met: IM3 at 500 Ohm under -60 dBc, noise under 125 uV at every corner, noise at 120 Ohm per side under 260 uV (193.8 to 245.4 uV), and IM3 at 120 Ohm and 300 mV per tone with the 3 sigma offset under -68 dBc (-71.2 to -68.2 dBc).
 
 Design figures from the same run:
 
@@ -67,7 +67,7 @@ Design figures from the same run:
 | IM3 at 120 Ohm, 300 mV per tone, 3 sigma offset (tia_im3.im3_120_300_dbc) | -69.3 dBc | -71.2 dBc | -68.2 dBc |
 | IM3 change for 6 dB of tone, 500 Ohm / 120 Ohm 300 mV (im3_slope_db) | 14.0 / 15.3 dB | 14.2 / 15.7 dB | 13.9 / 15.1 dB |
 
-Each IM3 figure is printed only when its product moves 9 dB or more for 6 dB of tone level, so a settling step or drift cannot pass as distortion. The products move 14 to 16 dB rather than 12, because fifth-order terms (which land on the same bins) begin where the output NMOS nears the edge of saturation. The TIA at the receiver's own drive, its swing and an SNDR estimate per corner are in doc/running_drive.md.
+Each IM3 figure is printed only when its product moves 9 dB or more for 6 dB of tone level, so a settling step or drift cannot pass as distortion. The products move 14 to 16 dB rather than 12, because fifth-order terms (which land on the same bins) begin where the output NMOS nears the edge of saturation. The TIA at the receiver's own drive and its swing are in doc/running_drive.md, and the SNDR budget per corner in doc/datasheet.md.
 
 The four LO drivers take 11.6 mW at tt (lo_match.lo_power_mw in the same run), and 9.9 mW at ss_cold and 13.7 mW at ff_hot in `signoff sim signoff/eritia.toml lo_match --samples 0` at those corners, against an 8 mW design budget that sizing alone cannot reach (doc/design_notes.md).
 
@@ -105,7 +105,10 @@ These run outside CI and write their output, failures included, to doc/sweeps/. 
 |---|---|---|
 | make crossed | tia_ac, tia_loop, tia_noise, tia_im3, startup and lo_match at 14 crossings of process (tt, ss, ff, sf, fs), supply, temperature and passive corner (sweeps/crossed.toml) | doc/sweeps/crossed.txt |
 | make crossed-receiver | the receiver at the four crossings that bind the LO drivers and the gain | doc/sweeps/crossed_receiver.txt |
+| make crossed-model | the model bench at the same 14 crossings | doc/sweeps/crossed_model.txt |
 | make mismatch | tia_loop and tia_im3 at tt under 10 mismatch samples (sweeps/mismatch.toml) | doc/sweeps/mismatch.txt |
+| make chain | a whole-chain two-tone transient at tt (RF tones at LO + 3 and LO + 5 MHz, about 250 mV per tone on I), once, against the model's distortion (sweeps/chain.toml) | doc/sweeps/chain.txt |
+| make plots | the model and tia_loop at the three locked corners, then the datasheet's curves (doc/plot.py) | doc/plots/ |
 
 What the crossings show, and which of them became rows, is in doc/crossed_corners.md.
 
@@ -113,7 +116,7 @@ Every row that is not met and every part of the specification not yet built is l
 
 ## Set-up
 
-The two commands below do all the set-up on a fresh machine with ngspice, Magic, netgen, the SKY130 kit under $PDK_ROOT (sky130A) and the sign-off command `signoff` on the PATH. They make a Python virtual environment in .venv with numpy, scipy, pytest and the klayout module, and build the ota's GDS and its extraction before any simulation.
+The two commands below do all the set-up on a fresh machine with ngspice, Icarus Verilog, Verilator, Magic, netgen, the SKY130 kit under $PDK_ROOT (sky130A) and the sign-off command `signoff` on the PATH. They make a Python virtual environment in .venv with numpy, scipy, pytest, matplotlib and the klayout module, and build the ota's GDS and its extraction before any simulation.
 
 ```
 make          # the whole receiver at tt, with its figures printed
@@ -122,7 +125,7 @@ make test     # measurement and layout-script tests, then signoff run on each co
 
 `make bench BENCH=tia_loop CORNER=ss_cold` runs one bench at one corner. CI runs `.ci/run`, which checks the tools and runs `make test`.
 
-`signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today signoff/eritia.toml ends SIGNOFF OPEN, which means that everything that failed is on signoff/pending, and signoff/ota.toml ends SIGNOFF PASS.
+`signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the run named above, signoff/eritia.toml and signoff/ota.toml both end SIGNOFF PASS.
 
 ## Cells
 
@@ -154,7 +157,8 @@ The tia cell brings out the OTA's input-pair gates (GP, GN) and Gff's outputs (F
 
 | bench | what it runs | figures |
 |---|---|---|
-| receiver | whole circuit, 0.6 us transient with the last 0.2 us measured, 905 MHz tone from a 100 Ohm source. The clock starts in phase 0, so the operating point already holds the RF coupling at VCM | gain_db, irr_db, power_mw, duty_min_pct, overlap_ps, width_diff_ps, skew_ps |
+| receiver (command) | whole circuit, 0.6 us transient with the last 0.2 us measured, 905 MHz tone from a 100 Ohm source. The clock starts in phase 0, so the operating point already holds the RF coupling at VCM. Then the model's block simulations and its gain at 5 MHz in Icarus | gain_db, irr_db, power_mw, duty_min_pct, overlap_ps, width_diff_ps, skew_ps, model_gain_db, model_gain_error_db |
+| model (command) | block simulations (below), then the real-number model in Icarus and Verilator on two-tone records at 21 levels 0.5 dB apart, at 120 and 500 Ohm per side | sndr_opt_db and its split, the 500 Ohm figures, the thesis formula, the fitted parameters and their fit errors |
 | tia_ac | operating point, then AC transimpedance at 500 and 120 Ohm per side | bw_mhz, bw_120_mhz, vds_margin_v |
 | tia_loop | double injection in series with the gates and at the CMFB control node, at 500 Ohm, 120 Ohm and open input | dm_pm_deg, cm_pm_deg, margins per case, gff_y10_ms |
 | tia_noise | .noise from 0.1 to 10 MHz at 500 and 120 Ohm per side | vn_uv, vn_120_uv |
@@ -163,4 +167,18 @@ The tia cell brings out the OTA's input-pair gates (GP, GN) and Gff's outputs (F
 | tia_offset | operating point under 30 mismatch samples, inputs joined by 240 Ohm | offset_mv, signed |
 | lo_match | the four LO drivers into the mixer's gates, 3 LO periods to settle and 4 measured, 30 mismatch samples | irr_db that the conduction windows allow, width_diff_ps, skew_ps, duty_min_pct, overlap_ps, rise_ps, fall_ps, lo_power_mw |
 
-Every output carries 2 pF per side and 10 kOhm differential. The measurement scripts in measure/ read the data that the decks write, and tests/ holds their tests. Two planted faults stand in tests/faults/. Gff's outputs wired straight (gff_uncrossed.patch, in the schematic, which the layout follows) must fail the differential phase margin, and a drain of the input pair cut off in the layout script (pair_drain_cut.patch) must fail LVS.
+Every output carries 2 pF per side and 10 kOhm differential. The measurement scripts in measure/ read the data that the decks write, and tests/ holds their tests. Three planted faults stand in tests/faults/. Gff's outputs wired straight (gff_uncrossed.patch, in the schematic, which the layout follows) must fail the differential phase margin. The first-stage tail drawn at a tenth of its width (tail_tenth.patch) must fail the optimum SNDR, and reads 43.2 to 44.1 dB in the run named above. A drain of the input pair cut off in the layout script (pair_drain_cut.patch) must fail LVS.
+
+## Model
+
+The model is real-number SystemVerilog in model/, one module a file, and runs in Icarus Verilog and Verilator. It works on baseband samples at 102.4 MHz.
+
+| module | what it holds | parameters, from |
+|---|---|---|
+| mixer | baseband current into the TIA per volt of RF EMF | conversion, from benches/model/mixer.sp: the LO drivers and mixer with each baseband node loaded by the TIA's input impedance (its admittance at the LO, and its resistance and inductance at 5 MHz, both from tia_small.sp) |
+| tia | zt / (1 + s / (w0 q) + s^2 / w0^2), bilinear and exact at 5 MHz, then y = x + a2 x^2 + a3 x^3 + a4 x^4 + a5 x^5 about the offset point, held where it stops rising | the transimpedance for a current into the virtual ground, fitted from 0.1 to 20 MHz (tia_small.sp); a2 to a5 fitted to the odd- and even-order product power of the two-tone TIA at 13 levels from 75 to 500 mV per tone with the 3 sigma offset applied (tia_steps.sp), their signs from the products' phase at 150 mV |
+| noise | input-referred current, white with a flicker shelf (s + wz) / (s + wp), from a seeded xorshift generator and a Box-Muller transform | fitted to the .noise density from 0.1 to 10 MHz over the fitted transimpedance, then scaled to its integrated total (tia_small.sp) |
+| receiver | mixer, noise and tia joined | |
+| bench | two tones (or one), stepped level, one record a run | plusargs |
+
+The model bench (measure/model.py) runs those three decks at the corner, fits the parameters, and runs every level in both simulators. It fails when the records of the two simulators differ by more than 1 nV, when the transimpedance misfits by more than 0.5 dB from 0.1 to 10 MHz, when the noise shape or the characteristic misfits by more than 3 dB at 120 Ohm, when the third-order products at the lowest levels move outside 1.5 to 2.5 dB per dB of tone against the tones, or when the best level lies at an edge of the sweep or past the highest stepped level. Its figures are listed in doc/datasheet.md.

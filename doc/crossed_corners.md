@@ -37,7 +37,24 @@ These are the figures of `signoff run signoff/eritia.toml` at commit 073d4ea, wh
 
 The bandwidth cannot hold at every pairing. Rf (res_high_po) and Cf (cap_mim_m3_1) together spread 1.80 to 1 between the hot high-passive crossings and the cold low-passive ones, against the 1.78 to 1 that the 9 to 16 MHz window allows, so no value of Cf fits both ends. With the typical bandwidth at 11.79 MHz the low end misses by 0.8 % and the high end by 0.7 %. Both misses are listed in signoff/pending.
 
-At 85 C with high passives the 120 Ohm noise and the 300 mV IM3 move together, so the SNDR estimate at those crossings falls under 58 dB (doc/running_drive.md). This is listed in signoff/pending for the model to judge.
+At 85 C with high passives the 120 Ohm noise and the 300 mV IM3 move together, so the SNDR estimate at those crossings falls under 58 dB (doc/running_drive.md). `make crossed-model` at commit 96d796b ran the model bench at all 14 crossings (doc/sweeps/crossed_model.txt):
+
+| crossing | sndr_opt_db | noise at 120 Ohm |
+|---|---|---|
+| tt, 1.8 V, 85 C, high passives | 56.8 dB | 306 uV |
+| ff, 1.9 V, 85 C, high passives | 56.7 dB | 329 uV |
+| fs, 1.9 V, 85 C, low passives | 57.3 dB | 314 uV |
+| fs, 1.7 V, -40 C, high passives | 59.4 dB | 234 uV |
+| ff, 1.7 V, -40 C, high passives | 60.7 dB | 211 uV |
+| sf, 1.9 V, 85 C, low passives | 61.4 dB | 222 uV |
+| sf, 1.7 V, -40 C, high passives | 62.1 dB | 195 uV |
+| ss, 1.9 V, -40 C, high passives | 63.3 dB | 192 uV |
+| ss, 1.7 V, -40 C, low passives | 64.4 dB | 156 uV |
+| tt, 1.8 V, -40 C, low passives | 64.8 dB | 158 uV |
+| ff, 1.9 V, -40 C, low passives | 65.2 dB | 161 uV |
+| ss, 1.7 V, 85 C, high and low passives; ff, 1.7 V, 85 C, low passives | no figure | |
+
+The first three are under the row's 58 dB, set by noise at 85 C. At the last three the model bench refuses its own fit, because the fifth-order characteristic misses the stepped products by 3.1 to 3.3 dB against its 3 dB bound. These corners are not locked, and both cases are listed in signoff/pending (crossed_sndr_120).
 
 The skew corners move the LO pulse width, because the drivers' edges depend on the balance of NMOS and PMOS. Slow NMOS with fast PMOS widens the pulse into a few ps of overlap, and the reverse narrows it to about 24 %. Neither moves a row: the receiver converts with 24.8 dB of gain and 96.9 dB of image rejection at the overlapping crossing.
 

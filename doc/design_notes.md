@@ -158,6 +158,7 @@ These design targets are missed. Each attempt is listed with the figure it gave.
 | Gain of 23.0 dB at every corner, crossings included | 22.63 dB at ff, 1.7 V, 85 C with low passives (make crossed-receiver); 23.10 dB at ff_hot | Three attempts at that crossing on copies of commit df30081 (`signoff sim sweeps/crossed.toml receiver --corner ff_hot_low_1v7`): Ch of 3 pF (39 um) read 22.74 dB; mixer switches of 200 um read 22.96 dB and 26.28 mW against 25.15 mW; both read 23.09 dB at 26.29 mW. Not adopted, because the wider switches load the LO drivers, which already take 11.6 mW against their 8 mW budget, and the row's 22 dB holds with 0.63 dB to spare |
 | VDS - VDSAT of 0.1 V in the ota | 0.084 V at ss_cold (CMFB tail), 0.024 V at fs, 1.9 V, 85 C, low passives (input pair) | The CMFB wells at VDD cost the tail its margin at ss_cold. With the pair's wells at their sources instead, start-up failed at fs, 1.9 V, 85 C (see above) |
 | No LO overlap and 24 % conduction at the skew crossings | 3.4 ps of overlap at sf, 1.7 V, -40 C, high passives (7.2 ps under mismatch), 23.7 % at fs, 1.7 V, -40 C under mismatch | Not attempted. The targets are set at ss_cold and ff_hot, where they hold. The pulse width follows the balance of NMOS and PMOS, which the skew corners move, and gain and image rejection hold there |
+| Optimum SNDR of 60 dB at every locked corner | 59.89 dB at ff_hot (60.55 at tt, 61.75 at ss_cold), model, `make signoff` at commit ac62a19. Noise sets it first (-61.2 dBc at the best level), then the products past the cubic (-67.0 dBc) | Three attempts at ff_hot on copies of commit 96d796b (`signoff sim signoff/eritia.toml model tia_loop --corner ff_hot`, ota extracted): first-stage tail of 1.8 mA (360 um) read 59.67 dB, with the 120 Ohm noise up from 248.9 to 250.8 uV; first-stage load degeneration of 200 Ohm (l = 7.75 um) read 59.67 dB, noise 252.7 uV; output NMOS of 186 um read 59.67 dB, its products past the cubic 0.7 dB higher. None adopted. The sndr_opt row's 58 dB holds with 1.9 dB to spare |
 | Open-input DM margin of 55 deg | 54.5 deg at ss_cold (56.2 deg on the schematic before the ota was drawn) | Not attempted. The loop is stable there, and the rows take the 500 and 120 Ohm drives |
 
 ## Drawn ota
@@ -174,12 +175,29 @@ Figures from `signoff sim signoff/eritia.toml tia_loop` (and tia_im3) at the nam
 | VSS shields between every two signal tracks took the ff_hot margin from 60.35 to 59.78 deg | They moved o1's coupling to ground rather than removing it | Kept for the other nets, which the margin hardly sees; o1 gets room instead of shields |
 | IM3 at 120 Ohm, 300 mV per tone, with the offset: -67.73 dBc at ff_hot against the -68 dBc target | The drawn second-stage outputs carry about 240 fF to VSS (the 55 um coupling capacitor's bottom plate and C2's own fringe) against the schematic's 166 fF estimate; removing o2's capacitance alone gave -68.40 dBc | C2 trimmed from 35 to 33 um for the extra load: -68.20 dBc at ff_hot, DM margin 77.2, 64.8 and 63.9 deg |
 
+## Model
+
+| failure | cause | fix |
+|---|---|---|
+| The first model record gave an S/(N+D) of 0 dB and 388 mV of noise | The spectrum split took products on multiples of the 2 MHz tone spacing, so both tones counted as noise | Products sit on multiples of the greatest common divisor of the tone bins (1 MHz) |
+| Tones read 30 % low in the printed optimum level | The split returned rms amplitudes | Peak amplitudes |
+| Icarus and Verilator drew different uniform numbers from the same generator state | Icarus's $itor takes 32 bits, so the 53-bit mantissa was truncated | The 53-bit mantissa enters the real expression as a vector, with no system function. The records now differ by about 1 pV |
+| Prewarping the bilinear transform at the fitted pole pair (70 MHz, q 0.15) would have put the 10.6 MHz pole at about 18 MHz | With an overdamped pair the two real poles lie far from w0, and the warp is exact only at w0 | The transform is exact at 5 MHz, the tone of the gain check. The model's gain matches the fitted transimpedance there to 1e-6 dB (tests/test_model.py) |
+| A hard clip fitted to the stepped two-tone landed at 1.14 V, past every level, and the model read -67 dBc of distortion at 0.36 V per tone where the TIA reads -61 dBc | The TIA never clips hard in the tested range. Its products grow faster than a cubic from about 0.2 V per tone, as one output nears the edge of the output NMOS's saturation, and even-order products from the offset grow 2 dB per dB | A fifth-order characteristic about the offset point, fitted to the odd- and even-order product power at 13 levels up to 0.5 V per tone, within 1.0 to 1.4 dB at every corner. A symmetric soft limiter (odd-order products 3 to 7 dB off) and a limiter on each output's low side (odd-order products up to 7 dB high at low levels) were tried first |
+| The products at 1 and 7 MHz differ by up to 8 dB at 120 Ohm, which a memoryless model cannot give | The loop gain falls between 3 and 7 MHz | Each order is fitted to the power of its products together, so the total in band is kept |
+| Product power alone left the signs of a2 with a4 and of a3 with a5 free | Flipping both terms of one parity gives the same power | The signs come from the phase of the larger product at 150 mV per tone against the tones (compressive a3 at every corner) |
+| The fit first missed its own synthetic coefficients by 0.13 dB | It compared the model at the compressed output tone with records made at the linear level | Each step's nominal level is its small-signal output, and the model takes that as its linear input |
+| The fit chased even-order products 20 to 30 dB under the odd ones at the lowest levels (8 to 15 dB of misfit in the fault trials below) | Every residual was a ratio in dB | An order 20 dB under the other at its level carries little weight (a floor at 1 % of the level's product power) |
+| The first planted model fault, the output PMOS at twice the second-stage load instead of six times, raised the optimum SNDR at ff_hot from 59.9 to 60.2 dB | The output stage at a third of its current removed most of the even-order products | Not kept |
+| The output NMOS at a quarter of its width raised the optimum SNDR by 1.2 to 1.5 dB, but left the CMFB loop with 24 dB of gain at 1 kHz and never settled in start-up | The outputs no longer reach VCM, which leaves more room below | Not adopted as a design change, and not kept as a fault |
+| The first-stage tail at a third of its width moved the optimum SNDR only to 58.6 dB at ff_hot | The noise rose by 30 %, and the SNDR moves by about two thirds of that in dB | The planted fault draws the tail at a tenth of its width (tests/faults/tail_tenth.patch): 43.5, 43.2 and 44.1 dB |
+
 ## Benches
 
 | failure | cause | fix |
 |---|---|---|
 | Receiver power not printed | The supply voltage was taken in the operating-point plot and used after the transient | Taken from the transient plot |
-| `make` exited with an error although the receiver converted | `signoff sim` exits 1 while the model row is not measured | The main job succeeds when the receiver prints its gain and image rejection, and fails otherwise |
+| `make` exited with an error although the receiver converted | `signoff sim` exits 1 while the model row is not measured | The main job succeeded when the receiver printed its gain and image rejection. Now that the model rows are measured, it also fails whenever `signoff sim` does |
 | tia_im3 read -51.6 dBc at 120 Ohm, and the product stayed there when the tones fell 10 dB | Its 2 to 3 us window began 1.7 time constants of the 10 nF source coupling after the tones started, so the 1 MHz bin held the coupling's decay | The source follows VCM through an E source with no coupling capacitor, the window is 4 to 5 us (the slowest network, the output-stage gate bias, has a 0.4 us time constant), and every level is run again 6 dB lower. A product that moves less than 9 dB gives no figure. A 9 to 10 us window read within 0.25 dB at tt |
 | Every half-level IM3 record carried a DC offset | ngspice's `vector(6)` holds 0 to 5, not zeros, so the offset switch of most cases was on | `0 * vector(6)` |
 | tia_offset's 3 sigma figure was taken over magnitudes | The deck printed abs() of the offset | The signed offset is printed; 3 sigma at tt rose from 104.6 to 122.6 mV |

@@ -21,7 +21,10 @@ The swing below VCM is set by the output NMOS (124 um, lvt, about 0.8 to 0.9 mA)
 
 ## SNDR estimate
 
-Two tones of peak amplitude A each at the output give a signal power S = A^2 (both tones), two third-order products of total power D = A^6 / OIP3^4, and noise N^2. OIP3 follows from the product measured at A0 = 300 mV as OIP3 = A0 10^(-IM3/40). The estimate below is S/(N^2 + D) at A = 300 mV, the largest level that the bench shows to be clear of the swing limit. The cubic optimum, where D = N^2/2, lies at 342 to 355 mV per tone, past that limit, and is printed for comparison only. Neither figure is judged. The model's sndr_opt_db, a measured S/(N+D) over level on a two-tone record with every in-band product, is the figure that the sndr_opt row will judge.
+The judged figure is the model's sndr_opt_db (doc/datasheet.md): 60.5, 61.8 and 59.9 dB at tt, ss_cold and ff_hot, at 284, 277 and 279 mV per tone (`make signoff` at commit ac62a19). The estimate below, from the TIA benches' printed figures alone, came first and is kept for comparison.
+
+
+Two tones of peak amplitude A each at the output give a signal power S = A^2 (both tones), two third-order products of total power D = A^6 / OIP3^4, and noise N^2. OIP3 follows from the product measured at A0 = 300 mV as OIP3 = A0 10^(-IM3/40). The estimate below is S/(N^2 + D) at A = 300 mV, the largest level that the bench shows to be clear of the swing limit. The cubic optimum, where D = N^2/2, lies at 342 to 355 mV per tone, past that limit, and is printed for comparison only. Neither figure is judged. The model's sndr_opt_db, a measured S/(N+D) over level on a two-tone record with every in-band product, is the figure that the sndr_opt row judges. It reads 1.0 to 1.3 dB under this estimate, because it counts the even-order products and the growth past the cubic, and its best level lies near 280 mV.
 
 | corner | S/(N+D) at 300 mV per tone | cubic optimum (level) |
 |---|---|---|
@@ -29,4 +32,4 @@ Two tones of peak amplitude A each at the output give a signal power S = A^2 (bo
 | ss_cold | 63.1 dB | 63.5 dB (355 mV) |
 | ff_hot | 60.9 dB | 61.1 dB (342 mV) |
 
-With the offset applied, the even-order products at 2 and 8 MHz come up as well (about -70 and -62 dBc at tt in the first circuit), because the offset breaks the differential symmetry. They are in band and will count as distortion in the model. At the crossed corners that are hot with high passives, or fast and hot at 1.7 V, the noise rises to 274 to 322 uV and IM3 at 300 mV to -60 to -64 dBc (make crossed at commit a99c616, doc/sweeps/crossed.txt), and the same estimate falls to 57.5 to 58.5 dB, its cubic optimum to 57.8 to 58.5 dB. These corners are not locked, so the sndr_opt row will not judge them, but they are below its 58 dB at some crossings and are listed in signoff/pending.
+With the offset applied, the even-order products at 2 and 8 MHz come up as well (about -70 and -62 dBc at tt in the first circuit), because the offset breaks the differential symmetry. They are in band and count as distortion in the model. At the crossed corners that are hot with high passives, or fast and hot at 1.7 V, the noise rises to 274 to 322 uV and IM3 at 300 mV to -60 to -64 dBc (make crossed at commit a99c616, doc/sweeps/crossed.txt), and the same estimate falls to 57.5 to 58.5 dB, its cubic optimum to 57.8 to 58.5 dB. These corners are not locked, so the sndr_opt row does not judge them. The model itself, run there by make crossed-model, reads 56.7 to 57.3 dB at three hot crossings (doc/crossed_corners.md), which are listed in signoff/pending.
