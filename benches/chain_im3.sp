@@ -35,7 +35,7 @@ rrfn rfsn rfb 50
 crfp rfa rfp 100p
 crfn rfb rfn 100p
 
-xdut rfp rfn ck0 ck1 ck2 ck3 iref outip outin outqp outqn vcm vdd 0 eritia
+xdut rfp rfn ck0 ck1 ck2 ck3 iref outip outin outqp outqn vocm vdd 0 eritia
 
 * adc load
 cl1 outip 0 2p

@@ -6,7 +6,7 @@ eritia lo drivers into the mixer gates, conduction windows under mismatch
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 riref vdd iref 10meg
-xbias iref vcm bn bp bnq bpq vdd 0 bias
+xbias iref vocm bn bp bnq bpq vdd 0 bias
 
 * lo drivers on their own supply
 vlo vddlo 0 {vdd}
@@ -32,37 +32,36 @@ cw_lo1 lo1 0 25f
 cw_lo2 lo2 0 25f
 cw_lo3 lo3 0 25f
 
-* mixer with rf and baseband held at vcm
-* vcm is a 40 kohm divider, so 100 pF holds it against the switches' charge
-* and the turn-on level stays that of the operating point
+* mixer with rf and baseband held at the tia input common mode,
+* rls / (rf + rls) of vocm
 xmix rfp rfn bbip bbin bbqp bbqn lo0 lo1 lo2 lo3 0 mixer
-cvcm vcm 0 100p
+evcmi vcmi 0 vocm 0 {5/9}
 
 * rf through the source's 50 ohm
-rrfp rfp vcm 50
-rrfn rfn vcm 50
+rrfp rfp vcmi 50
+rrfn rfn vcmi 50
 
 * baseband into a low impedance and ch, as at the tia inputs
-rbbip bbip vcm 10
-rbbin bbin vcm 10
-rbbqp bbqp vcm 10
-rbbqn bbqn vcm 10
+rbbip bbip vcmi 10
+rbbin bbin vcmi 10
+rbbqp bbqp vcmi 10
+rbbqn bbqn vcmi 10
 chbip bbip 0 2p
 chbin bbin 0 2p
 chbqp bbqp 0 2p
 chbqn bbqn 0 2p
 
 * switch turn-on level from a replica of one mixer finger
-xrep vcm vdd vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrep vcmi vdd vcmi 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(vcm) v(lo0) v(lo1) v(lo2) v(lo3) v(vddlo) i(vlo)
+save v(vcmi) v(lo0) v(lo1) v(lo2) v(lo3) v(vddlo) i(vlo)
 op
-let vton = v(vcm) + @m.xrep.msky130_fd_pr__nfet_01v8[vth]
+let vton = v(vcmi) + @m.xrep.msky130_fd_pr__nfet_01v8[vth]
 echo "$&vton" > turnon.txt
 
 * three periods to settle, four measured

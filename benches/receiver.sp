@@ -13,7 +13,7 @@ riref vdd iref 10meg
 
 * four-phase clock through 50 ohm
 * phase 0 starts high, so the operating point already joins the rf nodes to
-* the i path and charges the rf coupling to vcm, which would otherwise settle
+* the i path and charges the rf coupling to vcmi, which would otherwise settle
 * through rf with a time constant of about 0.25 us after the lo starts
 vck0 cks0 0 pulse({vdd} 0 {width + edge} {edge} {edge} {per - width - 2*edge} {per})
 vck1 cks1 0 pulse(0 {vdd} {1*per/4} {edge} {edge} {width} {per})
@@ -32,7 +32,7 @@ rrfn rfsn rfb 50
 crfp rfa rfp 100p
 crfn rfb rfn 100p
 
-xdut rfp rfn ck0 ck1 ck2 ck3 iref outip outin outqp outqn vcm vdd 0 eritia
+xdut rfp rfn ck0 ck1 ck2 ck3 iref outip outin outqp outqn vocm vdd 0 eritia
 
 * adc load
 cl1 outip 0 2p
@@ -42,19 +42,23 @@ cl4 outqn 0 2p
 rl1 outip outin 10k
 rl2 outqp outqn 10k
 
-* switch turn-on level from a replica of one mixer finger
-xrep vcm vdd vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* switch turn-on level from a replica of one mixer finger, its source at
+* the q inputs' level, which phase 0 leaves clear of the rf
+bvcmi vcmi 0 v=(v(xdut.bbqp) + v(xdut.bbqn)) / 2
+xrep vcmi vdd vcmi 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(vdd) v(outip) v(outin) v(outqp) v(outqn) v(rfsp) v(rfsn) v(vcm) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) i(vdd)
+save v(vdd) v(outip) v(outin) v(outqp) v(outqn) v(rfsp) v(rfsn) v(vocm) v(xdut.bbqp) v(xdut.bbqn) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) i(vdd)
 op
-let vton = v(vcm) + @m.xrep.msky130_fd_pr__nfet_01v8[vth]
+let vton = v(vcmi) + @m.xrep.msky130_fd_pr__nfet_01v8[vth]
 echo "$&vton" > turnon.txt
-echo "vcm_v = $&v(vcm)"
+echo "vocm_v = $&v(vocm)"
+let vcmi_v = v(vcmi)
+echo "vcmi_v = $&vcmi_v"
 tran 2p 600n 400n 5p
 let vi = v(outip) - v(outin)
 let vq = v(outqp) - v(outqn)

@@ -18,7 +18,7 @@ rrfn 0 rfb 50
 crfp rfa rfp 100p
 crfn rfb rfn 100p
 
-xdut rfp rfn ck0 ck1 ck2 ck3 iref outip outin outqp outqn vcm vdd 0 eritia
+xdut rfp rfn ck0 ck1 ck2 ck3 iref outip outin outqp outqn vocm vdd 0 eritia
 
 cl1 outip 0 2p
 cl2 outin 0 2p
@@ -32,8 +32,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(outip) v(outin) v(outqp) v(outqn) v(vcm)
+save v(outip) v(outin) v(outqp) v(outqn) v(vocm)
 tran 2n 6u 0 5n uic
-wrdata startup.dat v(outip) v(outin) v(outqp) v(outqn) v(vcm)
+wrdata startup.dat v(outip) v(outin) v(outqp) v(outqn) v(vocm)
 .endc
 .end

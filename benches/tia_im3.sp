@@ -10,10 +10,10 @@ eritia tia two-tone im3, 3 and 5 MHz at two levels 6 dB apart, at 500 and 120 oh
 * (30 samples), rounded up, differential
 .param voff = 0.095
 
-* two-tone source at the vcm level, rs per side
-* the source follows vcm with no coupling capacitor, so nothing but the tia
+* two-tone source at the vcmi level, rs per side
+* the source follows vcmi with no coupling capacitor, so nothing but the tia
 * itself has to settle when the tones start
-ecm sc 0 vcm 0 1
+ecm sc 0 vcmi 0 1
 vsp3 sp sp5 dc 0 ac 0.5 sin(0 {a3/2} 3meg)
 vsp5 sp5 sc dc 0 sin(0 {a5/2} 5meg)
 vsn3 sn sn5 dc 0 ac -0.5 sin(0 {-a3/2} 3meg)
@@ -24,7 +24,7 @@ rsn sn vgn {rs}
 * offset current into one virtual ground, which moves outp toward vss
 ioffset 0 vgp dc {offset_on * voff / 2500}
 
-xdut vgp vgn vgp vgn vgp vgn outp outn cm cm vcm bn bp vdd 0 tia
+xdut vgp vgn vgp vgn vgp vgn outp outn cm cm vocm bn bp vdd 0 tia
 
 .option reltol=1e-5 vntol=1e-8 abstol=1e-13
 

@@ -28,7 +28,7 @@ iic 0 cmi dc 0 ac {ifb}
 vffp vgp ffp dc 0
 vffn vgn ffn dc 0
 
-xdut vgp vgn gp gn ffp ffn outp outn cmo cmi vcm bn bp vdd 0 tia
+xdut vgp vgn gp gn ffp ffn outp outn cmo cmi vocm bn bp vdd 0 tia
 
 .control
 set num_threads=1

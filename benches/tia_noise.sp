@@ -12,7 +12,7 @@ rsn sn sb {rs}
 csp sa vgp 10n
 csn sb vgn 10n
 
-xdut vgp vgn vgp vgn vgp vgn outp outn cm cm vcm bn bp vdd 0 tia
+xdut vgp vgn vgp vgn vgp vgn outp outn cm cm vocm bn bp vdd 0 tia
 
 .control
 set num_threads=1

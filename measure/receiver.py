@@ -183,7 +183,7 @@ def run(folder):
     try:
         log = spice.run(spice.ROOT / "benches/receiver.sp", folder / "receiver",
                         outputs=("receiver.dat", "lo.dat", "turnon.txt"))
-        values = {name: spice.echoed(log, name) for name in ("vcm_v", "power_mw")}
+        values = {name: spice.echoed(log, name) for name in ("vocm_v", "vcmi_v", "power_mw")}
     except DataError as error:
         figures = Figures()
         for name in ("gain_db", "irr_db", "power_mw", "model_gain_error_db"):

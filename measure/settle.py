@@ -21,8 +21,8 @@ def seconds(text):
     return float(match.group(1)) * SUFFIXES[match.group(2)]
 
 
-def deviations(outip, outin, outqp, outqn, vcm):
-    return np.vstack(((outip + outin) / 2 - vcm, outip - outin, (outqp + outqn) / 2 - vcm, outqp - outqn))
+def deviations(outip, outin, outqp, outqn, vocm):
+    return np.vstack(((outip + outin) / 2 - vocm, outip - outin, (outqp + outqn) / 2 - vocm, outqp - outqn))
 
 
 def settle_time(time, outputs, ramp_end=RAMP_END_S):

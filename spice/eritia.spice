@@ -1,4 +1,4 @@
-.subckt eritia RFP RFN CK0 CK1 CK2 CK3 IREF OUTIP OUTIN OUTQP OUTQN VCM VDD VSS
+.subckt eritia RFP RFN CK0 CK1 CK2 CK3 IREF OUTIP OUTIN OUTQP OUTQN VOCM VDD VSS
 
 * lo drivers, one per phase
 xlo0 CK0 LO0 VDD VSS lo_driver
@@ -9,12 +9,12 @@ xlo3 CK3 LO3 VDD VSS lo_driver
 * 4-path mixer
 xmix RFP RFN BBIP BBIN BBQP BBQN LO0 LO1 LO2 LO3 VSS mixer
 
-* bias and vcm
-xbias IREF VCM BIASN_I BIASP_I BIASN_Q BIASP_Q VDD VSS bias
+* bias and vocm
+xbias IREF VOCM BIASN_I BIASP_I BIASN_Q BIASP_Q VDD VSS bias
 
 * tias, gates, gff outputs and cmfb joined
-xtiai BBIP BBIN BBIP BBIN BBIP BBIN OUTIP OUTIN CMFBI CMFBI VCM BIASN_I BIASP_I VDD VSS tia
-xtiaq BBQP BBQN BBQP BBQN BBQP BBQN OUTQP OUTQN CMFBQ CMFBQ VCM BIASN_Q BIASP_Q VDD VSS tia
+xtiai BBIP BBIN BBIP BBIN BBIP BBIN OUTIP OUTIN CMFBI CMFBI VOCM BIASN_I BIASP_I VDD VSS tia
+xtiaq BBQP BBQN BBQP BBQN BBQP BBQN OUTQP OUTQN CMFBQ CMFBQ VOCM BIASN_Q BIASP_Q VDD VSS tia
 
 * wire load estimate
 cw_lo0 LO0 VSS 25f
@@ -27,7 +27,7 @@ cw_bbip BBIP VSS 30f
 cw_bbin BBIN VSS 30f
 cw_bbqp BBQP VSS 30f
 cw_bbqn BBQN VSS 30f
-cw_vcm VCM VSS 20f
+cw_vocm VOCM VSS 20f
 cw_bni BIASN_I VSS 15f
 cw_bpi BIASP_I VSS 15f
 cw_bnq BIASN_Q VSS 15f

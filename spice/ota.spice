@@ -1,12 +1,12 @@
-.subckt ota INP INN FFP FFN OUTP OUTN CMO CMI VCM BIASN BIASP VDD VSS
+.subckt ota INP INN FFP FFN OUTP OUTN CMO CMI VOCM BIASN BIASP VDD VSS
 
 * bias diodes
-xbn BIASN BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA reference
+xbn BIASN BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ 20 uA reference, wide for a low vdsat in the cmfb tail
 xbp BIASP BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 uA reference
 
 * first stage
 * the pair's well is tied to vdd, so that body effect lifts the tail and leaves vds for the degenerated loads at ff_hot
-xm1t tail1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=1 nf=30 ad=87 as=87 pd=617.4 ps=617.4  $ x75 of biasp, 1.5 mA
+xm1t tail1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=420 l=1 nf=42 ad=121.8 as=121.8 pd=864.36 ps=864.36  $ x105 of biasp, 2.1 mA for the pair's noise
 xm1p o1p INP tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12  $ gm and flicker area, l kept short for the first-stage pole
 xm1n o1n INN tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12
 xm1lp o1p cm1 s1p VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.5 nf=32 ad=72.5 as=72.5 pd=518.56 ps=518.56  $ diode for cm only, lvt and narrow for the first-stage pole
@@ -44,7 +44,7 @@ xccn o1n fgn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * gff gates follow the lvt threshold, so the pair keeps its vds at ff_hot
 xrfb VDD fref VSS sky130_fd_pr__res_high_po_0p35 l=25  $ sets the gff sources about 0.5 v below vdd
 xmfb fbias fbias fref fref sky130_fd_pr__pfet_01v8_lvt w=8.3 l=0.5 ad=2.407 as=2.407 pd=17.18 ps=17.18  $ longer than the gff pair for its own vds margin at ff_hot
-xmfbk fbias BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA
+xmfbk fbias BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ 20 uA
 xrcp fgp fbias VSS sky130_fd_pr__res_high_po_0p35 l=2  $ input high-pass
 xrcn fgn fbias VSS sky130_fd_pr__res_high_po_0p35 l=2
 xmftp fsp BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=1 nf=11 ad=26.1 as=26.1 pd=186.38 ps=186.38  $ own tail, x22.5 of biasp
@@ -65,11 +65,15 @@ xrsp OUTP cms VSS sky130_fd_pr__res_high_po_0p35 l=44  $ cm sense
 xrsn OUTN cms VSS sky130_fd_pr__res_high_po_0p35 l=44  $ cm sense
 xcsp OUTP cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ sense bypass
 xcsn OUTN cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ sense bypass
-xcvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27  $ vcm is a 40 kohm divider, keep cmo off it
-xmct tailc BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=3 ad=5.8 as=5.8 pd=41.74 ps=41.74  $ 100 uA
-xmcs VSS cms tailc VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.74 ps=41.74  $ sense side, well at vdd so the reference device stays saturated at fs, hot
-xmcr CMO VCM tailc VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.74 ps=41.74  $ reference side
+xcvocm VOCM VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27  $ vocm is a 50 kohm divider, keep the pair's kick off it
+* an nmos pair, since a pmos lvt pair at 0.9 V leaves its tail no room at 1.7 V, ss_cold
+xmct tailc BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64  $ x5 of biasn, 100 uA
+xmcs cmd cms tailc VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64  $ sense side, lvt and wide for tail room at ss_cold
+xmcr cmr VOCM tailc VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64  $ reference side
+xmcps cmd cmd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16  $ lvt, keeps the pair drains above its gates at ss_cold
+xmcpr cmr cmr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16  $ equal drain on the reference side
+xmcpm CMO cmd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16  $ sense current into cmo, 1:1
 xmcd CMO CMO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ weak diode for gain
-xmck CMO BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ takes most of the branch current
+xmck CMO BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 nf=4 ad=5.22 as=5.22 pd=38.32 ps=38.32  $ 45 uA, most of the branch current at balance
 
 .ends ota

@@ -42,8 +42,8 @@ xmix rfp rfn bbip bbin bbqp bbqn lo0 lo1 lo2 lo3 0 mixer
 xdni bn bn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdpi bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* tia inputs at vcm
-evg vg 0 vcm 0 1
+* tia inputs at vcmi
+evg vg 0 vcmi 0 1
 cinip bbip vg {cin}
 rinip bbip vg {rin}
 lvgip bbip mip {lvg}
@@ -66,16 +66,16 @@ rvgqn mqn aqn {rvg}
 vaqn aqn vg 0
 
 * switch turn-on level from a replica of one mixer finger
-xrep vcm vdd vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrep vcmi vdd vcmi 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save i(vaip) i(vain) v(rfsp) v(rfsn) v(vcm) v(lo0) v(lo1) v(lo2) v(lo3)
+save i(vaip) i(vain) v(rfsp) v(rfsn) v(vcmi) v(lo0) v(lo1) v(lo2) v(lo3)
 op
-let vton = v(vcm) + @m.xrep.msky130_fd_pr__nfet_01v8[vth]
+let vton = v(vcmi) + @m.xrep.msky130_fd_pr__nfet_01v8[vth]
 echo "$&vton" > turnon.txt
 
 * the rf coupling (about 13 ns) and the input network (about 1 ns) settle

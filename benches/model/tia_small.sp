@@ -5,8 +5,8 @@ eritia model, tia transimpedance, output noise density and input admittance at 1
 .param rs = 120
 .param iac = 0
 
-* source at the vcm level with no coupling capacitor, rs per side
-ecm sc 0 vcm 0 1
+* source at the vcmi level with no coupling capacitor, rs per side
+ecm sc 0 vcmi 0 1
 vsp sp sc dc 0 ac 0.5
 vsn sn sc dc 0 ac -0.5
 rsp sp vgp {rs}
@@ -16,7 +16,7 @@ rsn sn vgn {rs}
 iinp 0 vgp dc 0 ac {iac}
 iinn 0 vgn dc 0 ac {-iac}
 
-xdut vgp vgn vgp vgn vgp vgn outp outn cm cm vcm bn bp vdd 0 tia
+xdut vgp vgn vgp vgn vgp vgn outp outn cm cm vocm bn bp vdd 0 tia
 
 * adc load
 cl1 outp 0 2p

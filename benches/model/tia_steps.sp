@@ -9,8 +9,8 @@ eritia model, tia two-tone at stepped levels with the 3 sigma output offset, 120
 * (30 samples), rounded up, differential
 .param voff = 0.095
 
-* two-tone source at the vcm level, rs per side, no coupling capacitor
-ecm sc 0 vcm 0 1
+* two-tone source at the vcmi level, rs per side, no coupling capacitor
+ecm sc 0 vcmi 0 1
 vsp3 sp sp5 dc 0 ac 0.5 sin(0 {a3/2} 3meg)
 vsp5 sp5 sc dc 0 sin(0 {a5/2} 5meg)
 vsn3 sn sn5 dc 0 ac -0.5 sin(0 {-a3/2} 3meg)
@@ -21,7 +21,7 @@ rsn sn vgn {rs}
 * offset current into one virtual ground, which moves outp toward vss
 ioffset 0 vgp dc {voff / 2500}
 
-xdut vgp vgn vgp vgn vgp vgn outp outn cm cm vcm bn bp vdd 0 tia
+xdut vgp vgn vgp vgn vgp vgn outp outn cm cm vocm bn bp vdd 0 tia
 
 * adc load
 cl1 outp 0 2p
