@@ -52,7 +52,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(vdd) v(outip) v(outin) v(outqp) v(outqn) v(rfsp) v(rfsn) v(vocm) v(xdut.bbqp) v(xdut.bbqn) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) i(vdd)
+save v(vdd) v(outip) v(outin) v(outqp) v(outqn) v(rfsp) v(rfsn) v(vocm) v(vcmi) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) i(vdd)
 op
 let vton = v(vcmi) + @m.xrep.msky130_fd_pr__nfet_01v8[vth]
 echo "$&vton" > turnon.txt

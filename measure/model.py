@@ -118,7 +118,7 @@ def third(phasors):
 
 def predicted_peak(bend, noise_rms):
     coefficients = [bend[name] for name in ("square", "cube", "quartic", "quintic")]
-    peaks = np.linspace(0.05, 0.6, 111)
+    peaks = np.linspace(0.05, 0.9, 171)
     ratio = [peak ** 2 / (noise_rms ** 2 + peak ** 2 * sum(fit.model_powers(peak, coefficients)))
              for peak in peaks]
     return peaks[int(np.argmax(ratio))]

@@ -7,14 +7,18 @@ xbp BIASP BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 * first stage
 * the pair's well is tied to vdd, so that body effect lifts the tail and leaves vds for the degenerated loads at ff_hot
 xm1t tail1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=420 l=1 nf=42 ad=121.8 as=121.8 pd=864.36 ps=864.36  $ x105 of biasp, 2.1 mA for the pair's noise
-xm1p o1p INP tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12  $ gm and flicker area, l kept short for the first-stage pole
-xm1n o1n INN tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12
+xm1p o1p INP tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=896 l=0.5 nf=64 ad=259.84 as=259.84 pd=1829.12 ps=1829.12  $ gm and flicker area, l 0.5 for the pair's own gain
+xm1n o1n INN tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=896 l=0.5 nf=64 ad=259.84 as=259.84 pd=1829.12 ps=1829.12
 xm1lp o1p cm1 s1p VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.5 nf=32 ad=72.5 as=72.5 pd=518.56 ps=518.56  $ diode for cm only, lvt and narrow for the first-stage pole
 xm1ln o1n cm1 s1n VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.5 nf=32 ad=72.5 as=72.5 pd=518.56 ps=518.56
 xrdp s1p VSS VSS sky130_fd_pr__res_high_po w=15 l=6.2  $ about 160 ohm, load gm down by 3 for noise, wide for matching
 xrdn s1n VSS VSS sky130_fd_pr__res_high_po w=15 l=6.2
 xr1p o1p cm1 VSS sky130_fd_pr__res_high_po_0p35 l=44  $ cm sense, high against dm gain
 xr1n o1n cm1 VSS sky130_fd_pr__res_high_po_0p35 l=44
+* lag network, so that the pair's gain above the band falls back to what the gff crossover needs
+xrxp o1p xa VSS sky130_fd_pr__res_high_po_0p35 l=0.6  $ 1.56 kOhm, mostly heads
+xrxn o1n xb VSS sky130_fd_pr__res_high_po_0p35 l=0.6
+xcx xa xb sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, zero near 10 MHz
 
 * second stage, a degenerated mirror of the first-stage loads
 xm2p o2p o1p s2p VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=8 ad=14.5 as=14.5 pd=104.64 ps=104.64  $ x1/5 of the first-stage load

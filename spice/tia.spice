@@ -28,8 +28,8 @@ xrln5 ln4 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=4.23
 
 * virtual-ground shunt with the stability zero
 * rz is placed on the virtual-ground side so that the bottom plate of cs sits at vss and does not shunt rz
-xrzp VGP zp VSS sky130_fd_pr__res_high_po w=6.4 l=3  $ about 215 Ohm, zero near 22 MHz
-xrzn VGN zn VSS sky130_fd_pr__res_high_po w=6.4 l=3  $ about 215 Ohm, zero near 22 MHz
+xrzp VGP zp VSS sky130_fd_pr__res_high_po w=6.4 l=2  $ about 167 Ohm, zero near 28 MHz, low against the pair's gate capacitance
+xrzn VGN zn VSS sky130_fd_pr__res_high_po w=6.4 l=2  $ about 167 Ohm, zero near 28 MHz, low against the pair's gate capacitance
 xcsp zp VSS sky130_fd_pr__cap_mim_m3_1 w=130 l=130  $ 34 pF, widens the flat rz region for the hot corners
 xcsn zn VSS sky130_fd_pr__cap_mim_m3_1 w=130 l=130  $ 34 pF, widens the flat rz region for the hot corners
 
