@@ -85,7 +85,7 @@ plots: $(VENV)/ok tools extracted layout-png
 	$(VENV)/bin/python doc/plot.py build/plots/spec doc/plots
 
 layout-png: gds
-	$(VENV)/bin/python layout/png.py build/gds/ota.gds doc/ota_layout.png 540 800
+	$(VENV)/bin/python layout/png.py build/gds/ota.gds doc/ota_layout.png 600 640
 
 tools:
 	@mkdir -p build

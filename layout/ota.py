@@ -1,3 +1,4 @@
+import math
 import sys
 
 import klayout.db as db
@@ -11,41 +12,50 @@ LAYERS = {
     "polyres": (66, 13), "m3pin": (70, 16), "m3txt": (70, 5),
 }
 
-# rows from the bottom; each island or segment names schematic instances
-# a flipped row is drawn mirrored, so that its drains face the row below
-# pair: abba units of two fingers, shared tail, tail-tied dummies at both ends
+# device rows from the bottom, right of the capacitors
+# a key NAME:K/N draws the K-th of N folds of a device's fingers
+# pair: abba units of two fingers (baab in odd folds), shared tail, tail-tied dummies at both ends
 # gff: a | bb | a, each half in the well of its own source
-# loads: ab interdigitated islands, vss dummies at both ends
-PLAN = [
-    ("nmos", [("VSS", ["xm3np", "xm3nn", "xmflp", "xmfln", "xmcd"])], False),
-    ("res", ["xrdp", "xrdn", "xr2dp", "xr2dn", "xrfp", "xrfn", "xrcp", "xrcn", "xrfb",
-             "xr1p", "xr1n", "xr2p", "xr2n", "xrsp", "xrsn", "xrbp", "xrbn"], True),
-    ("nmos", [("VSS", ["loads", "xm2p", "xm2n", "xbn", "xmfbk", "xmck"])], False),
-    ("pmos", [("VDD", ["pair", "xm1t"]), ("fsp", ["gffa1"]), ("fsn", ["gffb"]),
-              ("fsp", ["gffa2"]), ("fref", ["xmfb"])], True),
-    ("cap", ["xcop", "xcon", "xccp", "xccn"], False),
-    ("pmos", [("VDD", ["xm3pp", "xm3pn", "xm2lp", "xm2ln", "xmct", "xmcs", "xmcr", "xbp",
-                       "xmftp", "xmftn"])], False),
-    ("cap", ["xc2p", "xc2n", "xcvcm", "xcsp", "xcsn", "xcdeg"], False),
-    ("cap", ["xcap", "xcan"], False),
+# loads: ab interdigitated islands (ba in odd folds), vss dummies at both ends
+# a flipped row is drawn mirrored, so that its drains face the row below
+ROWS = [
+    ([("res", ["xr1p", "xr1n", "xr2p", "xr2n", "xrsp", "xrsn", "xrbp", "xrbn", "xrfb"]),
+      ("nmos", [("VSS", ["xm3np", "xm3nn"])])], False),
+    ([("nmos", [("VSS", ["xmflp", "xmfln", "xmct", "xmcs", "xmcr", "xmck", "xmcd", "xbn", "xmfbk"])])], True),
+    ([("res", ["xrdp", "xrdn", "xr2dp", "xr2dn", "xrfp", "xrfn", "xrcp", "xrcn"]),
+      ("nmos", [("VSS", ["xm2p", "xm2n"])])], False),
+    ([("nmos", [("VSS", ["loads"])])], False),
+    ([("pmos", [("VDD", ["pair", "xm1t:0/2"])])], True),
+    ([("pmos", [("VDD", ["xm1t:1/2", "xmftp", "xmftn", "xbp"]), ("fsp", ["gffa1"]), ("fsn", ["gffb"]),
+                ("fsp", ["gffa2"]), ("fref", ["xmfb"])])], False),
+    ([("pmos", [("VDD", ["xm3pp", "xm2lp", "xmcps", "xmcpr", "xmcpm", "xm2ln", "xm3pn"])])], True),
 ]
+# capacitor rows from the bottom, left of the devices
+CAPS = [
+    ["xc2p", "xc2n", "xccp", "xccn"],
+    ["xcdeg", "xcvocm", "xcsp", "xcsn"],
+    ["xcop", "xcon"],
+    ["xcap", "xcan"],
+]
+# devices that a group key draws
+GROUPS = {"pair": ["xm1p", "xm1n"], "loads": ["xm1lp", "xm1ln"], "gffa1": ["xmfp"], "gffb": ["xmfn"],
+          "gffa2": ["xmfp"]}
+# longest poly resistor segment, in um
+SEGMENT = 12.0
 # the first-stage outputs get room on both sides, and drains on local interconnect
 ROOMY = {"o1p": 1.5, "o1n": 1.5}
-# and spines of their own beside the pair's end, in row coordinates, not in the spine field
-LOCAL = {"o1p": 93.0, "o1n": 96.0}
-SEGMENTS = {"nseg": {"xr1p": 2, "xr1n": 2, "xr2p": 2, "xr2n": 2, "xrsp": 2, "xrsn": 2,
-                     "xrbp": 4, "xrbn": 4}}
-PORTS = ["INP", "INN", "FFP", "FFN", "OUTP", "OUTN", "CMO", "CMI", "VCM", "BIASN", "BIASP",
+PORTS = ["INP", "INN", "FFP", "FFN", "OUTP", "OUTN", "CMO", "CMI", "VOCM", "BIASN", "BIASP",
          "VDD", "VSS"]
 WIDE = {"VDD": 1.0, "VSS": 1.0, "OUTP": 0.8, "OUTN": 0.8, "tail1": 0.8}
 SPINE = {"VDD": 2.0, "VSS": 2.0, "OUTP": 1.0, "OUTN": 1.0, "tail1": 1.0}
 # nets that carry no differential signal; any two others get one of these, or a vss shield, between them
-QUIET = {"VDD", "VSS", "BIASN", "BIASP", "CMO", "CMI", "VCM", "tail1", "cm1", "cm2", "cmf", "cms",
-         "fbias", "fref", "tailc"}
+QUIET = {"VDD", "VSS", "BIASN", "BIASP", "CMO", "CMI", "VOCM", "tail1", "cm1", "cm2", "cmf", "cms",
+         "fbias", "fref", "tailc", "cmd", "cmr"}
 
 
-def shielded(nets):
+def shielded(nets, first=()):
     sig = sorted(n for n in nets if n not in QUIET)
+    sig = [n for n in first if n in sig] + [n for n in sig if n not in first]
     quiet = sorted(n for n in nets if n in QUIET)
     seq = []
     for n in sig:
@@ -92,6 +102,11 @@ def read_netlist(path):
 
 def snap(v):
     return round(v * 100) / 100
+
+
+def share(total, fold):
+    k, n = fold
+    return total * (k + 1) // n - total * k // n
 
 
 class Island:
@@ -173,65 +188,74 @@ class Island:
         return terms
 
 
-def mos_islands(devs, key, bodies):
-    if key == "pair":
+def mos_islands(devs, key):
+    name, _, fold = key.partition(":")
+    fold = tuple(int(v) for v in fold.split("/")) if fold else (0, 1)
+    if name == "pair":
         a, b = devs["xm1p"], devs["xm1n"]
-        w = a[2]["w"] / a[2]["nf"]
-        cols, gates = ["tail1"], ["tieL"]
-        for unit in "ABBA" * 16:
+        nf = int(a[2]["nf"])
+        if nf % 4 or b[2]["nf"] != nf:
+            raise ValueError("the input pair needs equal finger counts in fours, for abba units")
+        units = "ABBA" if fold[0] % 2 == 0 else "BAAB"
+        cols, gates = ["tail1", "tail1"], ["tieL"]
+        for unit in units * share(nf // 4, fold):
             d, g = ("o1p", "INP") if unit == "A" else ("o1n", "INN")
             cols += [d, "tail1"]
             gates += [g, g]
-        cols = ["tail1"] + cols
         gates += ["tieR"]
         cols += ["tail1"]
-        return [Island(a[1], w, a[2]["l"], cols, gates, {"o1p", "o1n"})]
-    if key == "loads":
+        return [Island(a[1], a[2]["w"] / nf, a[2]["l"], cols, gates, {"o1p", "o1n"})]
+    if name == "loads":
         d = devs["xm1lp"]
-        w = d[2]["w"] / d[2]["nf"]
+        nf = int(d[2]["nf"])
+        w = d[2]["w"] / nf
+        sides = [("s1p", "o1p"), ("s1n", "o1n")]
+        if fold[0] % 2:
+            sides.reverse()
         out = [Island(d[1], w, d[2]["l"], ["VSS", "VSS"], ["tieL"], set())]
-        for k in range(int(d[2]["nf"]) // 2):
-            for s, o in (("s1p", "o1p"), ("s1n", "o1n")):
+        for k in range(share(nf // 2, fold)):
+            for s, o in sides:
                 out.append(Island(d[1], w, d[2]["l"], [s, o, s], ["cm1", "cm1"], {o}))
         out.append(Island(d[1], w, d[2]["l"], ["VSS", "VSS"], ["tieR"], set()))
         return out
-    if key.startswith("gff"):
+    if name.startswith("gff"):
         d = devs["xmfp"]
         w = d[2]["w"] / d[2]["nf"]
         half = int(d[2]["nf"]) // 2
-        s, dr, g = ("fsp", "fdp", "fgp") if "a" in key else ("fsn", "fdn", "fgn")
-        n = half if "a" in key else 2 * half
+        s, dr, g = ("fsp", "fdp", "fgp") if "a" in name[3:] else ("fsn", "fdn", "fgn")
+        n = half if "a" in name[3:] else 2 * half
         cols = [s, s] + [dr, s] * (n // 2) + [s]
         gates = ["tieL"] + [g] * n + ["tieR"]
         return [Island(d[1], w, d[2]["l"], cols, gates, {dr})]
-    nodes, model, pr = devs[key]
+    nodes, model, pr = devs[name]
     dr, g, s, _ = nodes
     nf = int(pr.get("nf", 1))
-    cols = [s if i % 2 == 0 else dr for i in range(nf + 1)]
-    return [Island(model, pr["w"] / nf, pr["l"], cols, [g] * nf, {dr})]
+    n = share(nf, fold)
+    cols = [s if i % 2 == 0 else dr for i in range(n + 1)]
+    return [Island(model, pr["w"] / nf, pr["l"], cols, [g] * n, {dr})]
 
 
-def draw_mos_row(c, devs, kind, segments, x0, y0):
+def draw_mos_row(c, devs, kind, segments):
     terms = []
-    x = x0
+    x = 0.0
     hmax = 0
     prev = None
     boxes = []
     for body, keys in segments:
-        isl = [i for k in keys for i in mos_islands(devs, k, None)]
+        isl = [i for k in keys for i in mos_islands(devs, k)]
         if prev is not None:
             x += 2.2 if prev != body else 0.5
         sx = x
         xi = sx + 1.2
         for it in isl:
-            terms += it.draw(c, xi, y0)
+            terms += it.draw(c, xi, 0.0)
             hmax = max(hmax, it.w)
             xi += it.width + 1.0
         ex = xi - 0.5
         boxes.append((body, sx, ex))
         x = ex
         prev = body
-    ty = y0 + hmax + 0.5
+    ty = hmax + 0.5
     for body, sx, ex in boxes:
         c.box("tap", sx, ty, ex, ty + 0.41)
         c.box("nsdm" if kind == "pmos" else "psdm", sx - 0.125, ty - 0.125, ex + 0.125, ty + 0.535)
@@ -243,18 +267,18 @@ def draw_mos_row(c, devs, kind, segments, x0, y0):
         c.box("m1", sx + 0.17, ty + 0.06, sx + 0.43, ty + 0.35)
         terms.append((sx + 0.3, ty + 0.35, "top", body, "m1"))
         if kind == "pmos":
-            c.box("nwell", sx - 0.3, y0 - 0.3, ex + 0.3, ty + 0.71)
-    return terms, x, y0 - 0.6, ty + 0.75
+            c.box("nwell", sx - 0.3, -0.3, ex + 0.3, ty + 0.71)
+    return terms, -0.6, ty + 0.75
 
 
-def draw_res_row(c, devs, names, x0, y0):
+def draw_res_row(c, devs, names):
     terms = []
-    x = x0
+    x = 0.0
     top = 0
     for name in names:
         (a, b, _), model, pr = devs[name]
         w = {"sky130_fd_pr__res_high_po_0p35": 0.35, "sky130_fd_pr__res_high_po_1p41": 1.41}.get(model, pr.get("w"))
-        n = SEGMENTS["nseg"].get(name, 1)
+        n = math.ceil(pr["l"] / SEGMENT - 1e-9)
         lb = pr["l"] / n
         h = lb + 4.16
         top = max(top, h)
@@ -264,69 +288,72 @@ def draw_res_row(c, devs, names, x0, y0):
         nmx = int((w - 0.16 - 0.17) / 0.36 + 1e-9) + 1
         mx0 = (w - (nmx - 1) * 0.36 - 0.17) / 2
         for k, sx in enumerate(xs):
-            c.box("poly", sx, y0, sx + w, y0 + h)
-            c.box("polyres", sx, y0 + 2.08, sx + w, y0 + 2.08 + lb)
-            for hy in (y0, y0 + h - 2.16):
+            c.box("poly", sx, 0, sx + w, h)
+            c.box("polyres", sx, 2.08, sx + w, 2.08 + lb)
+            for hy in (0, h - 2.16):
                 c.box("li", sx, hy, sx + w, hy + 2.16)
                 c.box("m1", sx + 0.05, hy + 0.03, sx + w - 0.05, hy + 2.13)
                 for m in range(6):
                     for q in range(nmx):
                         c.box("mcon", sx + mx0 + q * 0.36, hy + 0.095 + m * 0.36,
                               sx + mx0 + q * 0.36 + 0.17, hy + 0.265 + m * 0.36)
-            for hy in (y0 + 0.08, y0 + h - 2.08):
+            for hy in (0.08, h - 2.08):
                 for q in range(ns):
                     c.box("licon", sx + s0 + q * 0.71, hy, sx + s0 + q * 0.71 + 0.19, hy + 2.0)
         for k in range(n - 1):
-            hy = y0 + h - 1.6 if k % 2 == 0 else y0 + 0.6
+            hy = h - 1.6 if k % 2 == 0 else 0.6
             c.box("m1", xs[k] + w / 2, hy, xs[k + 1] + w / 2, hy + 1.0)
-        terms.append((xs[0] + w / 2, y0 + 0.03, "bot", a, "m1"))
+        terms.append((xs[0] + w / 2, 0.03, "bot", a, "m1"))
         if n % 2:
-            terms.append((xs[-1] + w / 2, y0 + h - 0.03, "top", b, "m1"))
+            terms.append((xs[-1] + w / 2, h - 0.03, "top", b, "m1"))
         else:
-            terms.append((xs[-1] + w / 2, y0 + 0.03, "bot", b, "m1"))
+            terms.append((xs[-1] + w / 2, 0.03, "bot", b, "m1"))
         ex = xs[-1] + w
         for lay, e in (("rpm", 0.46), ("psdm", 0.11), ("npc", 0.095)):
-            c.box(lay, x - e, y0 - (0.2 if lay == "rpm" else e), ex + e, y0 + h + (0.2 if lay == "rpm" else e))
+            c.box(lay, x - e, -(0.2 if lay == "rpm" else e), ex + e, h + (0.2 if lay == "rpm" else e))
         x = ex + 2.5
-    return terms, x, y0 - 0.4, y0 + top + 0.4
+    return terms, -0.4, top + 0.4
 
 
-def draw_cap_row(c, devs, names, x0, y0):
+def draw_cap_row(c, devs, names):
+    """mim capacitors with both plates taken down to m3 stubs below the row"""
     terms = []
-    x = x0
+    x = 0.0
     top = 0
     for name in names:
         (t, b), model, pr = devs[name]
         w, l = pr["w"], pr["l"]
-        c.box("m3", x, y0, x + w + 0.4, y0 + l + 0.4)
-        c.box("capm", x + 0.2, y0 + 0.2, x + 0.2 + w, y0 + 0.2 + l)
-        c.box("m4", x + 0.4, y0 + 0.4, x + w, y0 + l)
+        c.box("m3", x, 0, x + w + 0.4, l + 0.4)
+        c.box("capm", x + 0.2, 0.2, x + 0.2 + w, 0.2 + l)
+        c.box("m4", x + 0.4, 0.4, x + w, l)
         n = int((w - 0.8) / 2.0) + 1
         off = (w - (n - 1) * 2.0) / 2 + 0.2
         for i in range(n):
             for j in range(n):
-                c.sq("via3", x + off + i * 2.0, y0 + off + j * 2.0, 0.2)
-        c.box("m3", x + 1.0, y0 + 0.5, x + 2.0, y0 - 0.1)
-        c.box("m4", x + w - 2.0, y0 + 1.0, x + w - 1.0, y0 - 0.1)
-        terms.append((x + 1.5, y0 - 0.1, "bot", b, "m3"))
-        terms.append((x + w - 1.5, y0 - 0.1, "bot", t, "m4"))
+                c.sq("via3", x + off + i * 2.0, off + j * 2.0, 0.2)
+        c.box("m3", x + 1.0, 0.5, x + 2.0, -2.4)
+        c.box("m4", x + w - 2.0, 1.0, x + w - 1.0, -2.4)
+        c.box("m3", x + w - 2.0, -1.4, x + w - 1.0, -2.4)
+        c.sq("via3", x + w - 1.5, -1.9, 0.2)
+        terms.append((x + 1.5, -2.4, "bot", b, "m3"))
+        terms.append((x + w - 1.5, -2.4, "bot", t, "m3"))
         top = max(top, l + 0.4)
-        x += w + 0.4 + 3.0
-    return terms, x, y0 - 1.6, y0 + top
+        x += w + 0.4 + 2.0
+    return terms, -2.9, top + 1.0
 
 
-def channel(c, terms, side, edge, chans):
-    """m2 tracks stacked away from the row edge, signal tracks kept apart"""
+def channel(c, terms, side, edge, chans, track="m2"):
+    """tracks stacked away from the row edge, signal tracks kept apart"""
     mine = [t for t in terms if t[2] == side]
     span = {}
     for t in mine:
         a, b = span.get(t[3], (t[0], t[0]))
         span[t[3]] = (min(a, t[0]), max(b, t[0]))
-    seq = shielded(span)
+    seq = shielded(span, ROOMY)
     ys = []
     y = edge
     for k, net in enumerate(seq):
-        tw = WIDE.get(net, 0.4)
+        tw = WIDE.get(net, 0.4 if track == "m2" else 0.6)
         gap = max(0.5, ROOMY.get(net, 0), ROOMY.get(seq[k - 1], 0) if k else 0)
         if side == "bot":
             y -= gap + tw
@@ -344,67 +371,102 @@ def channel(c, terms, side, edge, chans):
             c.box(layer, x - hw, ty, x + hw, yt + ov)
         if layer == "m1":
             c.sq("via1", x, yt, 0.15)
-        elif layer == "m3":
-            c.sq("via2", x, yt, 0.2)
         else:
             c.sq("via3", x, yt, 0.2)
-            c.sq("m3", x, yt, 0.6)
-            c.sq("via2", x, yt, 0.2)
     for k, net in enumerate(seq):
         if net in span and seq.index(net) == k:
             a, b = span[net]
         else:
             near = [span[n] for n in seq[max(0, k - 1):k + 2] if n in span]
             a, b = min(v[0] for v in near), max(v[1] for v in near)
-        chans.append((net, a - 0.5, b + 0.5, ys[k], WIDE.get(net, 0.4)))
+        chans.append((net, a - 0.5, b + 0.5, ys[k], WIDE.get(net, 0.4 if track == "m2" else 0.6), track, side))
     last = max(0.5, ROOMY.get(seq[-1], 0)) if seq else 0.5
     return y - last if side == "bot" else y + last
 
 
-def build(netlist, out):
-    devs = read_netlist(netlist)
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell("ota")
-    c = Cell(ly, top)
-    rows = []
+def draw_row(c, devs, parts):
+    """parts side by side, each a resistor, capacitor or mos group"""
+    terms, lo, hi = [], 0.0, 0.0
+    x = 0.0
+    for kind, spec in parts:
+        trial = db.Layout()
+        trial.dbu = 0.001
+        tcell = trial.create_cell("part")
+        tc = Cell(trial, tcell)
+        if kind == "res":
+            more, plo, phi = draw_res_row(tc, devs, spec)
+        elif kind == "cap":
+            more, plo, phi = draw_cap_row(tc, devs, spec)
+        else:
+            more, plo, phi = draw_mos_row(tc, devs, kind, spec)
+        t = db.Trans(um(x), 0)
+        for li in trial.layer_indices():
+            info = trial.get_info(li)
+            c.cell.shapes(c.ly.layer(info.layer, info.datatype)).insert(tcell.shapes(li), t)
+        terms += [(tx + x, ty, sd, n, lay) for tx, ty, sd, n, lay in more]
+        lo, hi = min(lo, plo), max(hi, phi)
+        x += tcell.dbbox().right + 3.0
+    return terms, lo, hi
+
+
+def stack(plan, devs):
+    """rows drawn in cells of their own, with their channels, stacked from the bottom"""
+    placed = []
     y = 0.0
-    for kind, spec, flip in PLAN:
-        # draw at a trial origin, then move: rows are placed bottom-up
+    for parts, flip in plan:
         trial = db.Layout()
         trial.dbu = 0.001
         tcell = trial.create_cell("row")
         tc = Cell(trial, tcell)
-        fn = {"res": draw_res_row, "cap": draw_cap_row}.get(kind)
-        if fn:
-            terms, _, lo, hi = fn(tc, devs, spec, 0.0, 0.0)
-        else:
-            terms, _, lo, hi = draw_mos_row(tc, devs, kind, spec, 0.0, 0.0)
+        terms, lo, hi = draw_row(tc, devs, parts)
         if flip:
             tcell.transform(db.Trans(db.Trans.M0))
             terms = [(x, -y, {"top": "bot", "bot": "top"}[sd], n, lay) for x, y, sd, n, lay in terms]
             lo, hi = -hi, -lo
-        rows.append((trial, tcell, terms, lo, hi))
-    # channels and rows, bottom-up
-    placed = []
-    for trial, tcell, terms, lo, hi in rows:
         sub = []
-        ybot = channel(Cell(trial, tcell), terms, "bot", lo, sub)
-        ytop = channel(Cell(trial, tcell), terms, "top", hi, sub)
+        track = "m4" if parts[0][0] == "cap" else "m2"
+        ybot = channel(tc, terms, "bot", lo, sub, track)
+        ytop = channel(tc, terms, "top", hi, sub, track)
         dy = y - ybot
-        placed.append((trial, tcell, dy, sub))
+        width = tcell.dbbox().right
+        placed.append((trial, tcell, dy, sub, width))
         y = dy + ytop + 1.0
-    nets = sorted({s[0] for p in placed for s in p[3]})
+    return placed
+
+
+def planned():
+    names = {n for row in CAPS for n in row}
+    for parts, _ in ROWS:
+        for kind, spec in parts:
+            keys = spec if kind == "res" else [k for _, group in spec for k in group]
+            for key in keys:
+                name = key.partition(":")[0]
+                names.update(GROUPS.get(name, [name]))
+    return names
+
+
+def build(netlist, out):
+    devs = read_netlist(netlist)
+    missing = set(devs) - planned()
+    if missing:
+        raise ValueError("not in the floorplan: " + " ".join(sorted(missing)))
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("ota")
+    c = Cell(ly, top)
+    rows = stack(ROWS, devs)
+    caps = stack([([("cap", names)], False) for names in CAPS], devs)
     count = {}
-    for p in placed:
-        for s in p[3]:
-            count[s[0]] = count.get(s[0], 0) + 1
-    spine_nets = [n for n in nets if (count[n] > 1 or n in PORTS) and n not in LOCAL]
-    # vss leftmost, so that every vss track crosses the shield spines
-    order = ["VSS"] + shielded([n for n in spine_nets if n != "VSS"])
+    for p in rows + caps:
+        for net, side in {(s[0], s[6]) for s in p[3]}:
+            count[net] = count.get(net, 0) + 1
+    spine_nets = [n for n in count if count[n] > 1 or n in PORTS]
+
+    # spines over the devices, vss leftmost with shields among the others
+    order = ["VSS"] + shielded([n for n in spine_nets if n != "VSS"], ROOMY)
     sx = {}
     shields = []
-    xs = 0.0
+    xs = 1.0
     for k, n in enumerate(order):
         sw = SPINE.get(n, 0.6) if k == 0 or n != "VSS" else 0.6
         xs += max(ROOMY.get(n, 0), ROOMY.get(order[k - 1], 0) if k else 0)
@@ -413,25 +475,32 @@ def build(netlist, out):
         else:
             sx[n] = (xs + sw / 2, sw)
         xs += sw + 0.8
-    xoff = xs + 2.0
-    for n in LOCAL:
-        sx[n] = (xoff + LOCAL[n], 0.6)
+    field = (0.0, xs)
+
+    # capacitors right-aligned against the devices
     spines = {}
-    for trial, tcell, dy, sub in placed:
-        t = db.Trans(um(xoff), um(dy))
-        for li in trial.layer_indices():
-            info = trial.get_info(li)
-            top.shapes(ly.layer(info.layer, info.datatype)).insert(tcell.shapes(li), t)
-        for net, a, b, yc, tw in sub:
-            a += xoff
-            b += xoff
-            yc += dy
-            if net in sx:
-                a = min(a, sx[net][0] - sx[net][1] / 2)
-                b = max(b, sx[net][0] + sx[net][1] / 2)
-                c.sq("via2", sx[net][0], yc, 0.2)
-                spines.setdefault(net, []).append(yc)
-            c.box("m2", a, yc - tw / 2, b, yc + tw / 2)
+    for group, place in ((rows, lambda w: 0.0), (caps, lambda w: -3.0 - w)):
+        for trial, tcell, dy, sub, width in group:
+            x0 = place(width)
+            t = db.Trans(um(x0), um(dy))
+            for li in trial.layer_indices():
+                info = trial.get_info(li)
+                top.shapes(ly.layer(info.layer, info.datatype)).insert(tcell.shapes(li), t)
+            for net, a, b, yc, tw, track, _ in sub:
+                a += x0
+                b += x0
+                yc += dy
+                if net == "VSS":
+                    a, b = min(a, field[0]), max(b, field[1])
+                if net in sx:
+                    a = min(a, sx[net][0] - sx[net][1] / 2)
+                    b = max(b, sx[net][0] + sx[net][1] / 2)
+                    c.sq("via2" if track == "m2" else "via3", sx[net][0], yc, 0.2)
+                    spines.setdefault(net, []).append(yc)
+                if net == "VSS":
+                    for x in shields:
+                        c.sq("via2" if track == "m2" else "via3", x, yc, 0.2)
+                c.box(track, a, yc - tw / 2, b, yc + tw / 2)
     for net, (x, sw) in sx.items():
         ys = spines[net]
         y1, y2 = min(ys) - 0.5, max(ys) + 0.5
@@ -445,8 +514,6 @@ def build(netlist, out):
     lo, hi = min(spines["VSS"]) - 0.5, max(spines["VSS"]) + 0.5
     for x in shields:
         c.box("m3", x - 0.3, lo, x + 0.3, hi)
-        for yc in spines["VSS"]:
-            c.sq("via2", x, yc, 0.2)
     for li in list(ly.layer_indices()):
         r = db.Region(top.shapes(li))
         info = ly.get_info(li)
