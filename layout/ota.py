@@ -338,8 +338,8 @@ def draw_cap_row(c, devs, names):
         terms.append((x + 1.5, -2.4, "bot", b, "m3"))
         terms.append((x + w - 1.5, -2.4, "bot", t, "m3"))
         top = max(top, l + 0.4)
-        x += w + 0.4 + 2.0
-    return terms, -2.9, top + 1.0
+        x += w + 0.4 + 1.5
+    return terms, -2.9, top + 0.3
 
 
 def channel(c, terms, side, edge, chans, track="m2"):
@@ -353,7 +353,7 @@ def channel(c, terms, side, edge, chans, track="m2"):
     ys = []
     y = edge
     for k, net in enumerate(seq):
-        tw = WIDE.get(net, 0.4 if track == "m2" else 0.6)
+        tw = WIDE.get(net, 0.4)
         gap = max(0.5, ROOMY.get(net, 0), ROOMY.get(seq[k - 1], 0) if k else 0)
         if side == "bot":
             y -= gap + tw
@@ -379,7 +379,7 @@ def channel(c, terms, side, edge, chans, track="m2"):
         else:
             near = [span[n] for n in seq[max(0, k - 1):k + 2] if n in span]
             a, b = min(v[0] for v in near), max(v[1] for v in near)
-        chans.append((net, a - 0.5, b + 0.5, ys[k], WIDE.get(net, 0.4 if track == "m2" else 0.6), track, side))
+        chans.append((net, a - 0.5, b + 0.5, ys[k], WIDE.get(net, 0.4), track, side))
     last = max(0.5, ROOMY.get(seq[-1], 0)) if seq else 0.5
     return y - last if side == "bot" else y + last
 
@@ -479,7 +479,7 @@ def build(netlist, out):
 
     # capacitors right-aligned against the devices
     spines = {}
-    for group, place in ((rows, lambda w: 0.0), (caps, lambda w: -3.0 - w)):
+    for group, place in ((rows, lambda w: 0.0), (caps, lambda w: -2.0 - w)):
         for trial, tcell, dy, sub, width in group:
             x0 = place(width)
             t = db.Trans(um(x0), um(dy))
