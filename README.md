@@ -88,13 +88,13 @@ The ota cell, with its CMFB, is drawn by layout/ota.py, a klayout.db script that
 
 signoff/ota.toml (kind analog) lists the ota alone and runs the kit's KLayout deck, Magic's full rules, netgen LVS, Magic's extraction (capacitance only) and the locked DM phase margin on the extracted cell. The extracted netlist that every bench simulates is Magic's, with its parallel fingers joined into one device each by layout/merge.py (`make extracted`), because the receiver bench took over 21 minutes a corner with every finger apart. signoff's pex check holds the joined netlist to the schematic and to Magic's capacitance, and tia_loop, tia_noise, tia_ac and tia_im3 read the same on both netlists at tt (design notes).
 
-| figure (`signoff run signoff/ota.toml` at commit 1772edc) | value |
+| figure (`signoff run signoff/ota.toml` at commit 921123b) | value |
 |---|---|
 | DRC (KLayout deck, Magic's rules) | 0 errors |
 | LVS (netgen) | match |
-| area | 58,594 um2 (the bounding box, 234.5 by 249.9 um) |
-| Magic's wiring capacitance | 4.57 pF (ota.wiring_fF), the capacitors' fringe and bottom plates included |
-| Magic's capacitance on o1p / o1n | 192 / 207 fF, coupling included |
+| area | 56,647 um2 (the bounding box, 232.0 by 244.2 um) |
+| Magic's wiring capacitance | 4.55 pF (ota.wiring_fF), the capacitors' fringe and bottom plates included |
+| Magic's capacitance on o1p / o1n | 191 / 207 fF, coupling included |
 | DM phase margin, extracted, tt / ss_cold / ff_hot | 77.3 / 63.1 / 69.7 deg |
 
 Antenna rules and density are not checked. The planted layout fault (tests/faults/pair_drain_cut.patch) leaves one drain of the input pair on a track of its own, and LVS must fail.
