@@ -8,7 +8,8 @@ eritia tia two-tone im3, 3 and 5 MHz at two levels 6 dB apart, at 500 and 120 oh
 
 * 3 sigma output offset, the largest of tt, ss_cold and ff_hot in tia_offset
 * (30 samples), rounded up, differential
-.param voff = 0.095
+.param voff = 0.06
+
 
 * two-tone source at the vcmi level, rs per side
 * the source follows vcmi with no coupling capacitor, so nothing but the tia
@@ -34,10 +35,13 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 
+* peak per tone at the model's optimum level at 120 ohm
+let popt = 0.5
+
 * cases: drive in ohm, peak per tone at the output in volts, offset on or off
-let drive = vector(6)
-let peak = vector(6)
-let offset = 0 * vector(6)
+let drive = vector(8)
+let peak = vector(8)
+let offset = 0 * vector(8)
 let drive[0] = 500
 let peak[0] = 0.25
 let drive[1] = 500
@@ -52,9 +56,15 @@ let offset[4] = 1
 let drive[5] = 120
 let peak[5] = 0.15
 let offset[5] = 1
+let drive[6] = 120
+let peak[6] = popt
+let offset[6] = 1
+let drive[7] = 120
+let peak[7] = popt / 2
+let offset[7] = 1
 
 let k = 0
-foreach record im3 im3_half im3_120 im3_120_half im3_120_300 im3_120_300_half
+foreach record im3 im3_half im3_120 im3_120_half im3_120_300 im3_120_300_half im3_120_opt im3_120_opt_half
   let rval = drive[k]
   let target = peak[k]
   let on = offset[k]
@@ -79,13 +89,18 @@ foreach record im3 im3_half im3_120 im3_120_half im3_120_300 im3_120_300_half
   let vout = v(outp) - v(outn)
   wrdata {$record}.dat vout
 
-  * lowest output in the 300 mV case with the offset
-  if k = 4
+  * output extremes at the optimum level with the offset
+  if k = 6
     let lowest = vecmin(v(outp))
     if vecmin(v(outn)) < lowest
       let lowest = vecmin(v(outn))
     end
-    echo "out_min_120_300_v = $&lowest"
+    let highest = vecmax(v(outp))
+    if vecmax(v(outn)) > highest
+      let highest = vecmax(v(outn))
+    end
+    echo "out_min_120_opt_v = $&lowest"
+    echo "out_max_120_opt_v = $&highest"
   end
   let k = k + 1
 end

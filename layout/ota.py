@@ -19,7 +19,7 @@ LAYERS = {
 # loads: ab interdigitated islands (ba in odd folds), vss dummies at both ends
 # a flipped row is drawn mirrored, so that its drains face the row below
 ROWS = [
-    ([("res", ["xr1p", "xr1n", "xr2p", "xr2n", "xrsp", "xrsn", "xrbp", "xrbn", "xrfb"]),
+    ([("res", ["xr1p", "xr1n", "xrxp", "xrxn", "xr2p", "xr2n", "xrsp", "xrsn", "xrbp", "xrbn", "xrfb"]),
       ("nmos", [("VSS", ["xm3np", "xm3nn"])])], False),
     ([("nmos", [("VSS", ["xmflp", "xmfln", "xmct", "xmcs", "xmcr", "xmck", "xmcd", "xbn", "xmfbk"])])], True),
     ([("res", ["xrdp", "xrdn", "xr2dp", "xr2dn", "xrfp", "xrfn", "xrcp", "xrcn"]),
@@ -33,7 +33,7 @@ ROWS = [
 # capacitor rows from the bottom, left of the devices
 CAPS = [
     ["xc2p", "xc2n", "xccp", "xccn"],
-    ["xcdeg", "xcvocm", "xcsp", "xcsn"],
+    ["xcdeg", "xcvocm", "xcx", "xcsp", "xcsn"],
     ["xcop", "xcon"],
     ["xcap", "xcan"],
 ]

@@ -40,23 +40,34 @@ def parse(path):
     return devices
 
 
+def worst(path):
+    inside = {name: values for name, values in parse(path).items() if name.startswith(PREFIX)}
+    if not inside:
+        raise DataError(f"{path.name}: no device under {PREFIX}")
+
+    # dummies and other devices with no current are left out, because an
+    # extracted layout holds dummies with every terminal tied
+    devices = {name: values for name, values in inside.items() if values[2] >= IDLE_A}
+    if not devices:
+        raise DataError(f"{path.name}: every device under {PREFIX} is idle")
+    name = min(devices, key=lambda key: devices[key][0] - devices[key][1])
+    vds, vdsat, _ = devices[name]
+    note = (f"{name[len(PREFIX):]}, vds {vds:.3f} V, vdsat {vdsat:.3f} V, of {len(devices)} devices "
+            f"({len(inside) - len(devices)} idle left out)")
+    return vds - vdsat, note
+
+
 def measure(folder):
     figures = Figures()
     try:
-        inside = {name: values for name, values in parse(folder / "show.txt").items() if name.startswith(PREFIX)}
-        if not inside:
-            raise DataError(f"show.txt: no device under {PREFIX}")
-
-        # dummies and other devices with no current are left out, because an
-        # extracted layout holds dummies with every terminal tied
-        devices = {name: values for name, values in inside.items() if values[2] >= IDLE_A}
-        if not devices:
-            raise DataError(f"show.txt: every device under {PREFIX} is idle")
-        worst = min(devices, key=lambda name: devices[name][0] - devices[name][1])
-        vds, vdsat, _ = devices[worst]
-        figures.add("vds_margin_v", vds - vdsat)
-        figures.note(f"vds_margin_v: {worst[len(PREFIX):]}, vds {vds:.3f} V, vdsat {vdsat:.3f} V, "
-                     f"of {len(devices)} devices ({len(inside) - len(devices)} idle left out)")
+        # at rest, and at the largest output of the optimum level
+        rest, rest_note = worst(folder / "show.txt")
+        peak, peak_note = worst(folder / "show_peak.txt")
+        figures.add("vds_margin_rest_v", rest)
+        figures.add("vds_margin_peak_v", peak)
+        figures.add("vds_margin_v", min(rest, peak))
+        figures.note(f"vds_margin_rest_v: {rest_note}")
+        figures.note(f"vds_margin_peak_v: {peak_note}")
     except DataError as error:
         figures.fail("vds_margin_v", str(error))
     return figures

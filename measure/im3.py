@@ -1,4 +1,6 @@
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -6,9 +8,12 @@ from . import wrdata
 from .common import Figures, data_dir, grid_size, spectrum
 from .wrdata import DataError
 
+DECK = Path(__file__).resolve().parent.parent / "benches" / "tia_im3.sp"
+
 WINDOW_S = 1e-6
 TONES_HZ = (3e6, 5e6)
 PRODUCTS_HZ = (1e6, 7e6)
+EVEN_HZ = (2e6, 6e6, 8e6, 10e6)
 TONE_TOLERANCE_DB = 1
 STEP_DB = 6
 
@@ -16,9 +21,24 @@ STEP_DB = 6
 # step or a drift that leaks into the product bins falls 6 dB or less
 SLOPE_LEAST_DB = 9
 
-# record, figure suffix, peak per tone at the output in volts; each record
-# has a partner NAME_half.dat with both tones 6 dB lower
-CASES = (("im3", "", 0.25), ("im3_120", "_120", 0.25), ("im3_120_300", "_120_300", 0.3))
+# a second-order product moves 6 dB against the tones for 6 dB of tone level
+EVEN_SLOPE_LEAST_DB = 3
+
+
+
+def optimum_peak(deck=DECK):
+    # the same optimum level that the deck drives
+    found = re.findall(r"^let\s+popt\s*=\s*(\S+)\s*$", deck.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise DataError(f"{deck.name}: no single 'let popt' line")
+    return float(found[0])
+
+
+# record, figure suffix, peak per tone at the output in volts, even order
+# wanted; each record has a partner NAME_half.dat with both tones 6 dB lower
+def cases():
+    return (("im3", "", 0.25, False), ("im3_120", "_120", 0.25, False), ("im3_120_300", "_120_300", 0.3, False),
+            ("im3_120_opt", "_120_opt", optimum_peak(), True))
 
 
 def analyse(time, vout, tone_v):
@@ -33,6 +53,7 @@ def analyse(time, vout, tone_v):
     amplitude = 2 * np.abs(spectrum(time, vout, start, stop, count))
     tones = [amplitude[round(hz * WINDOW_S)] for hz in TONES_HZ]
     products = [amplitude[round(hz * WINDOW_S)] for hz in PRODUCTS_HZ]
+    even = [amplitude[round(hz * WINDOW_S)] for hz in EVEN_HZ]
 
     off = [f"{hz / 1e6:g} MHz tone {1e3 * tone:.1f} mV" for hz, tone in zip(TONES_HZ, tones)
            if tone <= 0 or abs(20 * np.log10(tone / tone_v)) > TONE_TOLERANCE_DB]
@@ -40,8 +61,10 @@ def analyse(time, vout, tone_v):
         raise DataError(f"{', '.join(off)}, more than {TONE_TOLERANCE_DB} dB from {1e3 * tone_v:g} mV peak")
     if max(products) == 0:
         raise DataError("both third-order products are exactly zero")
+    if max(even) == 0:
+        raise DataError("every even-order product is exactly zero")
     smaller = min(tones)
-    return 20 * np.log10(max(products) / smaller), smaller
+    return 20 * np.log10(max(products) / smaller), smaller, 20 * np.log10(max(even) / smaller)
 
 
 def read(folder, name, tone_v):
@@ -52,14 +75,25 @@ def read(folder, name, tone_v):
         raise DataError(f"{name}.dat: {error}") from None
 
 
-def case(folder, name, suffix, tone_v, figures):
+def case(folder, name, suffix, tone_v, figures, even_wanted=False):
     figure = f"im3{suffix}_dbc"
     try:
-        level, tone = read(folder, name, tone_v)
-        lower, _ = read(folder, f"{name}_half", tone_v / 2)
+        level, tone, even = read(folder, name, tone_v)
+        lower, _, even_lower = read(folder, f"{name}_half", tone_v / 2)
     except DataError as error:
         figures.fail(figure, str(error))
+        if even_wanted:
+            figures.fail(f"even{suffix}_dbc", str(error))
         return
+    if even_wanted:
+        even_slope = even - even_lower
+        figures.add(f"even{suffix}_slope_db", even_slope)
+        if even_slope < EVEN_SLOPE_LEAST_DB:
+            figures.fail(f"even{suffix}_dbc", f"the even-order product moves {even_slope:.1f} dB for {STEP_DB} dB "
+                                              f"of tone level, under {EVEN_SLOPE_LEAST_DB} dB, so it is not "
+                                              f"second-order distortion")
+        else:
+            figures.add(f"even{suffix}_dbc", even)
     slope = level - lower
     figures.add(f"tone{suffix}_mv", 1e3 * tone)
     figures.add(f"im3{suffix}_slope_db", slope)
@@ -70,10 +104,15 @@ def case(folder, name, suffix, tone_v, figures):
         figures.add(figure, level)
 
 
-def measure(folder, cases=CASES):
+def measure(folder, chosen=None):
     figures = Figures()
-    for name, suffix, tone_v in cases:
-        case(folder, name, suffix, tone_v, figures)
+    try:
+        chosen = cases() if chosen is None else chosen
+    except DataError as error:
+        figures.fail("im3_120_opt_dbc", str(error))
+        return figures
+    for name, suffix, tone_v, even_wanted in chosen:
+        case(folder, name, suffix, tone_v, figures, even_wanted)
     return figures
 
 

@@ -11,8 +11,8 @@ xm1p o1p INP tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=896 l=0.5 nf=64 ad=259.84 a
 xm1n o1n INN tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=896 l=0.5 nf=64 ad=259.84 as=259.84 pd=1829.12 ps=1829.12
 xm1lp o1p cm1 s1p VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.5 nf=32 ad=72.5 as=72.5 pd=518.56 ps=518.56  $ diode for cm only, lvt and narrow for the first-stage pole
 xm1ln o1n cm1 s1n VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.5 nf=32 ad=72.5 as=72.5 pd=518.56 ps=518.56
-xrdp s1p VSS VSS sky130_fd_pr__res_high_po w=15 l=6.2  $ about 160 ohm, load gm down by 3 for noise, wide for matching
-xrdn s1n VSS VSS sky130_fd_pr__res_high_po w=15 l=6.2
+xrdp s1p VSS VSS sky130_fd_pr__res_high_po w=15 l=4.6  $ about 125 Ohm, load gm down by 2.7 for noise, low for the cm gain at the tail pole
+xrdn s1n VSS VSS sky130_fd_pr__res_high_po w=15 l=4.6
 xr1p o1p cm1 VSS sky130_fd_pr__res_high_po_0p35 l=44  $ cm sense, high against dm gain
 xr1n o1n cm1 VSS sky130_fd_pr__res_high_po_0p35 l=44
 * lag network, so that the pair's gain above the band falls back to what the gff crossover needs
@@ -21,9 +21,9 @@ xrxn o1n xb VSS sky130_fd_pr__res_high_po_0p35 l=0.6
 xcx xa xb sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, zero near 10 MHz
 
 * second stage, a degenerated mirror of the first-stage loads
-xm2p o2p o1p s2p VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=8 ad=14.5 as=14.5 pd=104.64 ps=104.64  $ x1/5 of the first-stage load
+xm2p o2p o1p s2p VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=8 ad=14.5 as=14.5 pd=104.64 ps=104.64  $ about 1/6 of the first-stage current
 xm2n o2n o1n s2n VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=8 ad=14.5 as=14.5 pd=104.64 ps=104.64
-xr2dp s2p VSS VSS sky130_fd_pr__res_high_po w=3 l=6.2  $ x5 of the load degeneration, so the mirror ratio holds
+xr2dp s2p VSS VSS sky130_fd_pr__res_high_po w=3 l=6.2  $ about 810 Ohm, sets the mirror ratio with the load degeneration
 xr2dn s2n VSS VSS sky130_fd_pr__res_high_po w=3 l=6.2
 xm2lp o2p cm2 VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.35 nf=8 ad=17.4 as=17.4 pd=125.2 ps=125.2  $ diode for cm only
 xm2ln o2n cm2 VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.35 nf=8 ad=17.4 as=17.4 pd=125.2 ps=125.2

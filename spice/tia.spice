@@ -11,8 +11,8 @@ xrfn1 OUTN fn1 VSS sky130_fd_pr__res_high_po w=2.85 l=4.23
 xrfn2 fn1 fn2 VSS sky130_fd_pr__res_high_po w=2.85 l=4.23
 xrfn3 fn2 fn3 VSS sky130_fd_pr__res_high_po w=2.85 l=4.23
 xrfn4 fn3 VGN VSS sky130_fd_pr__res_high_po w=2.85 l=4.23
-xcfp OUTP VGP sky130_fd_pr__cap_mim_m3_1 w=54.75 l=54.75  $ 11.75 MHz at tt, trimmed in simulation
-xcfn OUTN VGN sky130_fd_pr__cap_mim_m3_1 w=54.75 l=54.75  $ 11.75 MHz at tt, trimmed in simulation
+xcfp OUTP VGP sky130_fd_pr__cap_mim_m3_1 w=52.4 l=52.4  $ 11.8 MHz at tt, trimmed in simulation
+xcfn OUTN VGN sky130_fd_pr__cap_mim_m3_1 w=52.4 l=52.4  $ 11.8 MHz at tt, trimmed in simulation
 
 * level shift, five units to vss, so vcmi = 5/9 vocm
 xrlp1 VGP lp1 VSS sky130_fd_pr__res_high_po w=2.85 l=4.23  $ 3.125 kOhm, 160 uA at tt

@@ -23,11 +23,14 @@ TAIL = ("xdut.xota.xm1t", "pshort", "-0.41", "-0.29")
 PAIR = ("xdut.xota.xm1p", "plowvt", "-0.55", "-0.12")
 SINK = ("xdut.xota.xmck", "nshort", "0.66", "0.24")
 BIAS = ("xbias.xnpi1", "nshort", "0.30", "0.25")
+CALM = ("xdut.xota.xm3pp", "pshort", "-0.90", "-0.15")
+SQUEEZED = ("xdut.xota.xm3nn", "nlowvt", "0.24", "0.16")
 
 
 @pytest.mark.parametrize("order", [(TAIL, PAIR, SINK), (SINK, PAIR, TAIL)])
 def test_worst_device_is_taken(tmp_path, run_measure, order):
     write(tmp_path / "show.txt", order[:2], order[2:] + (BIAS,))
+    write(tmp_path / "show_peak.txt", [CALM])
     run = run_measure("headroom", tmp_path)
     assert run.code == 0, run.stderr
     assert run.figures["vds_margin_v"] == pytest.approx(0.12, abs=1e-6)
@@ -36,12 +39,14 @@ def test_worst_device_is_taken(tmp_path, run_measure, order):
 
 def test_devices_outside_the_ota_are_left_out(tmp_path):
     write(tmp_path / "show.txt", [BIAS, PAIR])
+    write(tmp_path / "show_peak.txt", [CALM])
     figures = headroom.measure(tmp_path)
     assert figures.values["vds_margin_v"] == pytest.approx(0.43, abs=1e-6)
 
 
 def test_device_in_triode_reads_negative(tmp_path):
     write(tmp_path / "show.txt", [PAIR, ("xdut.xota.xm2p", "nlowvt", "0.05", "0.11")])
+    write(tmp_path / "show_peak.txt", [CALM])
     figures = headroom.measure(tmp_path)
     assert figures.values["vds_margin_v"] == pytest.approx(-0.06, abs=1e-6)
 
@@ -51,12 +56,14 @@ def test_idle_dummy_is_left_out(tmp_path, order):
     dummy = ("xdut.xota.x17", "plowvt", "0", "-0.12", "2e-15")
     entries = [PAIR, dummy]
     write(tmp_path / "show.txt", [entries[order[0]], entries[order[1]]])
+    write(tmp_path / "show_peak.txt", [CALM])
     figures = headroom.measure(tmp_path)
     assert figures.values["vds_margin_v"] == pytest.approx(0.43, abs=1e-6)
 
 
 def test_every_device_idle_fails(tmp_path, run_measure):
     write(tmp_path / "show.txt", [("xdut.xota.x3", "nshort", "0", "0.2", "0")])
+    write(tmp_path / "show_peak.txt", [CALM])
     run = run_measure("headroom", tmp_path)
     assert run.code == 1
     assert "idle" in run.stderr
@@ -71,6 +78,7 @@ def test_missing_file_fails(tmp_path, run_measure):
 
 def test_garbled_value_fails(tmp_path, run_measure):
     write(tmp_path / "show.txt", [PAIR, ("xdut.xota.xm2p", "nlowvt", "0.3x", "0.11")])
+    write(tmp_path / "show_peak.txt", [CALM])
     run = run_measure("headroom", tmp_path)
     assert run.code == 1
     assert run.figures == {}
@@ -86,6 +94,26 @@ def test_truncated_block_fails(tmp_path, run_measure):
 
 def test_no_ota_device_fails(tmp_path, run_measure):
     write(tmp_path / "show.txt", [BIAS])
+    write(tmp_path / "show_peak.txt", [CALM])
     run = run_measure("headroom", tmp_path)
     assert run.code == 1
     assert run.figures == {}
+
+
+@pytest.mark.parametrize("peak, expected, rest_worst", [([SQUEEZED, CALM], 0.08, False), ([CALM], 0.43, True)])
+def test_lower_of_rest_and_peak_is_taken(tmp_path, run_measure, peak, expected, rest_worst):
+    write(tmp_path / "show.txt", [PAIR, CALM])
+    write(tmp_path / "show_peak.txt", peak)
+    run = run_measure("headroom", tmp_path)
+    assert run.code == 0, run.stderr
+    assert run.figures["vds_margin_v"] == pytest.approx(expected, abs=1e-6)
+    assert run.figures["vds_margin_rest_v"] == pytest.approx(0.43, abs=1e-6)
+    assert (run.figures["vds_margin_peak_v"] > run.figures["vds_margin_rest_v"]) == rest_worst
+
+
+def test_missing_peak_file_fails(tmp_path, run_measure):
+    write(tmp_path / "show.txt", [PAIR, CALM])
+    run = run_measure("headroom", tmp_path)
+    assert run.code == 1
+    assert "vds_margin_v" not in run.figures
+    assert "show_peak.txt" in run.stderr

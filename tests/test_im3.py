@@ -7,7 +7,7 @@ from measure.wrdata import DataError
 START = 4e-6
 
 
-def record(tones=(0.25, 0.25), products=(None, None), span=1e-6, seed=7, extra=None):
+def record(tones=(0.25, 0.25), products=(None, None), span=1e-6, seed=7, extra=None, even=((-80, 8e6),)):
     generator = np.random.default_rng(seed)
     steps = generator.uniform(0.4e-9, 1.6e-9, 4000)
     time = START + np.concatenate(([0], np.cumsum(steps)))
@@ -18,17 +18,20 @@ def record(tones=(0.25, 0.25), products=(None, None), span=1e-6, seed=7, extra=N
         if level_dbc is not None:
             vout = vout + min(tones) * 10 ** (level_dbc / 20) * np.cos(2 * np.pi * hz * time + phase)
 
-    # a fifth-order product and a harmonic that must not count
-    vout = vout + 1e-3 * np.cos(2 * np.pi * 9e6 * time) + 3e-3 * np.cos(2 * np.pi * 6e6 * time)
+    for level_dbc, hz in even:
+        vout = vout + min(tones) * 10 ** (level_dbc / 20) * np.cos(2 * np.pi * hz * time + 0.7)
+
+    # a fifth-order product that must not count
+    vout = vout + 1e-3 * np.cos(2 * np.pi * 9e6 * time)
     if extra is not None:
         vout = vout + extra(time - START)
     return time, vout
 
 
-def cubic_pair(peak=0.25, products=(-62, -57), extra=None, half_extra=None):
-    full = record(tones=(peak, peak), products=products, extra=extra)
+def cubic_pair(peak=0.25, products=(-62, -57), extra=None, half_extra=None, even=((-80, 8e6),)):
+    full = record(tones=(peak, peak), products=products, extra=extra, even=even)
     half = record(tones=(peak / 2, peak / 2), products=tuple(level - 12 for level in products),
-                  extra=half_extra)
+                  extra=half_extra, even=tuple((level - 6, hz) for level, hz in even))
     return full, half
 
 
@@ -38,21 +41,22 @@ def write_case(folder, write_table, name, pair):
 
 
 def write_all(folder, write_table, **overrides):
-    levels = {"im3": (0.25, (-62, -57)), "im3_120": (0.25, (-49, -52)), "im3_120_300": (0.3, (-70, -66))}
+    levels = {"im3": (0.25, (-62, -57)), "im3_120": (0.25, (-49, -52)), "im3_120_300": (0.3, (-70, -66)),
+              "im3_120_opt": (im3.optimum_peak(), (-75, -78))}
     for name, (peak, products) in levels.items():
         write_case(folder, write_table, name, overrides.get(name) or cubic_pair(peak, products))
 
 
 @pytest.mark.parametrize("products, expected", [((-55, -65), -55), ((-66, -58), -58)])
 def test_larger_product_is_taken(products, expected):
-    level, tone = im3.analyse(*record(products=products), 0.25)
+    level, tone, _ = im3.analyse(*record(products=products), 0.25)
     assert level == pytest.approx(expected, abs=0.05)
     assert 1e3 * tone == pytest.approx(250, abs=0.1)
 
 
 @pytest.mark.parametrize("tones", [(0.27, 0.24), (0.24, 0.27)])
 def test_smaller_tone_is_the_reference(tones):
-    level, tone = im3.analyse(*record(tones=tones, products=(-60, -70)), 0.25)
+    level, tone, _ = im3.analyse(*record(tones=tones, products=(-60, -70)), 0.25)
     assert 1e3 * tone == pytest.approx(240, abs=0.1)
     assert level == pytest.approx(-60, abs=0.05)
 
@@ -71,8 +75,41 @@ def test_script_reads_every_case(tmp_path, write_table, run_measure):
     assert run.figures["im3_120_dbc"] == pytest.approx(-49, abs=0.05)
     assert run.figures["im3_120_300_dbc"] == pytest.approx(-66, abs=0.05)
     assert run.figures["tone_120_300_mv"] == pytest.approx(300, abs=0.1)
-    for suffix in ("", "_120", "_120_300"):
+    assert run.figures["im3_120_opt_dbc"] == pytest.approx(-75, abs=0.05)
+    assert run.figures["even_120_opt_dbc"] == pytest.approx(-80, abs=0.05)
+    assert run.figures["even_120_opt_slope_db"] == pytest.approx(6, abs=0.1)
+    assert "even_dbc" not in run.figures
+    for suffix in ("", "_120", "_120_300", "_120_opt"):
         assert run.figures[f"im3{suffix}_slope_db"] == pytest.approx(12, abs=0.1)
+
+
+@pytest.mark.parametrize("even, expected", [(((-74, 2e6), (-79, 10e6)), -74), (((-81, 6e6), (-73, 10e6)), -73)])
+def test_largest_even_product_is_taken(tmp_path, write_table, run_measure, even, expected):
+    write_all(tmp_path, write_table, im3_120_opt=cubic_pair(im3.optimum_peak(), (-75, -78), even=even))
+    run = run_measure("im3", tmp_path)
+    assert run.code == 0, run.stderr
+    assert run.figures["even_120_opt_dbc"] == pytest.approx(expected, abs=0.05)
+
+
+def test_even_product_that_does_not_scale_fails(tmp_path, write_table, run_measure):
+    # a fixed 6 MHz line, as from a harmonic of the bench itself, keeps its
+    # absolute size when the tones fall, so it rises against them
+    peak = im3.optimum_peak()
+    fixed = (record(tones=(peak, peak), products=(-75, -78), even=((-70, 6e6),)),
+             record(tones=(peak / 2, peak / 2), products=(-87, -90), even=((-64, 6e6),)))
+    write_all(tmp_path, write_table, im3_120_opt=fixed)
+    run = run_measure("im3", tmp_path)
+    assert run.code == 1
+    assert "even_120_opt_dbc" not in run.figures
+    assert "not second-order" in run.stderr
+    assert run.figures["im3_120_opt_dbc"] == pytest.approx(-75, abs=0.05)
+
+
+def test_missing_optimum_level_fails(tmp_path):
+    deck = tmp_path / "tia_im3.sp"
+    deck.write_text("eritia tia two-tone im3\n.control\nlet k = 0\n.endc\n")
+    with pytest.raises(DataError, match="popt"):
+        im3.optimum_peak(deck)
 
 
 def test_distortion_free_record_fails(tmp_path, write_table, run_measure):
@@ -165,3 +202,8 @@ def test_extra_column_fails(tmp_path, write_table, run_measure):
     run = run_measure("im3", tmp_path)
     assert run.code == 1
     assert "im3_120_dbc" not in run.figures
+
+
+def test_headroom_deck_drives_the_same_optimum_level():
+    deck = im3.DECK.parent / "tia_ac.sp"
+    assert im3.optimum_peak(deck) == im3.optimum_peak()

@@ -7,7 +7,7 @@ eritia model, tia two-tone at stepped levels with the 3 sigma output offset, 120
 
 * 3 sigma output offset, the largest of tt, ss_cold and ff_hot in tia_offset
 * (30 samples), rounded up, differential
-.param voff = 0.095
+.param voff = 0.06
 
 * two-tone source at the vcmi level, rs per side, no coupling capacitor
 ecm sc 0 vcmi 0 1
