@@ -1,11 +1,11 @@
 import numpy as np
 
-from . import receiver, spice, wrdata
+from . import spice, wrdata
 from .common import Figures, grid_size, spectrum, window
+from .gates import LO_HZ, gate_figures, windows
 from .wrdata import DataError
 
 ROOT = spice.ROOT
-LO_HZ = 0.9e9
 TONE_HZ = 5e6
 MIXER_WINDOW_S = 0.2e-6
 STEP_WINDOW_S = 1e-6
@@ -69,8 +69,8 @@ def duty(folder):
     table = wrdata.read(folder / "lo.dat")
     turn_on = wrdata.read_number(folder / "turnon.txt")
     figures = Figures()
-    intervals, rising = receiver.windows(table.scale, table.take(4), turn_on, MIXER_WINDOW_S, "lo.dat")
-    receiver.gate_figures(intervals, rising, MIXER_WINDOW_S * LO_HZ, figures)
+    intervals, rising = windows(table.scale, table.take(4), turn_on, MIXER_WINDOW_S, "lo.dat")
+    gate_figures(intervals, rising, MIXER_WINDOW_S * LO_HZ, figures)
     if not figures.ok:
         raise DataError("; ".join(figures.problems))
     return figures.values["duty_min_pct"]

@@ -4,7 +4,7 @@ import numpy as np
 
 from . import wrdata
 from .common import Figures, data_dir, window
-from .receiver import LO_HZ, clip, conduction, gate_figures, windows
+from .gates import LO_HZ, clip, conduction, gate_figures, windows
 from .wrdata import DataError
 
 PERIOD = 1 / LO_HZ
