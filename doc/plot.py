@@ -1,4 +1,3 @@
-import json
 import sys
 from pathlib import Path
 
@@ -63,11 +62,9 @@ def level(runs, out):
     for corner, color in CORNERS.items():
         folder = runs / "model" / corner / "records"
         steps = np.loadtxt(need(folder / "steps.csv"), delimiter=",", ndmin=2)
-        parameters = json.loads(need(folder / "parameters.json").read_text())
-        coefficients = [parameters[name] for name in ("square", "cube", "quartic", "quintic")]
+        characteristic = fit.read_characteristic(need(folder / "characteristic.txt"))
         peaks = np.linspace(steps[0, 0], steps[-1, 0], 40)
-        model = np.array([fit.model_powers(peak, coefficients, (parameters["clip_low"], parameters["clip_high"]))
-                          for peak in peaks])
+        model = np.array([fit.model_powers(peak, characteristic) for peak in peaks])
         products.plot(1e3 * steps[:, 0], 10 * np.log10(steps[:, 1]), "o", color=color, ms=3,
                       label=f"{corner}, odd, schematic steps")
         products.plot(1e3 * steps[:, 0], 10 * np.log10(steps[:, 2]), "s", color=color, ms=3, mfc="none",

@@ -1,16 +1,20 @@
 import numpy as np
 
 from . import spice, wrdata
-from .common import Figures, grid_size, spectrum, window
+from .common import Figures, grid_size, resample, spectrum, window
 from .gates import LO_HZ, gate_figures, windows
 from .wrdata import DataError
 
 ROOT = spice.ROOT
 TONE_HZ = 5e6
 MIXER_WINDOW_S = 0.2e-6
-STEP_WINDOW_S = 1e-6
+STEP_WINDOW_S = 2e-6
+STEP_PERIOD_S = 1e-6
 DRIVES = (120, 500)
-STEP_PEAKS = ("0.075", "0.106", "0.15", "0.212", "0.25", "0.28", "0.3", "0.32", "0.34", "0.36", "0.4", "0.45", "0.5")
+STEP_PEAKS = ("0.075", "0.106", "0.15", "0.212", "0.25", "0.28", "0.3", "0.32", "0.34", "0.36", "0.4", "0.45", "0.5",
+              "0.56", "0.63", "0.71")
+HARMONICS = 64
+TREND_DEGREE = 3
 
 
 def nearest(frequency, values, at):
@@ -91,10 +95,30 @@ def run_mixer(folder, network):
 
 
 def phasors(time, vout, frequencies):
+    # two periods of the tones, whose harmonics are fitted together with a
+    # cubic in time that takes the slow settling tail, which an fft would
+    # leak into the lowest products
     start, stop = window(time, STEP_WINDOW_S, "record")
     count = grid_size(time, start, stop)
-    values = 2 * spectrum(time, vout, start, stop, count)
-    return {hz: values[round(hz * STEP_WINDOW_S)] for hz in frequencies}
+    if 2 * HARMONICS + TREND_DEGREE + 1 > count // 2:
+        raise DataError("record: grid too coarse for the harmonics")
+    grid = np.arange(count) / count
+    phase = grid * STEP_WINDOW_S / STEP_PERIOD_S
+    columns = [(2 * grid - 1) ** degree for degree in range(TREND_DEGREE + 1)]
+    for harmonic in range(1, HARMONICS + 1):
+        columns += [np.cos(2 * np.pi * harmonic * phase), np.sin(2 * np.pi * harmonic * phase)]
+    values = resample(time, vout, start, stop, count)
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+
+    # the dc is the cubic's value at the end, where the tail is least
+    found = {0.0: complex(np.sum(solution[:TREND_DEGREE + 1]))}
+    for harmonic in range(1, HARMONICS + 1):
+        index = TREND_DEGREE + 2 * harmonic - 1
+        found[harmonic / STEP_PERIOD_S] = complex(solution[index], -solution[index + 1])
+    missing = [hz for hz in frequencies if round(hz * STEP_PERIOD_S) > HARMONICS]
+    if missing:
+        raise DataError(f"no harmonic of the tones' period at {missing[0] / 1e6:g} MHz")
+    return {hz: found[round(hz * STEP_PERIOD_S) / STEP_PERIOD_S] for hz in frequencies}
 
 
 def run_steps(folder, frequencies):

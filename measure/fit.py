@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 from scipy.optimize import least_squares
 
@@ -8,6 +10,10 @@ BAND_HZ = (1e5, 1e7)
 FIRST_HZ, SECOND_HZ = 3e6, 5e6
 PRODUCTS_HZ = (1e6, 2e6, 4e6, 6e6, 7e6, 8e6, 9e6, 10e6)
 FLOOR = 0.01
+PIECES = 16
+KNOTS = 3
+TARGET_DB = 0.5
+RECORD_POINTS = 1024
 
 
 def transimpedance(parameters, frequency):
@@ -91,98 +97,222 @@ def order_powers(phasors):
     return odd / signal, even / signal
 
 
-def low_level(phasors):
-    # a2 and a3 from the products at a low level, each the rms of its two
-    # products, signed by the phase of the larger: product power cannot tell
-    # a2 from -a2 (with a4) or a3 from -a3 (with a5)
-    first, second = phasors[FIRST_HZ], phasors[SECOND_HZ]
-    if abs(first) == 0 or abs(second) == 0:
-        raise DataError("a tone is missing from the two-tone record")
-    square = (phasors[SECOND_HZ - FIRST_HZ] / (second * np.conj(first)),
-              phasors[FIRST_HZ + SECOND_HZ] / (first * second))
-    cube = (phasors[2 * FIRST_HZ - SECOND_HZ] / (0.75 * first ** 2 * np.conj(second)),
-            phasors[2 * SECOND_HZ - FIRST_HZ] / (0.75 * second ** 2 * np.conj(first)))
-    return tuple(float((np.sign(max(pair, key=abs).real) or 1.0) * np.sqrt((abs(pair[0]) ** 2 + abs(pair[1]) ** 2) / 2))
-                 for pair in (square, cube))
+class Characteristic:
+    # output against the linear output about the offset point, cubic pieces
+    # in the local coordinate x - start; below the first start the first piece
+    # holds, so it is the linear extension to the left
+    def __init__(self, starts, coefficients):
+        self.starts = np.asarray(starts, dtype=float)
+        self.coefficients = np.asarray(coefficients, dtype=float).reshape(len(self.starts), 4)
+        if len(self.starts) == 0 or len(self.starts) > PIECES:
+            raise DataError(f"a characteristic of {len(self.starts)} pieces, not 1 to {PIECES}")
+        if np.any(np.diff(self.starts) < 0) or not np.all(np.isfinite(self.coefficients)):
+            raise DataError("a characteristic whose pieces are out of order or not finite")
+
+    def __call__(self, x):
+        x = np.asarray(x, dtype=float)
+        index = np.clip(np.searchsorted(self.starts, x, side="right") - 1, 0, None)
+        u = x - self.starts[index]
+        c = self.coefficients[index].T
+        return c[0] + u * (c[1] + u * (c[2] + u * c[3]))
+
+    def rows(self):
+        return np.column_stack((self.starts, self.coefficients))
+
+    def write(self, path):
+        rows = "".join(" ".join(f"{value:.17g}" for value in row) + "\n" for row in self.rows())
+        Path(path).write_text(f"{len(self.starts)}\n{rows}")
+        return Path(path)
 
 
-def bend(x, coefficients):
-    return x + sum(value * x ** power for power, value in enumerate(coefficients, start=2))
+def read_characteristic(path):
+    try:
+        lines = Path(path).read_text().split("\n")
+        count = int(lines[0])
+        rows = np.array([[float(value) for value in line.split()] for line in lines[1:count + 1]])
+    except (OSError, ValueError, IndexError) as error:
+        raise DataError(f"{path}: not a characteristic ({error})") from None
+    if rows.shape != (count, 5):
+        raise DataError(f"{path}: {count} pieces announced, {len(rows)} whole pieces found")
+    return Characteristic(rows[:, 0], rows[:, 1:])
 
 
-def model_powers(peak, coefficients, hold=(-np.inf, np.inf), phases=(0.0, 0.0), points=4096):
-    # products of fourth and higher order that share a bin depend on the tone phases
+def polynomial(square, cube):
+    return Characteristic([0.0], [[0.0, 1.0, square, cube]])
+
+
+def spline_terms(x, knots):
+    # x^2, x^3 and one cubic per knot that starts at the knot and grows away
+    # from zero, so the curve is a pure cubic between the innermost knots
+    x = np.asarray(x, dtype=float)
+    terms = [x ** 2, x ** 3]
+    for knot in knots:
+        terms.append((np.clip(x - knot, 0, None) if knot > 0 else np.clip(x - knot, None, 0)) ** 3)
+    return np.column_stack(terms)
+
+
+def spline_slope(x, knots, weights):
+    x = np.asarray(x, dtype=float)
+    slope = 1 + 2 * weights[0] * x + 3 * weights[1] * x ** 2
+    for knot, weight in zip(knots, weights[2:]):
+        slope = slope + 3 * weight * (np.clip(x - knot, 0, None) if knot > 0 else np.clip(x - knot, None, 0)) ** 2
+    return slope
+
+
+def spline_derivatives(x, knots, weights, inside):
+    # value and the three derivatives, the third taken at a point inside the piece
+    value = x + float(spline_terms([x], knots)[0] @ weights)
+    second = 2 * weights[0] + 6 * weights[1] * x
+    third = 6 * weights[1]
+    for knot, weight in zip(knots, weights[2:]):
+        if knot > 0:
+            second += 6 * weight * max(x - knot, 0.0)
+            third += 6 * weight * (inside > knot)
+        else:
+            second += 6 * weight * min(x - knot, 0.0)
+            third += 6 * weight * (inside < knot)
+    return value, float(spline_slope([x], knots, weights)[0]), second, third
+
+
+def stop_point(knots, weights, reach):
+    # the first point from zero, on each side, where the curve stops rising
+    ends = []
+    for side in (-1, 1):
+        x = side * np.linspace(0, reach, 2001)
+        slope = spline_slope(x, knots, weights)
+        falling = np.flatnonzero(slope <= 0)
+        if not len(falling):
+            ends.append(side * reach)
+            continue
+        low, high = x[falling[0] - 1], x[falling[0]]
+        for _ in range(60):
+            middle = (low + high) / 2
+            if spline_slope([middle], knots, weights)[0] > 0:
+                low = middle
+            else:
+                high = middle
+        ends.append(float(low))
+    return ends
+
+
+def tabulate(knots, weights, reach):
+    # linear beyond the stepped reach, held flat beyond a stop point
+    low, high = stop_point(knots, weights, reach)
+    breaks = [low] + sorted(knot for knot in knots if low < knot < high) + [high]
+    starts, coefficients = [], []
+    value, slope, _, _ = spline_derivatives(low, knots, weights, low)
+    starts.append(low)
+    coefficients.append([value, slope if low <= -reach else 0.0, 0.0, 0.0])
+    for start, stop in zip(breaks[:-1], breaks[1:]):
+        value, slope, second, third = spline_derivatives(start, knots, weights, (start + stop) / 2)
+        starts.append(start)
+        coefficients.append([value, slope, second / 2, third / 6])
+    value, slope, _, _ = spline_derivatives(high, knots, weights, high)
+    starts.append(high)
+    coefficients.append([value, slope if high >= reach else 0.0, 0.0, 0.0])
+    return Characteristic(starts, coefficients)
+
+
+def tones(peak, phases, points=4096):
     time = np.arange(points) / points * 1e-6
-    x = peak * (np.cos(2 * np.pi * FIRST_HZ * time + phases[0]) + np.cos(2 * np.pi * SECOND_HZ * time + phases[1]))
-    values = 2 * np.fft.rfft(bend(np.clip(x, *hold), coefficients)) / points
+    return peak * (np.cos(2 * np.pi * FIRST_HZ * time + phases[0]) + np.cos(2 * np.pi * SECOND_HZ * time + phases[1]))
+
+
+def model_powers(peak, characteristic, phases=(0.0, 0.0), points=4096):
+    # products of fourth and higher order that share a bin depend on the tone phases
+    values = 2 * np.fft.rfft(characteristic(tones(peak, phases, points))) / points
     return order_powers({hz: values[round(hz / 1e6)] for hz in (FIRST_HZ, SECOND_HZ, *PRODUCTS_HZ)})
 
 
-def fit_polynomial(steps, start):
-    # y = x + a2 x^2 + a3 x^3 + a4 x^4 + a5 x^5 about the offset point, fitted
-    # to the odd- and even-order product power at every stepped level, since
-    # the products on either side of the tones differ by the tia's memory
-    # each step's level is its small-signal output per tone, the linear x
+def product_errors(levels, characteristic):
+    # an order 20 dB under the other at its level carries little weight
+    residual = []
+    for peak, odd, even, phases in levels:
+        model_odd, model_even = model_powers(peak, characteristic, phases)
+        floor = FLOOR * (odd + even)
+        residual += [10 * np.log10((model_odd + floor) / (odd + floor)),
+                     10 * np.log10((model_even + floor) / (even + floor))]
+    return np.array(residual)
+
+
+def waveform(peak, phasors, points=RECORD_POINTS):
+    # the linear output and the stepped output over one period of the record
+    phases = (np.angle(phasors[FIRST_HZ]), np.angle(phasors[SECOND_HZ]))
+    time = np.arange(points) / points * 1e-6
+    output = np.full(points, phasors[0.0].real)
+    for hz, value in phasors.items():
+        if hz > 0:
+            output += (value * np.exp(2j * np.pi * hz * time)).real
+    return tones(peak, phases, points), output
+
+
+def record_fit(steps, knots):
+    # least squares of output less linear output against the spline terms,
+    # a free dc per level, each level scaled to its own product power
+    rows, targets = [], []
+    for index, (peak, phasors) in enumerate(steps):
+        linear, output = waveform(peak, phasors)
+        excess = output - linear
+        scale = np.std(excess)
+        if scale == 0:
+            raise DataError(f"the record at {peak:.3g} V per tone holds no product")
+        dc = np.zeros((len(linear), len(steps)))
+        dc[:, index] = 1
+        rows.append(np.hstack((spline_terms(linear, knots), dc)) / scale)
+        targets.append(excess / scale)
+    solution, *_ = np.linalg.lstsq(np.vstack(rows), np.concatenate(targets), rcond=None)
+    return solution[:2 + len(knots)]
+
+
+def fit_characteristic(steps, knot_limit=KNOTS, target_db=TARGET_DB):
+    # a cubic about the offset point with knots added on both sides until the
+    # odd- and even-order product power of every stepped level is met; each
+    # fit starts from the records' own waveforms, which fix the signs
     levels = []
     for peak, phasors in steps:
         odd, even = order_powers(phasors)
         if odd <= 0 or even <= 0:
             raise DataError(f"no product of one order at {peak:.3g} V per tone")
         levels.append((peak, odd, even, (np.angle(phasors[FIRST_HZ]), np.angle(phasors[SECOND_HZ]))))
-    if len(levels) < 4:
-        raise DataError(f"{len(levels)} stepped levels, fewer than the 4 coefficients")
-
-    # an order 20 dB under the other at its level carries little weight
-    def error(coefficients):
-        residual = []
-        for tone, odd, even, phases in levels:
-            model_odd, model_even = model_powers(tone, coefficients, phases=phases)
-            floor = FLOOR * (odd + even)
-            residual += [10 * np.log10((model_odd + floor) / (odd + floor)),
-                         10 * np.log10((model_even + floor) / (even + floor))]
-        return residual
+    if len(levels) < 2 + 2 * knot_limit:
+        raise DataError(f"{len(levels)} stepped levels, too few for {2 + 2 * knot_limit} weights")
+    reach = max(np.max(np.abs(waveform(peak, phasors)[0])) for peak, phasors in steps)
 
     best = None
-    scale = (abs(start[0]), abs(start[1]), abs(start[0]), abs(start[1]))
-    for fourth in (1, -1):
-        for fifth in (1, -1):
-            guess = (start[0], start[1], fourth * abs(start[0]), fifth * abs(start[1]))
-            result = least_squares(error, guess, x_scale=scale, xtol=1e-12, ftol=1e-12)
-            if best is None or result.cost < best.cost:
-                best = result
-    square, cube, quartic, quintic = best.x
-    if np.sign(square) != np.sign(start[0]):
-        square, quartic = -square, -quartic
-    if np.sign(cube) != np.sign(start[1]):
-        cube, quintic = -cube, -quintic
-    coefficients = [float(value) for value in (square, cube, quartic, quintic)]
-    return coefficients, float(np.max(np.abs(error(coefficients))))
+    for count in range(knot_limit + 1):
+        knots = [side * reach * k / (count + 1) for k in range(1, count + 1) for side in (1, -1)]
+        start = record_fit(steps, knots)
+
+        def error(weights):
+            return product_errors(levels, tabulate(knots, weights, reach))
+
+        scale = np.maximum(np.abs(start), 1e-6 * np.max(np.abs(start)))
+        result = least_squares(error, start, x_scale=scale, xtol=1e-10, ftol=1e-10)
+        characteristic = tabulate(knots, result.x, reach)
+        worst = float(np.max(np.abs(product_errors(levels, characteristic))))
+        if best is None or worst < best[3]:
+            best = (characteristic, float(result.x[0]), float(result.x[1]), worst, count)
+        if worst <= target_db:
+            break
+    return best
 
 
-def hold_range(coefficients, limit):
-    # the characteristic is held flat beyond the first point where it stops rising
-    slope = [power * value for power, value in enumerate(coefficients, start=2)][::-1] + [1.0]
-    roots = np.roots(slope)
-    real = roots[np.abs(roots.imag) < 1e-9].real
-    high = real[real > 0].min() if np.any(real > 0) else limit
-    low = real[real < 0].max() if np.any(real < 0) else -limit
-    return float(max(low, -limit)), float(min(high, limit))
+def clipping_onset(characteristic, square, cube, highest):
+    # the level per tone where the products of the whole characteristic
+    # first reach twice those of its cubic part
+    cubic = polynomial(square, cube)
 
-
-def clipping_onset(coefficients, hold, highest):
-    # the level per tone where the products of fourth and higher order
-    # first match those of second and third order
-    cubic = list(coefficients[:2]) + [0.0, 0.0]
+    def excess(peak):
+        return sum(model_powers(peak, characteristic)) > 2 * sum(model_powers(peak, cubic))
 
     peaks = np.linspace(0.02, highest, 60)
-    above = [peak for peak in peaks if sum(model_powers(peak, coefficients, hold)) > 2 * sum(model_powers(peak, cubic))]
+    above = [index for index, peak in enumerate(peaks) if excess(peak)]
     if not above:
         return None
-    high = above[0]
-    low = peaks[max(0, list(peaks).index(high) - 1)]
+    low, high = peaks[max(0, above[0] - 1)], peaks[above[0]]
     for _ in range(40):
         middle = (low + high) / 2
-        if sum(model_powers(middle, coefficients, hold)) > 2 * sum(model_powers(middle, cubic)):
+        if excess(middle):
             high = middle
         else:
             low = middle

@@ -1,5 +1,4 @@
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -18,18 +17,8 @@ LEVEL_STEP_DB = 0.5
 LEVELS_BELOW, LEVELS_ABOVE = 12, 8
 LOW_PEAK_V = 0.15
 SIMULATOR_TOLERANCE_V = 1e-9
-OFF_CLIP_V = 1e3
 WORST_FIT_DB = 3.0
 WORST_ZT_DB = 0.5
-
-
-def step_offset():
-    # the same 3 sigma offset that the stepped two-tone deck applies
-    text = (blocks.ROOT / "benches/model/tia_steps.sp").read_text()
-    found = re.findall(r"^\.param\s+voff\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise DataError("benches/model/tia_steps.sp: no single .param voff line")
-    return float(found[0])
 
 
 def linear_parameters(folder, figures):
@@ -56,15 +45,15 @@ def linear_parameters(folder, figures):
     return tia, arguments
 
 
-def silent(arguments):
-    return {**arguments, "noise_density": 0.0, "flicker_zero": 1e5, "flicker_pole": 1e5, "square": 0.0,
-            "cube": 0.0, "quartic": 0.0, "quintic": 0.0, "clip_low": -OFF_CLIP_V, "clip_high": OFF_CLIP_V,
-            "offset": 0.0}
+def silent(arguments, folder):
+    linear = fit.polynomial(0.0, 0.0).write(Path(folder) / "linear_characteristic.txt")
+    return {**arguments, "noise_density": 0.0, "flicker_zero": 1e5, "flicker_pole": 1e5,
+            "characteristic": str(linear), "offset": 0.0}
 
 
 def gain_db(simulator, arguments, folder):
     # one small tone at 5 MHz, no noise, no bend
-    record = hdl.simulate(simulator, {**silent(arguments), "level": 1e-3, "first_tone": MATCHED_HZ,
+    record = hdl.simulate(simulator, {**silent(arguments, folder), "level": 1e-3, "first_tone": MATCHED_HZ,
                                       "second_tone": 0.0}, Path(folder) / "gain.txt")
     values = sndr.read_record(record, SAMPLES)
     tone = round(MATCHED_HZ * SAMPLES / SAMPLE_HZ)
@@ -78,7 +67,7 @@ def judge(figures, drive_ohm, message):
     figures.note(f"at {drive_ohm} Ohm {message}")
 
 
-def nonlinear_parameters(steps, offset, figures, drive_ohm):
+def nonlinear_parameters(steps, figures, drive_ohm, folder):
     suffix = "" if drive_ohm == blocks.DRIVES[0] else f"_{drive_ohm}"
     # a third-order product rises 3 dB per dB of tone, so 2 dB against the tones
     low = [step for step in steps if step[0] <= LOW_PEAK_V]
@@ -90,25 +79,32 @@ def nonlinear_parameters(steps, offset, figures, drive_ohm):
     if not 1.5 <= slope <= 2.5:
         judge(figures, drive_ohm, f"the product moves {slope:.2f} dB per dB of tone against the tones, not third-order")
 
-    coefficients, worst = fit.fit_polynomial(steps, fit.low_level(last_phasors))
-    clip_low, clip_high = fit.hold_range(coefficients, OFF_CLIP_V)
-    square, cube, quartic, quintic = coefficients
+    # the characteristic is about the output's own dc at the lowest level, offset applied
+    offset = first_phasors[0.0].real
+    characteristic, square, cube, worst, knots = fit.fit_characteristic(steps)
+    figures.add(f"offset{suffix}_mv", 1e3 * offset)
     figures.add(f"square{suffix}_per_v", square)
     figures.add(f"cube{suffix}_per_v2", cube)
+    figures.add(f"knots{suffix}", 2 * knots)
     figures.add(f"bend_fit_error{suffix}_db", worst)
     if worst > WORST_FIT_DB:
-        judge(figures, drive_ohm, f"the fifth-order characteristic misses the stepped products by {worst:.1f} dB, "
+        judge(figures, drive_ohm, f"the characteristic misses the stepped products by {worst:.1f} dB, "
                                   f"more than {WORST_FIT_DB:g} dB")
-    figures.add(f"hold{suffix}_v", min(-clip_low, clip_high))
+    ends = (-characteristic.starts[0], characteristic.starts[-1])
+    if characteristic.coefficients[0, 1] == 0 or characteristic.coefficients[-1, 1] == 0:
+        figures.add(f"hold{suffix}_v", min(ends))
+    else:
+        figures.add(f"reach{suffix}_v", min(ends))
     highest = max(min(abs(phasors[fit.FIRST_HZ]), abs(phasors[fit.SECOND_HZ])) for _, phasors in steps)
-    onset = fit.clipping_onset(coefficients, (clip_low, clip_high), max(peak for peak, _ in steps))
+    onset = fit.clipping_onset(characteristic, square, cube, max(peak for peak, _ in steps))
     if onset is None:
         figures.note(f"no clipping{suffix} up to the highest stepped level")
     else:
         figures.add(f"clip_onset{suffix}_mv", 1e3 * onset)
     spice_250 = [third(phasors) for peak, phasors in steps if abs(peak - 0.25) < 1e-9]
-    return ({"square": square, "cube": cube, "quartic": quartic, "quintic": quintic, "clip_low": clip_low,
-             "clip_high": clip_high, "offset": offset}, spice_250, highest)
+    bend = {"characteristic": str(characteristic.write(folder / f"characteristic{suffix}.txt")), "offset": offset}
+    cubic = str(fit.polynomial(square, cube).write(folder / f"cubic_characteristic{suffix}.txt"))
+    return bend, characteristic, (cube, cubic), spice_250, highest
 
 
 def third(phasors):
@@ -116,18 +112,17 @@ def third(phasors):
                          (abs(phasors[3e6]) ** 2 + abs(phasors[5e6]) ** 2))
 
 
-def predicted_peak(bend, noise_rms):
-    coefficients = [bend[name] for name in ("square", "cube", "quartic", "quintic")]
-    peaks = np.linspace(0.05, 0.6, 111)
-    ratio = [peak ** 2 / (noise_rms ** 2 + peak ** 2 * sum(fit.model_powers(peak, coefficients)))
+def predicted_peak(characteristic, noise_rms, highest):
+    peaks = np.linspace(0.05, 1.2 * highest, 111)
+    ratio = [peak ** 2 / (noise_rms ** 2 + peak ** 2 * sum(fit.model_powers(peak, characteristic)))
              for peak in peaks]
     return peaks[int(np.argmax(ratio))]
 
 
-def sweep(simulators, arguments, bend, noise, folder, name):
+def sweep(simulators, arguments, bend, characteristic, highest, noise, folder, name):
     zt = abs(fit.transimpedance((arguments["transimpedance"], arguments["pole_frequency"], arguments["pole_q"]),
                                 np.array([fit.FIRST_HZ]))[0])
-    centre = predicted_peak(bend, noise["total"]) / (arguments["conversion"] * zt)
+    centre = predicted_peak(characteristic, noise["total"], highest) / (arguments["conversion"] * zt)
     full = {**arguments, **bend, "noise_density": noise["floor"], "flicker_zero": noise["zero"],
             "flicker_pole": noise["pole"], "first_tone": fit.FIRST_HZ, "second_tone": fit.SECOND_HZ}
     results, difference = [], 0.0
@@ -146,11 +141,11 @@ def sweep(simulators, arguments, bend, noise, folder, name):
     return results, best, full, difference
 
 
-def optimum_split(simulator, full, level, folder, name):
+def optimum_split(simulator, full, cubic_path, level, folder, name):
     quiet = {**full, "level": level, "noise_density": 0.0}
     bent = sndr.split(sndr.read_record(hdl.simulate(simulator, quiet, folder / f"{name}_bent.txt"), SAMPLES),
                       1 / SAMPLE_HZ)
-    cubic = {**quiet, "quartic": 0.0, "quintic": 0.0, "clip_low": -OFF_CLIP_V, "clip_high": OFF_CLIP_V}
+    cubic = {**quiet, "characteristic": cubic_path}
     record = sndr.read_record(hdl.simulate(simulator, cubic, folder / f"{name}_cubic.txt"), SAMPLES)
     return bent, sndr.split(record, 1 / SAMPLE_HZ), record
 
@@ -163,7 +158,7 @@ def odd_even(values, period):
     return odd, sum(power.values()) - odd
 
 
-def drive(simulators, arguments, tia, steps, offset, folder, figures, drive_ohm):
+def drive(simulators, arguments, tia, steps, folder, figures, drive_ohm):
     suffix = "" if drive_ohm == blocks.DRIVES[0] else f"_{drive_ohm}"
     frequency, density = tia[f"noise_{drive_ohm}"]
     total = tia[f"noise_{drive_ohm}_total"]
@@ -181,9 +176,11 @@ def drive(simulators, arguments, tia, steps, offset, folder, figures, drive_ohm)
     if shape_db > WORST_FIT_DB:
         judge(figures, drive_ohm, f"the noise shape misses the .noise density by {shape_db:.1f} dB, "
                                   f"more than {WORST_FIT_DB:g} dB")
-    bend, spice_250, highest = nonlinear_parameters(steps[drive_ohm], offset, figures, drive_ohm)
+    bend, characteristic, (cube, cubic_path), spice_250, highest = nonlinear_parameters(
+        steps[drive_ohm], figures, drive_ohm, folder)
 
-    results, best, full, difference = sweep(simulators, arguments, bend, noise, folder, f"sweep{suffix}")
+    results, best, full, difference = sweep(simulators, arguments, bend, characteristic, highest, noise, folder,
+                                            f"sweep{suffix}")
     rows = [(level, min(parts["tones"]), ratio, parts["noise"] / parts["signal"], parts["distortion"] / parts["signal"])
             for level, parts, ratio in results]
     np.savetxt(folder / f"sweep{suffix}.csv", rows, delimiter=",", header="emf_v,tone_v,sndr_db,noise_rel,distortion_rel")
@@ -201,13 +198,13 @@ def drive(simulators, arguments, tia, steps, offset, folder, figures, drive_ohm)
     figures.add(f"noise_model{suffix}_uv", 1e6 * np.sqrt(parts["noise"]))
     figures.add(f"noise_opt{suffix}_dbc", 10 * np.log10(parts["noise"] / parts["signal"]))
 
-    bent, cubic, values = optimum_split(simulators[0], full, level, folder, f"opt{suffix}")
+    bent, cubic, values = optimum_split(simulators[0], full, cubic_path, level, folder, f"opt{suffix}")
     odd, even = odd_even(values, 1 / SAMPLE_HZ)
     clipping = max(bent["distortion"] - cubic["distortion"], 1e-30)
     figures.add(f"im3_opt{suffix}_dbc", 10 * np.log10(odd / cubic["signal"]))
     figures.add(f"even_opt{suffix}_dbc", 10 * np.log10(even / cubic["signal"]))
     figures.add(f"clip_opt{suffix}_dbc", 10 * np.log10(clipping / bent["signal"]))
-    figures.add(f"thesis{suffix}_db", sndr.thesis(bend["cube"], total))
+    figures.add(f"thesis{suffix}_db", sndr.thesis(cube, total))
 
     # second reading of the distortion: the model against the stepped deck at 250 mV per tone
     if spice_250:
@@ -228,8 +225,7 @@ def measure(folder):
     folder = Path(folder)
     try:
         tia, arguments = linear_parameters(folder, figures)
-        steps = blocks.run_steps(folder, [k * 1e6 for k in range(1, 11)])
-        offset = step_offset()
+        steps = blocks.run_steps(folder, [k / blocks.STEP_PERIOD_S for k in range(blocks.HARMONICS + 1)])
         simulators = [hdl.Icarus(folder / "icarus"), hdl.Verilator(folder / "verilator")]
         gains = [gain_db(simulator, arguments, folder / simulator.name) for simulator in simulators]
         figures.add("gain_db", gains[0])
@@ -238,7 +234,7 @@ def measure(folder):
         (folder / "records").mkdir(exist_ok=True)
         difference = 0.0
         for drive_ohm in blocks.DRIVES:
-            difference = max(difference, drive(simulators, arguments, tia, steps, offset, folder / "records",
+            difference = max(difference, drive(simulators, arguments, tia, steps, folder / "records",
                                                figures, drive_ohm))
         figures.add("simulator_difference_nv", 1e9 * difference)
         if difference > SIMULATOR_TOLERANCE_V:

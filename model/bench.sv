@@ -1,18 +1,21 @@
 module bench;
 
   localparam real PI = 3.14159265358979323846;
+  localparam int PIECES = 16;
 
   logic clk = 1'b0;
   real period, emf, level, first_tone, second_tone;
   real conversion, transimpedance, pole_frequency, pole_q, matched_frequency;
-  real noise_density, flicker_zero, flicker_pole, square, cube, quartic, quintic;
-  real clip_low, clip_high, offset;
+  real noise_density, flicker_zero, flicker_pole, offset;
+  real starts [PIECES];
+  real coefficients [4 * PIECES];
+  real start, value, slope, second, third;
   real out, time_s;
   logic [63:0] seed;
-  int samples, settle, fd, n;
-  string record;
+  int samples, settle, fd, n, pieces;
+  string record, characteristic;
 
-  receiver dut (.*);
+  receiver #(.PIECES(PIECES)) dut (.*);
 
   always #1 clk = ~clk;
 
@@ -41,17 +44,50 @@ module bench;
     noise_density = argument("noise_density");
     flicker_zero = argument("flicker_zero");
     flicker_pole = argument("flicker_pole");
-    square = argument("square");
-    cube = argument("cube");
-    quartic = argument("quartic");
-    quintic = argument("quintic");
-    clip_low = argument("clip_low");
-    clip_high = argument("clip_high");
     offset = argument("offset");
     if (!$value$plusargs("record=%s", record)) begin
       $display("error: +record= is missing");
       $fatal(1);
     end
+    if (!$value$plusargs("characteristic=%s", characteristic)) begin
+      $display("error: +characteristic= is missing");
+      $fatal(1);
+    end
+
+    // characteristic, a count of pieces, then a start and four coefficients a line
+    for (n = 0; n < PIECES; n++) begin
+      starts[n] = 0.0;
+      coefficients[4 * n] = 0.0;
+      coefficients[4 * n + 1] = 0.0;
+      coefficients[4 * n + 2] = 0.0;
+      coefficients[4 * n + 3] = 0.0;
+    end
+    fd = $fopen(characteristic, "r");
+    if (fd == 0) begin
+      $display("error: cannot open %s", characteristic);
+      $fatal(1);
+    end
+    if ($fscanf(fd, "%d", pieces) != 1 || pieces < 1 || pieces > PIECES) begin
+      $display("error: %s does not begin with a count of 1 to %0d pieces", characteristic, PIECES);
+      $fatal(1);
+    end
+    for (n = 0; n < pieces; n++) begin
+      // icarus cannot scan into an array element
+      if ($fscanf(fd, "%f %f %f %f %f", start, value, slope, second, third) != 5) begin
+        $display("error: %s holds fewer than %0d whole pieces", characteristic, pieces);
+        $fatal(1);
+      end
+      starts[n] = start;
+      coefficients[4 * n] = value;
+      coefficients[4 * n + 1] = slope;
+      coefficients[4 * n + 2] = second;
+      coefficients[4 * n + 3] = third;
+      if (n > 0 && starts[n] < starts[n - 1]) begin
+        $display("error: %s has its pieces out of order", characteristic);
+        $fatal(1);
+      end
+    end
+    $fclose(fd);
 
     fd = $fopen(record, "w");
     if (fd == 0) begin

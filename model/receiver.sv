@@ -1,4 +1,6 @@
-module receiver (
+module receiver #(
+  parameter int PIECES = 16
+) (
   input  logic        clk,
   input  real         period,
   input  real         emf,
@@ -11,12 +13,9 @@ module receiver (
   input  real         noise_density,
   input  real         flicker_zero,
   input  real         flicker_pole,
-  input  real         square,
-  input  real         cube,
-  input  real         quartic,
-  input  real         quintic,
-  input  real         clip_low,
-  input  real         clip_high,
+  input  int          pieces,
+  input  real         starts [PIECES],
+  input  real         coefficients [4 * PIECES],
   input  real         offset,
   output real         out
 );
@@ -41,7 +40,7 @@ module receiver (
 
   assign input_current = signal_current + noise_current;
 
-  tia tia (
+  tia #(.PIECES(PIECES)) tia (
     .clk(clk),
     .period(period),
     .current(input_current),
@@ -49,12 +48,9 @@ module receiver (
     .pole_frequency(pole_frequency),
     .pole_q(pole_q),
     .matched_frequency(matched_frequency),
-    .square(square),
-    .cube(cube),
-    .quartic(quartic),
-    .quintic(quintic),
-    .clip_low(clip_low),
-    .clip_high(clip_high),
+    .pieces(pieces),
+    .starts(starts),
+    .coefficients(coefficients),
     .offset(offset),
     .out(out)
   );

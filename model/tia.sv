@@ -1,4 +1,6 @@
-module tia (
+module tia #(
+  parameter int PIECES = 16
+) (
   input  logic clk,
   input  real  period,
   input  real  current,
@@ -6,19 +8,17 @@ module tia (
   input  real  pole_frequency,
   input  real  pole_q,
   input  real  matched_frequency,
-  input  real  square,
-  input  real  cube,
-  input  real  quartic,
-  input  real  quintic,
-  input  real  clip_low,
-  input  real  clip_high,
+  input  int   pieces,
+  input  real  starts [PIECES],
+  input  real  coefficients [4 * PIECES],
   input  real  offset,
   output real  out
 );
 
   localparam real PI = 3.14159265358979323846;
 
-  real c, a, b, x1, x2, y1, y2, linear, held;
+  real c, a, b, x1, x2, y1, y2, linear, u;
+  int index;
 
   initial begin
     x1 = 0.0;
@@ -40,16 +40,14 @@ module tia (
     y2 = y1;
     y1 = linear;
 
-    // swing, held where the characteristic stops rising
-    if (linear > clip_high)
-      held = clip_high;
-    else if (linear < clip_low)
-      held = clip_low;
-    else
-      held = linear;
-
-    // characteristic about the offset point
-    out <= offset + held + square * held ** 2 + cube * held ** 3 + quartic * held ** 4 + quintic * held ** 5;
+    // characteristic about the offset point, the last piece that starts at or below the linear output
+    index = 0;
+    for (int i = 1; i < pieces; i++)
+      if (linear >= starts[i])
+        index = i;
+    u = linear - starts[index];
+    out <= offset + coefficients[4 * index] + u * (coefficients[4 * index + 1]
+           + u * (coefficients[4 * index + 2] + u * coefficients[4 * index + 3]));
   end
 
 endmodule

@@ -68,3 +68,38 @@ def test_chain_cubic_coefficient(cube):
 def test_chain_missing_record_fails(tmp_path):
     figures = chain.measure(tmp_path)
     assert not figures.ok and "missing" in figures.problems[0]
+
+
+def stepped_record(tail):
+    time = np.linspace(4e-6, 6e-6, 2001)
+    x = 0.075 * (np.cos(2 * np.pi * 3e6 * time + 0.4) + np.cos(2 * np.pi * 5e6 * time - 0.9))
+    product = 1e-6 * np.cos(2 * np.pi * 1e6 * time + 1.1) - 2e-6 * np.cos(2 * np.pi * 7e6 * time)
+    return time, -0.09 + x + product + tail * np.exp(-(time - 4e-6) / 1.5e-6)
+
+
+@pytest.mark.parametrize("tail", [0.0, 8e-6, -1.5e-5])
+def test_step_phasors_take_out_a_settling_tail(tail):
+    # the tail alone would read larger than the product in the 1 MHz bin of an fft
+    time = np.linspace(4e-6, 5e-6, 4097)[:-1]
+    leak = 2 * abs(np.fft.fft(tail * np.exp(-(time - 4e-6) / 1.5e-6))[1]) / len(time)
+    assert leak > 1e-6 or tail == 0
+
+    found = blocks.phasors(*stepped_record(tail), [0.0, 1e6, 3e6, 7e6])
+    assert abs(found[3e6]) == pytest.approx(0.075, rel=1e-6)
+    assert found[1e6] == pytest.approx(1e-6 * np.exp(1.1j), abs=1e-8)
+    assert found[7e6] == pytest.approx(-2e-6, abs=1e-8)
+    assert found[0.0].real == pytest.approx(-0.09, abs=0.3 * abs(tail) + 1e-9)
+
+
+def test_step_phasors_refuse_a_short_record_and_a_high_harmonic():
+    time, values = stepped_record(0.0)
+    with pytest.raises(DataError, match="needs the last"):
+        blocks.phasors(time[1000:], values[1000:], [3e6])
+    with pytest.raises(DataError, match="harmonic"):
+        blocks.phasors(time, values, [(blocks.HARMONICS + 1) * 1e6])
+
+
+def test_stepped_deck_runs_every_listed_level():
+    deck = (blocks.ROOT / "benches/model/tia_steps.sp").read_text()
+    levels = [line.split()[2:] for line in deck.splitlines() if line.strip().startswith("foreach peak")]
+    assert levels == [list(blocks.STEP_PEAKS)]

@@ -51,23 +51,81 @@ def test_noise_fit_recovers_floor_and_shelf():
     assert floor == pytest.approx(32e-12, rel=1e-3)
 
 
-def record_phasors(peak, coefficients, points=4096):
-    # a memoryless characteristic after a phase shift on each tone
+def stepped(characteristic, peaks, memory=(0.0, 0.0), offset=-0.09, points=4096):
+    # records of a characteristic after a phase shift on each tone; memory
+    # turns the 1 MHz and 7 MHz products by opposite angles
     time = np.arange(points) / points * 1e-6
-    x = peak * (np.cos(2 * np.pi * 3e6 * time + 0.4) + np.cos(2 * np.pi * 5e6 * time - 0.9))
-    values = 2 * np.fft.rfft(fit.bend(x, coefficients)) / points
-    return {k * 1e6: values[k] for k in range(1, 11)}
+    steps = []
+    for peak in peaks:
+        x = fit.tones(peak, (0.4, -0.9), points)
+        values = 2 * np.fft.rfft(offset + characteristic(x)) / points
+        phasors = {0.0: values[0] / 2}
+        phasors.update({k * 1e6: values[k] for k in range(1, 65)})
+        phasors[1e6] *= np.exp(1j * memory[0])
+        phasors[7e6] *= np.exp(1j * memory[1])
+        steps.append((peak, phasors))
+    return steps
 
 
-@pytest.mark.parametrize("coefficients", [[7e-4, -2.4e-3, 2.5e-3, -3.5e-3], [-4e-3, 6e-3, -1e-2, -2e-2]])
-def test_polynomial_fit_recovers_signed_coefficients(coefficients):
-    steps = [(peak, record_phasors(peak, coefficients)) for peak in (0.075, 0.15, 0.25, 0.3, 0.36, 0.45, 0.5)]
-    start = fit.low_level(steps[0][1])
-    assert np.sign(start) == pytest.approx(np.sign(coefficients[:2]))
-    assert start == pytest.approx(coefficients[:2], rel=0.1)
-    found, worst = fit.fit_polynomial(steps, start)
-    assert worst < 0.05
-    assert found == pytest.approx(coefficients, rel=0.02)
+PEAKS = (0.075, 0.106, 0.15, 0.212, 0.25, 0.3, 0.36, 0.45, 0.5, 0.56, 0.63)
+
+
+def test_characteristic_pieces():
+    cubic = fit.polynomial(0.2, -0.1)
+    assert cubic([0.5, -0.5, 0.0]) == pytest.approx([0.5375, -0.4375, 0.0], abs=1e-15)
+
+    # linear to the left of the first start, the last piece that starts at or below x
+    pieces = fit.Characteristic([-1.0, -1.0, 1.0], [[-0.9, 0.5, 0, 0], [-0.9, 1.0, 0.1, 0], [1.0, 0.0, 0, 0]])
+    assert pieces([-2.0, -1.0, 0.0, 1.0, 3.0]) == pytest.approx([-1.4, -0.9, 0.2, 1.0, 1.0], abs=1e-15)
+
+
+def test_tabulated_spline_follows_its_terms():
+    knots, weights = [0.3, -0.3, 0.6, -0.6], [4e-3, -2e-2, -0.3, 0.2, -0.5, 0.4]
+    characteristic = fit.tabulate(knots, weights, 0.8)
+    x = np.linspace(-0.8, 0.8, 401)
+    assert characteristic(x) == pytest.approx(x + fit.spline_terms(x, knots) @ weights, abs=1e-13)
+
+    # beyond the reach the curve goes on along its tangent
+    slope = fit.spline_slope([0.8], knots, weights)[0]
+    assert characteristic(1.0) - characteristic(0.8) == pytest.approx(0.2 * slope, rel=1e-12)
+
+
+def test_tabulated_spline_holds_where_it_stops_rising():
+    # y = x - x^3 / 3 stops rising at -1 and 1
+    characteristic = fit.tabulate([], [0.0, -1 / 3], 2.0)
+    assert characteristic.starts[0] == pytest.approx(-1.0, abs=1e-9)
+    assert characteristic.starts[-1] == pytest.approx(1.0, abs=1e-9)
+    assert characteristic([1.5, 5.0]) == pytest.approx([2 / 3, 2 / 3], abs=1e-9)
+    assert characteristic([-1.5]) == pytest.approx([-2 / 3], abs=1e-9)
+
+    # an expanding curve is never held inside its reach
+    assert fit.tabulate([], [0.0, 1e-3], 2.0).starts[-1] == 2.0
+
+
+@pytest.mark.parametrize("weights", [[7e-4, -2.4e-3, -8e-3, 4e-3], [-4e-4, 1.5e-3, 6e-3, -9e-3]])
+def test_characteristic_fit_recovers_signed_terms(weights):
+    knots = [0.42, -0.42]
+    truth = fit.tabulate(knots, weights, 1.2)
+    found, square, cube, worst, count = fit.fit_characteristic(stepped(truth, PEAKS))
+    assert worst < fit.TARGET_DB
+    assert count >= 1
+    assert square == pytest.approx(weights[0], rel=0.05)
+    assert cube == pytest.approx(weights[1], rel=0.05)
+    x = np.linspace(-1.1, 1.1, 23)
+    assert found(x) - x == pytest.approx(truth(x) - x, abs=0.05 * np.max(np.abs(truth(x) - x)))
+
+
+def test_characteristic_fit_meets_products_under_memory():
+    truth = fit.tabulate([0.42, -0.42], [7e-4, -2.4e-3, -8e-3, 4e-3], 1.2)
+    steps = stepped(truth, PEAKS, memory=(0.7, -0.7))
+    *_, worst, _ = fit.fit_characteristic(steps)
+    assert worst < 1.0
+
+
+def test_characteristic_fit_refuses_too_few_levels():
+    truth = fit.polynomial(7e-4, -2.4e-3)
+    with pytest.raises(DataError, match="too few"):
+        fit.fit_characteristic(stepped(truth, (0.1, 0.2, 0.3)))
 
 
 def test_order_powers_sort_products_by_parity():
@@ -78,32 +136,39 @@ def test_order_powers_sort_products_by_parity():
     assert even == pytest.approx(1e-4 / 2)
 
 
-def test_hold_range_is_where_the_characteristic_stops_rising():
-    # y = x - x^3 / 3 has zero slope at x = -1 and 1
-    assert fit.hold_range([0.0, -1 / 3, 0.0, 0.0], 1e3) == pytest.approx((-1.0, 1.0))
-
-    # an expanding characteristic is never held inside the limit
-    assert fit.hold_range([0.0, 1e-3, 0.0, 0.0], 5.0) == (-5.0, 5.0)
-
-    # an even term moves both points to one side
-    low, high = fit.hold_range([0.1, -1 / 3, 0.0, 0.0], 1e3)
-    assert high > 1.0 and low > -1.0
-
-
 def test_missing_tone_fails():
     phasors = {hz: 0j for hz in (*fit.PRODUCTS_HZ, 3e6, 5e6)}
     with pytest.raises(DataError):
         fit.order_powers(phasors)
-    with pytest.raises(DataError):
-        fit.low_level(phasors)
 
 
 def test_clipping_onset():
-    cubic = [7e-4, -2.4e-3, 0.0, 0.0]
-    assert fit.clipping_onset(cubic, (-1e3, 1e3), 0.5) is None
-    onset = fit.clipping_onset([7e-4, -2.4e-3, 2.5e-3, -3.5e-3], (-1e3, 1e3), 0.5)
-    full = sum(fit.model_powers(onset, [7e-4, -2.4e-3, 2.5e-3, -3.5e-3]))
-    assert full == pytest.approx(2 * sum(fit.model_powers(onset, cubic)), rel=1e-3)
+    assert fit.clipping_onset(fit.polynomial(7e-4, -2.4e-3), 7e-4, -2.4e-3, 0.5) is None
+    characteristic = fit.tabulate([0.3, -0.3], [7e-4, -2.4e-3, -0.05, 0.02], 1.2)
+    onset = fit.clipping_onset(characteristic, 7e-4, -2.4e-3, 0.5)
+    full = sum(fit.model_powers(onset, characteristic))
+    assert full == pytest.approx(2 * sum(fit.model_powers(onset, fit.polynomial(7e-4, -2.4e-3))), rel=1e-3)
 
-    # a stronger fifth-order term clips earlier
-    assert fit.clipping_onset([7e-4, -2.4e-3, 2.5e-3, -7e-3], (-1e3, 1e3), 0.5) < onset
+    # a stronger bend beyond the knots clips earlier
+    stronger = fit.tabulate([0.3, -0.3], [7e-4, -2.4e-3, -0.1, 0.04], 1.2)
+    assert fit.clipping_onset(stronger, 7e-4, -2.4e-3, 0.5) < onset
+
+
+def test_characteristic_file_round_trip(tmp_path):
+    characteristic = fit.tabulate([0.3, -0.3], [7e-4, -2.4e-3, -0.05, 0.02], 1.2)
+    again = fit.read_characteristic(characteristic.write(tmp_path / "characteristic.txt"))
+    assert np.array_equal(again.rows(), characteristic.rows())
+
+
+@pytest.mark.parametrize("text", ["", "2\n0 0 1 0 0\n", "1\n0 0 1 0\n", "x\n", "2\n1 0 1 0 0\n0 0 1 0 0\n",
+                                  "1\n0 nan 1 0 0\n"])
+def test_garbled_characteristic_fails(tmp_path, text):
+    path = tmp_path / "characteristic.txt"
+    path.write_text(text)
+    with pytest.raises(DataError):
+        fit.read_characteristic(path)
+
+
+def test_too_many_pieces_fail():
+    with pytest.raises(DataError, match="pieces"):
+        fit.Characteristic(np.arange(fit.PIECES + 1.0), np.zeros((fit.PIECES + 1, 4)))

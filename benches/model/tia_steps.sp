@@ -38,7 +38,7 @@ set numdgt=15
 
 foreach drive 120 500
   alterparam rs = $drive
-  foreach peak 0.075 0.106 0.15 0.212 0.25 0.28 0.3 0.32 0.34 0.36 0.4 0.45 0.5
+  foreach peak 0.075 0.106 0.15 0.212 0.25 0.28 0.3 0.32 0.34 0.36 0.4 0.45 0.5 0.56 0.63 0.71
 
     * scale each tone to its peak at the output
     alterparam a3 = 0.1
@@ -51,9 +51,9 @@ foreach drive 120 500
     alterparam a3 = $&amp3
     alterparam a5 = $&amp5
 
-    * window after ten times the output-stage gate time constant
+    * two periods of the tones after ten times the output-stage gate time constant
     reset
-    tran 1n 5u 4u 1n
+    tran 1n 6u 4u 1n
     let vout = v(outp) - v(outn)
     wrdata steps_{$drive}_{$peak}.dat vout
   end

@@ -176,9 +176,20 @@ The model is real-number SystemVerilog in model/, one module a file, and runs in
 | module | what it holds | parameters, from |
 |---|---|---|
 | mixer | baseband current into the TIA per volt of RF EMF | conversion, from benches/model/mixer.sp: the LO drivers and mixer with each baseband node loaded by the TIA's input impedance (its admittance at the LO, and its resistance and inductance at 5 MHz, both from tia_small.sp) |
-| tia | zt / (1 + s / (w0 q) + s^2 / w0^2), bilinear and exact at 5 MHz, then y = x + a2 x^2 + a3 x^3 + a4 x^4 + a5 x^5 about the offset point, held where it stops rising | the transimpedance for a current into the virtual ground, fitted from 0.1 to 20 MHz (tia_small.sp); a2 to a5 fitted to the odd- and even-order product power of the two-tone TIA at 13 levels from 75 to 500 mV per tone with the 3 sigma offset applied (tia_steps.sp), their signs from the products' phase at 150 mV |
+| tia | zt / (1 + s / (w0 q) + s^2 / w0^2), bilinear and exact at 5 MHz, then a piecewise-cubic characteristic about the offset point | the transimpedance for a current into the virtual ground, fitted from 0.1 to 20 MHz (tia_small.sp); the characteristic from the two-tone TIA at 16 levels from 75 to 710 mV per tone with the 3 sigma offset applied (tia_steps.sp), as x + a2 x^2 + a3 x^3 with up to three cubic knots a side, started from a least-squares fit of the stepped records against their linear output and then fitted to the odd- and even-order product power at every level |
 | noise | input-referred current, white with a flicker shelf (s + wz) / (s + wp), from a seeded xorshift generator and a Box-Muller transform | fitted to the .noise density from 0.1 to 10 MHz over the fitted transimpedance, then scaled to its integrated total (tia_small.sp) |
 | receiver | mixer, noise and tia joined | |
 | bench | two tones (or one), stepped level, one record a run | plusargs |
 
 The model bench (measure/model.py) runs those three decks at the corner, fits the parameters, and runs every level in both simulators. It fails when the records of the two simulators differ by more than 1 nV, when the transimpedance misfits by more than 0.5 dB from 0.1 to 10 MHz, when the noise shape or the characteristic misfits by more than 3 dB at 120 Ohm, when the third-order products at the lowest levels move outside 1.5 to 2.5 dB per dB of tone against the tones, or when the best level lies at an edge of the sweep or past the highest stepped level. Its figures are listed in doc/datasheet.md.
+
+Each stepped record holds two periods of the tones (4 to 6 us). Its harmonics are fitted together with a cubic in time, which takes the slow settling tail that an FFT of one period would leak into the 1 MHz product. A knot is added on each side, up to three, until the products are met within 0.5 dB. Beyond the widest linear output of the steps the characteristic continues along its tangent, and past a point where it stops rising it is held flat. The split of the optimum's distortion takes IM3 and the even-order products from the cubic part alone, and clipping as what the whole characteristic adds.
+
+The characteristic reaches both simulators as a file named by +characteristic, which holds a count of pieces (1 to 16) and then one piece a line:
+
+| column | meaning |
+|---|---|
+| start | linear output where the piece begins (V) |
+| c0 to c3 | y = offset + c0 + c1 u + c2 u^2 + c3 u^3, with u the linear output less the start |
+
+Each linear output takes the last piece whose start lies at or below it, and below every start the first piece, which is the linear extension to the left. A missing, short or unordered file stops both simulators.

@@ -105,6 +105,6 @@ The curves are written by `make plots` (doc/plot.py, generated and committed wit
 
 ## Model
 
-The real-number SystemVerilog model (model/) is a mixer conversion factor, a two-pole transimpedance, an input-referred noise current with a flicker shelf, and a fifth-order characteristic about the offset point, held where it stops rising. Its parameters are fitted at each corner to block simulations of the same netlists (benches/model/). It runs in Icarus Verilog and in Verilator, whose records differ by at most 1.0 pV against a 1 nV tolerance. Its third-order products at 250 mV per tone read 0.7 to 1.1 dB above the stepped TIA simulation, and its in-band noise reads 0.9 % under the .noise total.
+The real-number SystemVerilog model (model/) is a mixer conversion factor, a two-pole transimpedance, an input-referred noise current with a flicker shelf, and a piecewise-cubic characteristic about the offset point, taken from the stepped two-tone TIA and held where it stops rising. Its parameters are fitted at each corner to block simulations of the same netlists (benches/model/). It runs in Icarus Verilog and in Verilator, whose records differ by at most 1.0 pV against a 1 nV tolerance. Its third-order products at 250 mV per tone read 0.7 to 1.1 dB above the stepped TIA simulation, and its in-band noise reads 0.9 % under the .noise total.
 
 A whole-chain two-tone transient at tt (RF tones at LO + 3 and LO + 5 MHz, 250 and 255 mV per tone on I, a 1 us window after 1 us of settling) was run once by `make chain` at commit e9237af (doc/sweeps/chain.txt, 1201 s of CPU on one core). Its larger third-order product is -78.2 dBc, against -75.0 dBc for the TIA alone at 120 Ohm per side and 250 mV per tone (tia_im3.im3_120_dbc at tt), and its cubic coefficient is 0.0024 per V^2 in magnitude, the model's own at tt. The mixer adds no distortion that the TIA benches miss, so the model keeps the TIA's coefficients. The chain ran at one level only, so its third-order slope was not shown.
