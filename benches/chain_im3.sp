@@ -1,4 +1,4 @@
-eritia whole-chain two-tone, rf tones at lo + 3 and lo + 5 MHz, about 250 mV per tone on i
+eritia whole-chain two-tone, rf tones at lo + 3 and lo + 5 MHz, equal emf per tone
 .include spice/tia.spice
 .include spice/eritia.spice
 
@@ -6,10 +6,9 @@ eritia whole-chain two-tone, rf tones at lo + 3 and lo + 5 MHz, about 250 mV per
 .param edge = 50p
 .param width = {per/4 - edge}
 
-* emf per tone for 250 mV at the i output, from the receiver gain at tt
-* (24.0 dB at 5 MHz) and the tia roll-off between 3 and 5 MHz
-.param emf3 = 15.1m
-.param emf5 = 15.8m
+* emf per tone, set by the chain command from the model's gain for the
+* optimum level at the i output
+.param emf = 30m
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
@@ -26,10 +25,10 @@ rck2 cks2 ck2 50
 rck3 cks3 ck3 50
 
 * two-tone rf source, 100 ohm differential, ac-coupled
-vrfp3 rfsp rfsp5 sin(0 {emf3/2} 903meg)
-vrfp5 rfsp5 0 sin(0 {emf5/2} 905meg)
-vrfn3 rfsn rfsn5 sin(0 {-emf3/2} 903meg)
-vrfn5 rfsn5 0 sin(0 {-emf5/2} 905meg)
+vrfp3 rfsp rfsp5 sin(0 {emf/2} 903meg)
+vrfp5 rfsp5 0 sin(0 {emf/2} 905meg)
+vrfn3 rfsn rfsn5 sin(0 {-emf/2} 903meg)
+vrfn5 rfsn5 0 sin(0 {-emf/2} 905meg)
 rrfp rfsp rfa 50
 rrfn rfsn rfb 50
 crfp rfa rfp 100p

@@ -121,10 +121,10 @@ def phasors(time, vout, frequencies):
     return {hz: found[round(hz * STEP_PERIOD_S) / STEP_PERIOD_S] for hz in frequencies}
 
 
-def run_steps(folder, frequencies):
+def run_steps(folder, frequencies, params=None):
     folder = folder / "tia_steps"
     names = [f"steps_{drive}_{peak}.dat" for drive in DRIVES for peak in STEP_PEAKS]
-    spice.run(ROOT / "benches/model/tia_steps.sp", folder, outputs=names)
+    spice.run(ROOT / "benches/model/tia_steps.sp", folder, params=params, outputs=names)
     steps = {}
     for drive in DRIVES:
         steps[drive] = []

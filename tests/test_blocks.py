@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import blocks, chain
+from measure import blocks, chain, model
 from measure.common import Figures
 from measure.wrdata import DataError
 
@@ -103,3 +103,34 @@ def test_stepped_deck_runs_every_listed_level():
     deck = (blocks.ROOT / "benches/model/tia_steps.sp").read_text()
     levels = [line.split()[2:] for line in deck.splitlines() if line.strip().startswith("foreach peak")]
     assert levels == [list(blocks.STEP_PEAKS)]
+
+
+@pytest.mark.parametrize("chain_levels, model_levels, worst", [({"": -70.0, "_half": -82.0}, {"": -71.5, "_half": -82.5}, 1.5),
+                                                               ({"": -70.0, "_half": -82.0}, {"": -70.5, "_half": -80.4}, 1.6)])
+def test_chain_agreement_takes_the_worse_level(chain_levels, model_levels, worst):
+    figures = Figures()
+    chain.compare(chain_levels, model_levels, figures)
+    assert figures.values["agreement_db"] == pytest.approx(worst, abs=1e-9)
+    assert figures.values["third_slope_db"] == pytest.approx(12.0, abs=1e-9)
+    assert figures.values["third_error_db"] == pytest.approx(model_levels[""] - chain_levels[""], abs=1e-9)
+
+
+@pytest.mark.parametrize("model_levels", [{"": -67.5, "_half": -82.0}, {"": -70.0, "_half": -84.5}])
+def test_chain_disagreement_fails(model_levels):
+    figures = Figures()
+    chain.compare({"": -70.0, "_half": -82.0}, model_levels, figures)
+    assert "agreement_db" not in figures.values
+    assert not figures.ok and figures.problems[0].startswith("agreement_db:")
+
+
+def test_model_third_reads_known_products():
+    time = np.arange(model.SAMPLES) / model.SAMPLE_HZ
+    record = (0.4 * np.cos(2 * np.pi * 3e6 * time) + 0.4 * np.cos(2 * np.pi * 5e6 * time)
+              + 0.004 * np.cos(2 * np.pi * 1e6 * time) + 0.002 * np.cos(2 * np.pi * 7e6 * time))
+    expected = 10 * np.log10((0.004 ** 2 + 0.002 ** 2) / (2 * 0.4 ** 2))
+    assert chain.model_third(record) == pytest.approx(expected, abs=1e-6)
+
+
+def test_model_third_without_tones_fails():
+    with pytest.raises(DataError, match="no tone"):
+        chain.model_third(np.zeros(model.SAMPLES))
