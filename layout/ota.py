@@ -18,22 +18,24 @@ LAYERS = {
 # gff: a | bb | a, each half in the well of its own source
 # loads: ab interdigitated islands (ba in odd folds), vss dummies at both ends
 # a flipped row is drawn mirrored, so that its drains face the row below
+# a capacitor in a device row stands at its right end, on the row's m2 channel
 ROWS = [
     ([("res", ["xr1p", "xr1n", "xrxp", "xrxn", "xr2p", "xr2n", "xrsp", "xrsn", "xrbp", "xrbn", "xrfb"]),
       ("nmos", [("VSS", ["xm3np", "xm3nn"])])], False),
-    ([("nmos", [("VSS", ["xmflp", "xmfln", "xmct", "xmcs", "xmcr", "xmck", "xmcd", "xbn", "xmfbk"])])], True),
-    ([("res", ["xrdp", "xrdn", "xr2dp", "xr2dn", "xrfp", "xrfn", "xrcp", "xrcn"]),
-      ("nmos", [("VSS", ["xm2p", "xm2n"])])], False),
+    ([("nmos", [("VSS", ["xmflp", "xmfln", "xmct", "xmcs", "xmcr", "xmck", "xmcd", "xbn", "xmfbk"])]),
+      ("res", ["xrfp", "xrfn"])], True),
+    ([("res", ["xrdp", "xrdn", "xr2dp", "xr2dn", "xrcp", "xrcn"]),
+      ("nmos", [("VSS", ["xm2p", "xm2n"])]), ("cap", ["xccp", "xccn"])], False),
     ([("nmos", [("VSS", ["loads"])])], False),
-    ([("pmos", [("VDD", ["pair", "xm1t:0/2"])])], True),
+    ([("pmos", [("VDD", ["pair"])])], True),
     ([("pmos", [("VDD", ["xm1t:1/2", "xmftp", "xmftn", "xbp"]), ("fsp", ["gffa1"]), ("fsn", ["gffb"]),
                 ("fsp", ["gffa2"]), ("fref", ["xmfb"])])], False),
-    ([("pmos", [("VDD", ["xm3pp", "xm2lp", "xmcps", "xmcpr", "xmcpm", "xm2ln", "xm3pn"])])], True),
+    ([("pmos", [("VDD", ["xm1t:0/2", "xm3pp", "xm2lp", "xmcps", "xmcpr", "xmcpm", "xm2ln", "xm3pn"])])], True),
 ]
 # capacitor rows from the bottom, left of the devices
 CAPS = [
-    ["xc2p", "xc2n", "xccp", "xccn"],
-    ["xcdeg", "xcvocm", "xcx", "xcsp", "xcsn"],
+    ["xc2p", "xc2n", "xcvocm", "xcsn"],
+    ["xcx", "xcdeg", "xcsp"],
     ["xcop", "xcon"],
     ["xcap", "xcan"],
 ]
@@ -42,6 +44,8 @@ GROUPS = {"pair": ["xm1p", "xm1n"], "loads": ["xm1lp", "xm1ln"], "gffa1": ["xmfp
           "gffa2": ["xmfp"]}
 # longest poly resistor segment, in um
 SEGMENT = 12.0
+# a capacitor in a device row starts this far right, clear of the spines and the vss tracks to them
+CLEAR = 75.0
 # the first-stage outputs get room on both sides, and drains on local interconnect
 ROOMY = {"o1p": 1.5, "o1n": 1.5}
 PORTS = ["INP", "INN", "FFP", "FFN", "OUTP", "OUTN", "CMO", "CMI", "VOCM", "BIASN", "BIASP",
@@ -372,7 +376,7 @@ def channel(c, terms, side, edge, chans, track="m2"):
         if layer == "m1":
             c.sq("via1", x, yt, 0.15)
         else:
-            c.sq("via3", x, yt, 0.2)
+            c.sq("via2" if track == "m2" else "via3", x, yt, 0.2)
     for k, net in enumerate(seq):
         if net in span and seq.index(net) == k:
             a, b = span[net]
@@ -387,6 +391,7 @@ def channel(c, terms, side, edge, chans, track="m2"):
 def draw_row(c, devs, parts):
     """parts side by side, each a resistor, capacitor or mos group"""
     terms, lo, hi = [], 0.0, 0.0
+    edge = {"bot": 0.0, "top": 0.0}
     x = 0.0
     for kind, spec in parts:
         trial = db.Layout()
@@ -397,6 +402,8 @@ def draw_row(c, devs, parts):
             more, plo, phi = draw_res_row(tc, devs, spec)
         elif kind == "cap":
             more, plo, phi = draw_cap_row(tc, devs, spec)
+            if x:
+                x = max(x, CLEAR)
         else:
             more, plo, phi = draw_mos_row(tc, devs, kind, spec)
         t = db.Trans(um(x), 0)
@@ -405,8 +412,15 @@ def draw_row(c, devs, parts):
             c.cell.shapes(c.ly.layer(info.layer, info.datatype)).insert(tcell.shapes(li), t)
         terms += [(tx + x, ty, sd, n, lay) for tx, ty, sd, n, lay in more]
         lo, hi = min(lo, plo), max(hi, phi)
+        # a channel starts at the parts with terminals on its side, so a tall capacitor
+        # beside short devices leaves their far channel where it was
+        sides = {t[2] for t in more}
+        if "bot" in sides:
+            edge["bot"] = min(edge["bot"], plo)
+        if "top" in sides:
+            edge["top"] = max(edge["top"], phi)
         x += tcell.dbbox().right + 3.0
-    return terms, lo, hi
+    return terms, lo, hi, edge
 
 
 def stack(plan, devs):
@@ -418,15 +432,16 @@ def stack(plan, devs):
         trial.dbu = 0.001
         tcell = trial.create_cell("row")
         tc = Cell(trial, tcell)
-        terms, lo, hi = draw_row(tc, devs, parts)
+        terms, lo, hi, edge = draw_row(tc, devs, parts)
         if flip:
             tcell.transform(db.Trans(db.Trans.M0))
             terms = [(x, -y, {"top": "bot", "bot": "top"}[sd], n, lay) for x, y, sd, n, lay in terms]
             lo, hi = -hi, -lo
+            edge = {"bot": -edge["top"], "top": -edge["bot"]}
         sub = []
-        track = "m4" if parts[0][0] == "cap" else "m2"
-        ybot = channel(tc, terms, "bot", lo, sub, track)
-        ytop = channel(tc, terms, "top", hi, sub, track)
+        track = "m4" if all(kind == "cap" for kind, _ in parts) else "m2"
+        ybot = min(lo, channel(tc, terms, "bot", edge["bot"], sub, track))
+        ytop = max(hi, channel(tc, terms, "top", edge["top"], sub, track))
         dy = y - ybot
         width = tcell.dbbox().right
         placed.append((trial, tcell, dy, sub, width))
@@ -438,7 +453,7 @@ def planned():
     names = {n for row in CAPS for n in row}
     for parts, _ in ROWS:
         for kind, spec in parts:
-            keys = spec if kind == "res" else [k for _, group in spec for k in group]
+            keys = spec if kind in ("res", "cap") else [k for _, group in spec for k in group]
             for key in keys:
                 name = key.partition(":")[0]
                 names.update(GROUPS.get(name, [name]))
@@ -476,6 +491,8 @@ def build(netlist, out):
             sx[n] = (xs + sw / 2, sw)
         xs += sw + 0.8
     field = (0.0, xs)
+    if xs + 1.0 > CLEAR:
+        raise ValueError(f"the spines reach {xs:.1f} um, past the capacitors in the device rows")
 
     # capacitors right-aligned against the devices
     spines = {}
