@@ -75,12 +75,12 @@ The four LO drivers take 11.6 mW at tt (lo_match.lo_power_mw in the same run), a
 
 ![ota layout](doc/ota_layout.png)
 
-The ota cell, with its CMFB, is drawn by layout/ota.py, a klayout.db script that draws every device from layers and reads its sizes and wiring from spice/ota.spice. `make gds` writes build/gds/ota.gds, and `make layout-png` writes the picture above from it (generated, committed with its generator). The MIM capacitors stand in four rows on the left and the devices in seven rows on the right. From the bottom, the device rows hold the long resistors with the output NMOS, the Gff loads with the CMFB and bias NMOS, the short resistors with the second stage, the first-stage loads, the input pair with half of its tail, the other half of the tail with Gff and its tails, and the output PMOS with the second-stage and CMFB loads. Each device row has its own taps and an m2 channel above and below, and each capacitor row an m4 channel below. Every net that leaves its channel is joined by an m3 spine, and the spines stand over the device rows. The script splits poly resistors into series segments of at most 12 um, and a plan entry NAME:K/N draws the K-th of N folds of a device's fingers.
+The ota cell, with its CMFB, is drawn by layout/ota.py, a klayout.db script that draws every device from layers and reads its sizes and wiring from spice/ota.spice. `make gds` writes build/gds/ota.gds, and `make layout-png` writes the picture above from it (generated, committed with its generator). Most MIM capacitors stand in four rows on the left, no wider than the output coupling pair (xcap, xcan), and the devices in seven rows on the right. From the bottom, the device rows hold the long resistors with the output NMOS, the Gff loads with the CMFB and bias NMOS and the Gff load resistors, the short resistors with the second stage and the Gff input capacitors (xccp, xccn), the first-stage loads, the input pair, half of the first-stage tail with Gff and its tails, and the other half of the tail with the output PMOS and the second-stage and CMFB loads. Each device row has its own taps and an m2 channel above and below, and each capacitor row an m4 channel below. A capacitor in a device row stands at the right end, clear of the spines, and its plates are taken down on m3 to that row's m2 channel. Every net that leaves its channel is joined by an m3 spine, and the spines stand over the device rows. The script splits poly resistors into series segments of at most 12 um, and a plan entry NAME:K/N draws the K-th of N folds of a device's fingers.
 
 | group | arrangement |
 |---|---|
-| input pair (xm1p, xm1n) | one diffusion, units of two fingers in ABBA order (nf / 4 groups, 16 at nf = 64), shared tail, a tail-tied dummy finger at each end. A pair folded over several rows takes BAAB in its odd folds |
-| first-stage tail (xm1t) | two folds, one beside the pair and one in the row above |
+| input pair (xm1p, xm1n) | one diffusion in a row of its own, units of two fingers in ABBA order (nf / 4 groups, 16 at nf = 64), shared tail, a tail-tied dummy finger at each end. A pair folded over several rows takes BAAB in its odd folds |
+| first-stage tail (xm1t) | two folds, in the two PMOS rows above the pair |
 | Gff pair (xmfp, xmfn) | A, BB, A halves, each in the well of its own source, dummy fingers at every end |
 | first-stage loads (xm1lp, xm1ln) | islands of two fingers in AB order, VSS dummies at both ends, the second-stage mirror in the row below beside its degeneration resistors |
 | first-stage outputs (o1p, o1n) | drains on local interconnect, 1.5 um of room around every track and spine, a quiet net or a VSS shield between the two |
@@ -88,14 +88,14 @@ The ota cell, with its CMFB, is drawn by layout/ota.py, a klayout.db script that
 
 signoff/ota.toml (kind analog) lists the ota alone and runs the kit's KLayout deck, Magic's full rules, netgen LVS, Magic's extraction (capacitance only) and the locked DM phase margin on the extracted cell. The extracted netlist that every bench simulates is Magic's, with its parallel fingers joined into one device each by layout/merge.py (`make extracted`), because the receiver bench took over 21 minutes a corner with every finger apart. signoff's pex check holds the joined netlist to the schematic and to Magic's capacitance, and tia_loop, tia_noise, tia_ac and tia_im3 read the same on both netlists at tt (design notes).
 
-| figure (`signoff run signoff/ota.toml` at commit 921123b) | value |
+| figure (`signoff run signoff/ota.toml` at commit 98a428e) | value |
 |---|---|
 | DRC (KLayout deck, Magic's rules) | 0 errors |
 | LVS (netgen) | match |
-| area | 56,647 um2 (the bounding box, 232.0 by 244.2 um) |
-| Magic's wiring capacitance | 4.55 pF (ota.wiring_fF), the capacitors' fringe and bottom plates included |
-| Magic's capacitance on o1p / o1n | 191 / 207 fF, coupling included |
-| DM phase margin, extracted, tt / ss_cold / ff_hot | 77.3 / 63.1 / 69.7 deg |
+| area | 57,048 um2 (the bounding box, 235.6 by 242.1 um) |
+| Magic's wiring capacitance | 5.06 pF (ota.wiring_fF), the capacitors' fringe and bottom plates included |
+| Magic's capacitance on o1p / o1n | 212 / 230 fF, coupling included |
+| DM phase margin, extracted, tt / ss_cold / ff_hot | 75.9 / 71.0 / 61.6 deg |
 
 Antenna rules and density are not checked. The planted layout fault (tests/faults/pair_drain_cut.patch) leaves one drain of the input pair on a track of its own, and LVS must fail.
 
