@@ -38,7 +38,7 @@ set numdgt=15
 
 foreach drive 120 500
   alterparam rs = $drive
-  foreach peak 0.075 0.106 0.15 0.212 0.25 0.3 0.35 0.4 0.45 0.5 0.56 0.63 0.71 0.8
+  foreach peak 0.075 0.106 0.15 0.212 0.25 0.3 0.35 0.4 0.45 0.5 0.56 0.63 0.71
 
     * scale each tone to its peak at the output
     alterparam a3 = 0.1
