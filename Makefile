@@ -26,9 +26,15 @@ test: measure-test signoff
 measure-test: $(VENV)/ok
 	$(VENV)/bin/python -m pytest -q tests
 
+# the configurations run side by side, each printed whole once it ends
 signoff: $(VENV)/ok tools extracted
 	@for config in $(RUNS); do \
-	  signoff run $$config | tee build/$$(basename $$config .toml).log; \
+	  signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & \
+	done; wait
+	@for config in $(RUNS); do \
+	  cat build/$$(basename $$config .toml).log; \
+	done
+	@for config in $(RUNS); do \
 	  tail -n 1 build/$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 	@echo "signoff/pending:"

@@ -3,6 +3,8 @@ Design review
 
 The plan was reviewed twice before circuit work, by reading the specification and the plan and working cases by hand against the kit's model files. The first review ran single-device threshold and Ron checks. The second ran no simulation. Each finding below held for the plan and was fixed in it, and each names the test or run that now covers it. No limit was eased.
 
+Rows 39 to 45 come from a review of the landed design, which measured it at the running drive and over the crossings. Rows 46 to 50 come from a third review of the plan, for the output common mode at VDD/2, the drawn RF blocks and the cancel mode, which ran two single-device operating points. Rows 46 and 47 belong to the cancel mode, which is not built. Row 51 was found while the outputs were moved.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 8 30 18
@@ -217,3 +219,68 @@ The first circuit was measured against the plan once it converted at every corne
      - minor
      - C2 trimmed from 35 to 33 um for the extra load.
      - im3_120_300 stretch row on the extracted ota
+   * - 39
+     - The optimum SNDR read 60.5, 61.8 and 59.9 dB at tt, ss_cold and ff_hot, 56.7 to 57.3 dB at three hot crossings, and nothing at three more, where the fifth-order characteristic missed the stepped products by 3.1 to 3.3 dB against the bench's 3 dB bound.
+     - serious
+     - The outputs at VDD/2, a quieter first stage, and a characteristic of a cubic with up to three knots a side, fitted to the stepped products.
+     - sndr_opt row and sndr_opt_target stretch row; make crossed-model (doc/sweeps/crossed_model.txt)
+   * - 40
+     - At the optimum the largest distortion term was clipping (-66.5 to -67.7 dBc), from the swing below the 0.5 V common mode that the outputs shared with the virtual grounds, which capped the optimum near 280 mV per tone.
+     - serious
+     - Rls from each virtual ground to VSS lifts the outputs to VDD/2, with VCMI at 5/9 of it.
+     - tia_im3 prints the outputs' extremes at the optimum level; tia_ac takes the headroom at the trough of that swing (vds_margin_peak_v)
+   * - 41
+     - The 120 Ohm noise was 223 uV at tt and 306 to 329 uV at 85 C with high passives, of which the OTA gave about 190 uV at tt.
+     - serious
+     - First stage at 2.1 mA with a pair at l = 0.5 um, whose higher gain keeps the second stage's noise out, and a lag network and lower Rz for the loop.
+     - noise_120 and noise_120_tt stretch rows; make crossed
+   * - 42
+     - The input pair kept 24 mV of VDS - VDSAT at fs, 1.9 V, 85 C with low passives, and the CMFB tail 84 mV at ss_cold.
+     - minor
+     - An NMOS lvt CMFB pair with a tail mirrored from a wider BIASN diode.
+     - headroom stretch row (tia_ac.vds_margin_v); make crossed
+   * - 43
+     - The drawn ota covered 98,390 um2, mostly routing channels and spines.
+     - minor
+     - Device rows folded and placed side by side, capacitor rows packed to one width, a capacitor pair in a device row, spines over the rows.
+     - signoff/ota.toml (area figure), README
+   * - 44
+     - measure/ imported in a circle (receiver, model, blocks).
+     - minor
+     - The LO window code moved to measure/gates.py, which every bench imports.
+     - tests/test_imports.py
+   * - 45
+     - The whole chain read about 4 dB more third-order distortion than the TIA alone at ss_cold, and the model kept the TIA's coefficients after a check at tt only.
+     - serious
+     - make chain runs the whole chain at the optimum level and 6 dB under it at tt, ss_cold and ff_hot, against the model at the same levels without the offset, and prints the agreement.
+     - make chain (doc/sweeps/chain.txt)
+   * - 46
+     - 31 slices with a selector on every gate net add about 1,500 MOS to every whole-circuit transient (plan review 24).
+     - serious
+     - Five binary groups with one selector each, a short vm_block bench, at most two receive-length transients a corner in vm_cancel.
+     - not built; the cancel mode stands in signoff/pending
+   * - 47
+     - vm_lo as a copy of lo_driver with 124 selector inputs per line takes the cancel mode to 39 to 42 mW (plan review 25).
+     - serious
+     - vm_lo sized for its own load, 20 selector inputs per line, a cancel-mode power row of the project's own.
+     - not built; the cancel mode stands in signoff/pending
+   * - 48
+     - Two tones of 420 mV with half the 3 sigma offset leave the output devices 0.17 V, not 0.2 V (plan review 26).
+     - minor
+     - The headroom figure takes the output devices at the optimum level's trough.
+     - tia_ac.vds_margin_v (vds_margin_peak_v)
+   * - 49
+     - The SNDR basis left out the even-order products that the offset raises (plan review 27).
+     - minor
+     - Even-order products budgeted at -72 dBc at the optimum level with the offset.
+     - even_120_opt stretch row (tia_im3.even_120_opt_dbc); the model's split (even_opt_dbc)
+   * - 50
+     - Rf + Rls load each output to VSS and take about 4.6 dB from the CMFB loop gain at ff_hot (plan review 28).
+     - minor
+     - The CMFB is an NMOS pair with a 1:1 mirror into CMO, sized for the load.
+     - cmfb_gain_crossed stretch row (tia_loop.cmfb_dc_db at the supply and temperature crossings); make crossed
+   * - 51
+     - tia_ac took its 100 kHz reference 0.42 dB under the flat band, because its 10 nF coupling capacitors put a 32 kHz high-pass there, so the 500 Ohm bandwidth read about 1 MHz high (10.8 MHz read as 11.8 MHz at tt).
+     - serious
+     - The source sits at VCMI with no coupling capacitor, and Cf was retrimmed for 11.8 MHz at tt.
+     - bandwidth row; make crossed

@@ -137,15 +137,27 @@ The larger Cs raises the noise gain near 10 MHz and lowers the in-band loop gain
 | sf_hot_low | 62.4 | 75.1 | 0.154 |
 | fs_hot_low | 59.4 | 55.0 | 0.217 |
 
+## Output common mode at VDD/2
+
+The outputs were lifted from VCMI to VOCM = VDD/2 by a level-shift resistor Rls (five 625 Ohm units of res_high_po) from each virtual ground to VSS, with Rf made of four of the same units, so VCMI is 5/9 of VOCM. Figures are from `signoff sim signoff/eritia.toml BENCH --schematic` at tt on copies of the design, unless named.
+
+| failure | cause | fix |
+|---|---|---|
+| A PMOS lvt CMFB pair sensing 0.9 V would have left its tail no room at 1.7 V and ss_cold | Its source sits a PMOS VGS above 0.85 V, at about 1.6 V | An nfet_01v8_lvt pair with an NMOS tail, pfet_01v8_lvt diode loads and a 1:1 PMOS mirror into CMO, so CMO stays an NMOS VGS above VSS as the output NMOS gate needs |
+| CMFB tail at VDS - VDSAT of 22 mV | The 2 um BIASN diode set a VDSAT of 0.24 V for every NMOS mirrored from it | BIASN diode 8 um (two fingers), its mirrors scaled to match, CMFB pair and tail 40 um: 0.17 V at tt and 0.10 V at ss_cold |
+| Output common mode 26 to 41 mV under VOCM (tia_offset, 30 samples) | The CMO sink and diode took 40 uA of the pair's 50 uA half, so the pair ran off balance | Sink of 45 uA: -10.6 to 2.8 mV |
+| Noise at 120 Ohm of 231.6 uV with Rls, and still 227.3 uV with the first stage at 2.1 mA | The first stage gave a gain of only 7.2: the l = 0.35 um pair at 0.28 V of VDS has a gds of 1.43 mS against a gm of 10.9 mS, so the second stage's PMOS load (63 uV a side) and degeneration reached the output almost unsuppressed | Pair of 896 um at l = 0.5 um, with the same W/L: first-stage gain 23.7 dB, 192.3 uV |
+| The l = 0.5 um pair took the DM margin to 47 deg at tt (39 deg open input) | The higher first-stage gain raised both the main and the Gff path, and its output pole, now near 50 MHz, added 15 to 21 deg of lag at the 300 MHz crossover. The earlier sessions met the same loss (design notes above) | A lag network between o1p and o1n (1.56 kOhm a side and 5 pF), which lets the first stage's gain fall above the band: 67.7 deg. Rz cut from 215 to 167 Ohm, which lowers the virtual ground's impedance at the crossover against the larger pair's gate capacitance: 73.4 deg at tt, 64.9 at ss_cold, 62.6 at ff_hot |
+| A 2 pF lag capacitor, for area, read 60.1 deg at ff_hot | Less of the first stage's gain is taken away at the crossover | 5 pF kept |
+| Rz of 125 Ohm read 58.4 deg at ff_hot | The zero moves up, past the main path's dip at the hot corners | 167 Ohm kept |
+| The positive common-mode loop through the virtual ground peaked at -1.8 dB at ss_cold with the input open (extracted) | The larger pair and tail carry more capacitance at the tail, so the first stage's common-mode gain rises near 45 MHz, where the loop peaks | Load degeneration cut from 162 to 125 Ohm, which lowers the loads' common-mode impedance: -4.3 dB (extracted), with 3.5 deg more DM margin at ss_cold and 1 uV more noise |
+| Gff's admittance at 10 MHz read 0.46 mS at ss_cold (extracted), over the 0.3 mS target | Gff senses the first stage's output, whose gain rose by 6.5 dB | Cc of 16 um read 0.21 mS but 50.0 deg at ff_hot, and Cc of 12 um 40.5 deg. Cc kept at 22 um, and the target is left open |
+| tia_ac read the 500 Ohm bandwidth about 1 MHz high | Its 10 nF coupling capacitors put a 32 kHz high-pass under the 100 kHz reference, which therefore read the flat band 0.42 dB low. The landed circuit read 11.8 MHz at tt where its -3 dB point lies at 10.8 MHz | The source sits at VCMI with no coupling capacitor. Cf retrimmed from 54.75 to 52.4 um: 11.81, 9.45 and 15.38 MHz at tt, ss_cold and ff_hot |
+| With steps up to 0.8 V per tone the characteristic missed the stepped products by 2.6 dB at tt and ss_cold (the bound is 3 dB) | The deepest steps clip hard, which the knots placed at fractions of the widest linear output follow poorly | Steps up to 0.71 V per tone, above every optimum found. The same records refitted without the 0.8 V step missed by 0.29 dB at tt and 1.82 dB at ss_cold |
+
 ## Output swing
 
-The swing below VCM is set by the output NMOS (124 um, lvt), which runs at about 0.8 to 0.9 mA with a VDSAT of 0.12 to 0.18 V. The PMOS side keeps more than 0.55 V of margin at every corner. The output common mode sits 11 to 13 mV above VCM. The DC limits come from sweeping a differential current into the virtual grounds at 120 Ohm per side, and the last two columns from the 300 mV two-tone case with the bench's 125 mV offset.
-
-| corner | output common mode (V) | NMOS leaves saturation, DC (V) | closed-loop gain 1 % low, DC (V) | lowest output, 300 mV case (V) | NMOS VDS - VDSAT there (V) |
-|---|---|---|---|---|---|
-| tt | 0.511 | 0.144 | 0.172 | 0.196 | 0.043 |
-| ss_cold | 0.487 | 0.111 | 0.137 | 0.163 | 0.044 |
-| ff_hot | 0.541 | 0.173 | 0.205 | 0.232 | 0.051 |
+The outputs sit at VOCM and swing about it. The headroom figure (tia_ac.vds_margin_v) is the worse of the operating point and the trough of a 4 MHz tone at 120 Ohm per side whose peak equals that of two tones at the optimum level (0.47 V per tone), with the 3 sigma offset. In the design figures of tia_im3 the outputs reach OUT_SWING_TABLE.
 
 ## Open targets
 
