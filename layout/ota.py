@@ -45,7 +45,7 @@ GROUPS = {"pair": ["xm1p", "xm1n"], "loads": ["xm1lp", "xm1ln"], "gffa1": ["xmfp
 # longest poly resistor segment, in um
 SEGMENT = 12.0
 # a capacitor in a device row starts this far right, clear of the spines and the vss tracks to them
-CLEAR = 75.0
+CLEAR = 78.0
 # the first-stage outputs get room on both sides, and drains on local interconnect
 ROOMY = {"o1p": 1.5, "o1n": 1.5}
 PORTS = ["INP", "INN", "FFP", "FFN", "OUTP", "OUTN", "CMO", "CMI", "VOCM", "BIASN", "BIASP",
@@ -53,20 +53,26 @@ PORTS = ["INP", "INN", "FFP", "FFN", "OUTP", "OUTN", "CMO", "CMI", "VOCM", "BIAS
 WIDE = {"VDD": 1.0, "VSS": 1.0, "OUTP": 0.8, "OUTN": 0.8, "tail1": 0.8}
 SPINE = {"VDD": 2.0, "VSS": 2.0, "OUTP": 1.0, "OUTN": 1.0, "tail1": 1.0}
 # nets that carry no differential signal; any two others get one of these, or a vss shield, between them
+SUPPLY = {"VDD", "VSS"}
 QUIET = {"VDD", "VSS", "BIASN", "BIASP", "CMO", "CMI", "VOCM", "tail1", "cm1", "cm2", "cmf", "cms",
          "fbias", "fref", "tailc", "cmd", "cmr"}
 
 
 def shielded(nets, first=()):
+    # only a supply stands next to a signal track, because a common-mode or
+    # bias net beside one side of a pair turns its swing into common mode
     sig = sorted(n for n in nets if n not in QUIET)
     sig = [n for n in first if n in sig] + [n for n in sig if n not in first]
-    quiet = sorted(n for n in nets if n in QUIET)
+    quiet = sorted(n for n in nets if n in QUIET and n not in SUPPLY)
+    supply = sorted(n for n in nets if n in SUPPLY)
     seq = []
     for n in sig:
-        if seq and seq[-1] not in QUIET:
-            seq.append(quiet.pop(0) if quiet else "VSS")
+        if seq:
+            seq.append(supply.pop(0) if supply else "VSS")
         seq.append(n)
-    return seq + quiet
+    if seq and quiet:
+        seq.append(supply.pop(0) if supply else "VSS")
+    return seq + quiet + supply
 
 
 def um(v):
@@ -357,8 +363,8 @@ def channel(c, terms, side, edge, chans, track="m2"):
     ys = []
     y = edge
     for k, net in enumerate(seq):
-        tw = WIDE.get(net, 0.4)
-        gap = max(0.5, ROOMY.get(net, 0), ROOMY.get(seq[k - 1], 0) if k else 0)
+        tw = WIDE.get(net, 0.4) if net in span and seq.index(net) == k else 0.4
+        gap = max(0.4, ROOMY.get(net, 0), ROOMY.get(seq[k - 1], 0) if k else 0)
         if side == "bot":
             y -= gap + tw
             ys.append(y + tw / 2)
@@ -383,7 +389,8 @@ def channel(c, terms, side, edge, chans, track="m2"):
         else:
             near = [span[n] for n in seq[max(0, k - 1):k + 2] if n in span]
             a, b = min(v[0] for v in near), max(v[1] for v in near)
-        chans.append((net, a - 0.5, b + 0.5, ys[k], WIDE.get(net, 0.4), track, side))
+        chans.append((net, a - 0.5, b + 0.5, ys[k], WIDE.get(net, 0.4) if net in span and seq.index(net) == k else 0.4,
+                      track, side))
     last = max(0.5, ROOMY.get(seq[-1], 0)) if seq else 0.5
     return y - last if side == "bot" else y + last
 
@@ -489,7 +496,7 @@ def build(netlist, out):
             shields.append(xs + sw / 2)
         else:
             sx[n] = (xs + sw / 2, sw)
-        xs += sw + 0.8
+        xs += sw + 0.5
     field = (0.0, xs)
     if xs + 1.0 > CLEAR:
         raise ValueError(f"the spines reach {xs:.1f} um, past the capacitors in the device rows")
