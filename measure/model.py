@@ -15,6 +15,7 @@ SEED = 1
 MATCHED_HZ = 5e6
 LEVEL_STEP_DB = 0.5
 LEVELS_BELOW, LEVELS_ABOVE = 12, 8
+LEVELS_EXTRA = 8
 LOW_PEAK_V = 0.15
 SIMULATOR_TOLERANCE_V = 1e-9
 WORST_FIT_DB = 3.0
@@ -126,7 +127,9 @@ def sweep(simulators, arguments, bend, characteristic, highest, noise, folder, n
     full = {**arguments, **bend, "noise_density": noise["floor"], "flicker_zero": noise["zero"],
             "flicker_pole": noise["pole"], "first_tone": fit.FIRST_HZ, "second_tone": fit.SECOND_HZ}
     results, difference = [], 0.0
-    for step in range(-LEVELS_BELOW, LEVELS_ABOVE + 1):
+
+    def run(step):
+        nonlocal difference
         level = centre * 10 ** (step * LEVEL_STEP_DB / 20)
         records = [sndr.read_record(hdl.simulate(simulator, {**full, "level": level},
                                                  folder / f"{name}_{simulator.name}_{step:+d}.txt"), SAMPLES)
@@ -134,8 +137,21 @@ def sweep(simulators, arguments, bend, characteristic, highest, noise, folder, n
         for other in records[1:]:
             difference = max(difference, float(np.max(np.abs(other - records[0]))))
         parts = sndr.split(records[0], 1 / SAMPLE_HZ)
-        results.append((level, parts, sndr.ratio_db(parts)))
-    best = max(range(len(results)), key=lambda index: results[index][2])
+        return level, parts, sndr.ratio_db(parts)
+
+    # the sweep grows past an edge that holds the best level, a step at a time
+    low, high = -LEVELS_BELOW, LEVELS_ABOVE
+    results = [run(step) for step in range(low, high + 1)]
+    while True:
+        best = max(range(len(results)), key=lambda index: results[index][2])
+        if best == len(results) - 1 and high < LEVELS_ABOVE + LEVELS_EXTRA:
+            high += 1
+            results.append(run(high))
+        elif best == 0 and low > -LEVELS_BELOW - LEVELS_EXTRA:
+            low -= 1
+            results.insert(0, run(low))
+        else:
+            break
     if best in (0, len(results) - 1):
         raise DataError(f"{name}: the best S/(N+D) lies at the edge of the swept levels")
     return results, best, full, difference
@@ -179,8 +195,13 @@ def drive(simulators, arguments, tia, steps, folder, figures, drive_ohm):
     bend, characteristic, (cube, cubic_path), spice_250, highest = nonlinear_parameters(
         steps[drive_ohm], figures, drive_ohm, folder)
 
-    results, best, full, difference = sweep(simulators, arguments, bend, characteristic, highest, noise, folder,
-                                            f"sweep{suffix}")
+    try:
+        results, best, full, difference = sweep(simulators, arguments, bend, characteristic, highest, noise, folder,
+                                                f"sweep{suffix}")
+    except DataError as error:
+        # the 500 Ohm optimum is a design figure, so a sweep that cannot hold it earns a note
+        judge(figures, drive_ohm, str(error))
+        return 0.0
     rows = [(level, min(parts["tones"]), ratio, parts["noise"] / parts["signal"], parts["distortion"] / parts["signal"])
             for level, parts, ratio in results]
     np.savetxt(folder / f"sweep{suffix}.csv", rows, delimiter=",", header="emf_v,tone_v,sndr_db,noise_rel,distortion_rel")
@@ -190,8 +211,8 @@ def drive(simulators, arguments, tia, steps, folder, figures, drive_ohm):
     level, parts, ratio = results[best]
     tone = min(parts["tones"])
     if tone > highest:
-        raise DataError(f"the best S/(N+D) at {drive_ohm} Ohm lies at {1e3 * tone:.0f} mV per tone, past the "
-                        f"highest stepped level of {1e3 * highest:.0f} mV")
+        judge(figures, drive_ohm, f"the best S/(N+D) lies at {1e3 * tone:.0f} mV per tone, past the highest "
+                                  f"stepped level of {1e3 * highest:.0f} mV")
     figures.add(f"sndr_opt{suffix}_db", ratio)
     figures.add(f"level_opt{suffix}_mv", 1e3 * tone)
     figures.add(f"emf_opt{suffix}_mv", 1e3 * level)

@@ -1,6 +1,6 @@
 # eritia
 
-eritia is the baseband of a mixer-first auxiliary receiver for a SKY130 full-duplex transceiver. A 4-path 25 % passive mixer of nfet_01v8 switches, driven by inverter-chain LO drivers, commutates a differential RF input at 0.9 GHz into the virtual grounds of two differential transimpedance amplifiers (I and Q). Each TIA closes a three-stage OTA with Rf = 2.5 kOhm (res_high_po) and Cf (cap_mim_m3_1). The OTA is stabilised by a feed-forward transconductor Gff that senses the first-stage output and returns its current through series capacitors into the virtual ground, where Cs sits, with crossed wires so that this local loop is negative for the differential mode. A continuous-time CMFB steers the output stage, and every current is mirrored from a 10 uA bench reference. The receiver feeds a digital canceller that copies the transmitter's own noise and distortion, so in-band linearity and bandwidth matter more than noise figure.
+eritia is the baseband of a mixer-first auxiliary receiver for a SKY130 full-duplex transceiver. A 4-path 25 % passive mixer of nfet_01v8 switches, driven by inverter-chain LO drivers, commutates a differential RF input at 0.9 GHz into the virtual grounds of two differential transimpedance amplifiers (I and Q). Each TIA closes a three-stage OTA with Rf = 2.5 kOhm (res_high_po) and Cf (cap_mim_m3_1). The OTA is stabilised by a feed-forward transconductor Gff that senses the first-stage output and returns its current through series capacitors into the virtual ground, where Cs sits, with crossed wires so that this local loop is negative for the differential mode. The outputs sit at VOCM = VDD/2, which the bias cell makes and a continuous-time CMFB holds, and a level-shift resistor Rls = 1.25 Rf from each virtual ground to VSS sets the input common mode VCMI = 5/9 VOCM (about 0.5 V), where the switches have low resistance. Every current is mirrored from a 10 uA bench reference. The receiver feeds a digital canceller that copies the transmitter's own noise and distortion, so in-band linearity and bandwidth matter more than noise figure.
 
 ```
               CK0..CK3 (bench, 25 %, 0.9 GHz)
@@ -11,7 +11,7 @@ eritia is the baseband of a mixer-first auxiliary receiver for a SKY130 full-dup
           |---- mixer (8 nfet) |
   RFN ----+                    +---- BBQP/BBQN --- tia (Q) --- OUTQP/OUTQN
                                                     ^
-  IREF (10 uA) ---- bias ---- bias lines, VCM ------+
+  IREF (10 uA) ---- bias ---- bias lines, VOCM -----+
 ```
 
 eritia has no synthesised logic. Every block is a hand-written SPICE subcircuit on the kit's devices, and the ota is also drawn. A real-number SystemVerilog model gives the optimum SNDR. The datasheet is doc/datasheet.md.
@@ -109,7 +109,7 @@ These run outside CI and write their output, failures included, to doc/sweeps/. 
 | make crossed-receiver | the receiver at the four crossings that bind the LO drivers and the gain | doc/sweeps/crossed_receiver.txt |
 | make crossed-model | the model bench at the same 14 crossings | doc/sweeps/crossed_model.txt |
 | make mismatch | tia_loop and tia_im3 at tt under 10 mismatch samples (sweeps/mismatch.toml) | doc/sweeps/mismatch.txt |
-| make chain | a whole-chain two-tone transient at tt (RF tones at LO + 3 and LO + 5 MHz, about 250 mV per tone on I), once, against the model's distortion (sweeps/chain.toml) | doc/sweeps/chain.txt |
+| make chain | the whole chain at tt, ss_cold and ff_hot with RF tones at LO + 3 and LO + 5 MHz, at the optimum level on I and 6 dB under it, against the model at the same levels with a characteristic stepped without the offset (sweeps/chain.toml, measure/chain.py) | doc/sweeps/chain.txt |
 | make plots | the model and tia_loop at the three locked corners, then the datasheet's curves (doc/plot.py) | doc/plots/ |
 
 What the crossings show, and which of them became rows, is in doc/crossed_corners.md.
@@ -125,7 +125,7 @@ make          # the whole receiver at tt, with its figures printed
 make test     # measurement and layout-script tests, then signoff run on each configuration in signoff/
 ```
 
-`make bench BENCH=tia_loop CORNER=ss_cold` runs one bench at one corner. CI runs `.ci/run`, which checks the tools and runs `make test`.
+`make bench BENCH=tia_loop CORNER=ss_cold` runs one bench at one corner. CI runs `.ci/run`, which checks the tools and runs `make test`. The configurations run side by side, and each log is printed whole once it ends.
 
 `signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the run named above, signoff/eritia.toml and signoff/ota.toml both end SIGNOFF PASS.
 
@@ -135,9 +135,9 @@ make test     # measurement and layout-script tests, then signoff run on each co
 |---|---|---|
 | mixer | spice/mixer.spice | 8 nfet_01v8 switches of 150 um / 0.15 um. Phase k connects RFP to path k and RFN to path k+2 |
 | lo_driver | spice/lo_driver.spice | four-inverter chain from one bench phase to the two switch gates of that phase, 11.6 mW for all four at tt |
-| ota | spice/ota.spice, layout/ota.py | lvt PMOS input pair at 1.5 mA with source-degenerated NMOS loads, degenerated NMOS second stage, class-AB output with the NMOS gate driven from the CMFB and AC-coupled to the second stage, Gff with its three high-pass orders, CMFB |
-| bias | spice/bias.spice | mirrors of the 10 uA reference to 20 uA lines for each OTA, and VCM as 5/18 of VDD |
-| tia | spice/tia.spice | ota with Rf (2.5 kOhm), Cf (about 6 pF), Rz in series with Cs (34 pF) and Ch (1.9 pF) per side |
+| ota | spice/ota.spice, layout/ota.py | lvt PMOS input pair (896 um / 0.5 um) at 1.9 mA with source-degenerated NMOS loads and a lag network across its outputs, degenerated NMOS second stage, class-AB output with the NMOS gate driven from the CMFB and AC-coupled to the second stage, Gff with its three high-pass orders, CMFB with an NMOS lvt pair |
+| bias | spice/bias.spice | mirrors of the 10 uA reference to 20 uA lines for each OTA, and VOCM as half of VDD from 18 equal resistor segments |
+| tia | spice/tia.spice | ota with, per side, Rf (four 625 Ohm units), Rls (five of the same units) to VSS, Cf (about 5.5 pF), Rz (about 167 Ohm) in series with Cs (34 pF) and Ch (1.9 pF) |
 | eritia | spice/eritia.spice | mixer, four lo_driver, bias, two tia |
 
 ## Ports of eritia
@@ -145,11 +145,11 @@ make test     # measurement and layout-script tests, then signoff run on each co
 | port | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V |
-| RFP, RFN | input | RF, DC-coupled to the switches. Their DC level is the TIA input common mode, so the source must be AC-coupled |
+| RFP, RFN | input | RF, DC-coupled to the switches. Their DC level is the TIA input common mode VCMI, so the source must be AC-coupled |
 | CK0, CK1, CK2, CK3 | input | four-phase 25 % clock. CK0 drives I+, CK1 (a quarter period later) Q+, CK2 I-, CK3 Q- |
 | IREF | input | 10 uA into a diode-connected NMOS |
-| OUTIP, OUTIN, OUTQP, OUTQN | output | baseband, common mode at VCM |
-| VCM | output | common-mode reference, for test only |
+| OUTIP, OUTIN, OUTQP, OUTQN | output | baseband, common mode at VOCM |
+| VOCM | output | output common-mode reference (VDD/2), for test only |
 
 With this phase order a tone above the LO puts Q 90 degrees ahead of I, so the wanted tone lies at -5 MHz in I + jQ and its image at +5 MHz.
 
@@ -159,12 +159,12 @@ The tia cell brings out the OTA's input-pair gates (GP, GN) and Gff's outputs (F
 
 | bench | what it runs | figures |
 |---|---|---|
-| receiver (command) | whole circuit, 0.6 us transient with the last 0.2 us measured, 905 MHz tone from a 100 Ohm source. The clock starts in phase 0, so the operating point already holds the RF coupling at VCM. Then the model's block simulations and its gain at 5 MHz in Icarus | gain_db, irr_db, power_mw, duty_min_pct, overlap_ps, width_diff_ps, skew_ps, model_gain_db, model_gain_error_db |
+| receiver (command) | whole circuit, 0.6 us transient with the last 0.2 us measured, 905 MHz tone from a 100 Ohm source. The clock starts in phase 0, so the operating point already holds the RF coupling at VCMI. Then the model's block simulations and its gain at 5 MHz in Icarus | gain_db, irr_db, power_mw, duty_min_pct, overlap_ps, width_diff_ps, skew_ps, model_gain_db, model_gain_error_db |
 | model (command) | block simulations (below), then the real-number model in Icarus and Verilator on two-tone records at 21 levels 0.5 dB apart, at 120 and 500 Ohm per side | sndr_opt_db and its split, the 500 Ohm figures, the thesis formula, the fitted parameters and their fit errors |
-| tia_ac | operating point, then AC transimpedance at 500 and 120 Ohm per side | bw_mhz, bw_120_mhz, vds_margin_v |
+| tia_ac | operating point, then AC transimpedance at 500 and 120 Ohm per side from a source at VCMI with no coupling capacitor, then a 4 MHz tone at 120 Ohm whose peak is that of two tones at the optimum level, with the 3 sigma offset, shown again at its trough | bw_mhz, bw_120_mhz, vds_margin_v (the worse of vds_margin_rest_v and vds_margin_peak_v) |
 | tia_loop | double injection in series with the gates and at the CMFB control node, at 500 Ohm, 120 Ohm and open input | dm_pm_deg, cm_pm_deg, margins per case, gff_y10_ms |
 | tia_noise | .noise from 0.1 to 10 MHz at 500 and 120 Ohm per side | vn_uv, vn_120_uv |
-| tia_im3 | tones at 3 and 5 MHz from a source that follows VCM with no coupling capacitor, 4 us settling, 1 us coherent window, each level run again 6 dB lower: 250 mV per tone at 500 and 120 Ohm, and 300 mV at 120 Ohm with the 3 sigma offset current | im3_dbc, im3_120_dbc, im3_120_300_dbc, their slopes, out_min_120_300_v |
+| tia_im3 | tones at 3 and 5 MHz from a source that follows VCMI with no coupling capacitor, 4 us settling, 1 us coherent window, each level run again 6 dB lower: 250 mV per tone at 500 and 120 Ohm, and at 120 Ohm with the 3 sigma offset current 300 mV and the optimum level (popt, 0.47 V per tone) | im3_dbc, im3_120_dbc, im3_120_300_dbc, im3_120_opt_dbc, even_120_opt_dbc, their slopes, out_min_120_opt_v, out_max_120_opt_v |
 | startup | supply ramp of 1 us with the LO stopped, 6 us run | settle_us |
 | tia_offset | operating point under 30 mismatch samples, inputs joined by 240 Ohm | offset_mv, signed |
 | lo_match | the four LO drivers into the mixer's gates, 3 LO periods to settle and 4 measured, 30 mismatch samples | irr_db that the conduction windows allow, width_diff_ps, skew_ps, duty_min_pct, overlap_ps, rise_ps, fall_ps, lo_power_mw |
@@ -178,7 +178,7 @@ The model is real-number SystemVerilog in model/, one module a file, and runs in
 | module | what it holds | parameters, from |
 |---|---|---|
 | mixer | baseband current into the TIA per volt of RF EMF | conversion, from benches/model/mixer.sp: the LO drivers and mixer with each baseband node loaded by the TIA's input impedance (its admittance at the LO, and its resistance and inductance at 5 MHz, both from tia_small.sp) |
-| tia | zt / (1 + s / (w0 q) + s^2 / w0^2), bilinear and exact at 5 MHz, then a piecewise-cubic characteristic about the offset point | the transimpedance for a current into the virtual ground, fitted from 0.1 to 20 MHz (tia_small.sp); the characteristic from the two-tone TIA at 16 levels from 75 to 710 mV per tone with the 3 sigma offset applied (tia_steps.sp), as x + a2 x^2 + a3 x^3 with up to three cubic knots a side, started from a least-squares fit of the stepped records against their linear output and then fitted to the odd- and even-order product power at every level |
+| tia | zt / (1 + s / (w0 q) + s^2 / w0^2), bilinear and exact at 5 MHz, then a piecewise-cubic characteristic about the offset point | the transimpedance for a current into the virtual ground, fitted from 0.1 to 20 MHz (tia_small.sp); the characteristic from the two-tone TIA at 13 levels from 75 to 710 mV per tone with the 3 sigma offset applied (tia_steps.sp), as x + a2 x^2 + a3 x^3 with up to three cubic knots a side, started from a least-squares fit of the stepped records against their linear output and then fitted to the odd- and even-order product power at every level |
 | noise | input-referred current, white with a flicker shelf (s + wz) / (s + wp), from a seeded xorshift generator and a Box-Muller transform | fitted to the .noise density from 0.1 to 10 MHz over the fitted transimpedance, then scaled to its integrated total (tia_small.sp) |
 | receiver | mixer, noise and tia joined | |
 | bench | two tones (or one), stepped level, one record a run | plusargs |

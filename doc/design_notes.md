@@ -203,7 +203,7 @@ Figures from `signoff sim signoff/eritia.toml tia_loop` (and tia_im3) at the nam
 | The first planted model fault, the output PMOS at twice the second-stage load instead of six times, raised the optimum SNDR at ff_hot from 59.9 to 60.2 dB | The output stage at a third of its current removed most of the even-order products | Not kept |
 | The output NMOS at a quarter of its width raised the optimum SNDR by 1.2 to 1.5 dB, but left the CMFB loop with 24 dB of gain at 1 kHz and never settled in start-up | The outputs no longer reach VCM, which leaves more room below | Not adopted as a design change, and not kept as a fault |
 | With the outputs at VDD/2 the third-order products at the lowest stepped levels moved 1.36 to 1.37 dB per dB of tone at tt and ss_hot_high, so the model bench gave no figure | A slow settling tail of a few uV across the 1 us window leaked into the 1 MHz bin of the FFT, where the product is about 0.2 uV at 75 mV per tone | The deck saves two periods of the tones (4 to 6 us), and their harmonics are fitted together with a cubic in time that takes the tail. The products then move 2.02 to 2.03 dB per dB at tt, ss_hot_high, ss_hot_low and ff_hot_low_1v7 |
-| The 500 Ohm optimum at ss_hot_low lay at 510 mV per tone, past the highest stepped level | The outputs at VDD/2 have room beyond 0.5 V per tone | Three more levels, 0.56, 0.63 and 0.71 V per tone |
+| The 500 Ohm optimum at ss_hot_low lay at 510 mV per tone, past the highest stepped level | The outputs at VDD/2 have room beyond 0.5 V per tone | Levels at 0.3 to 0.71 V per tone, 13 in all (the levels between 0.25 and 0.5 V were respaced at 50 mV) |
 | The fifth-order characteristic missed the stepped products by 3.1 to 3.3 dB at ss_hot_high, ss_hot_low and ff_hot_low_1v7 with the outputs at VCMI, and by 2.0 to 2.8 dB at tt and ss_hot_high with the outputs at VDD/2 | One polynomial cannot follow the products both at low levels and where an output nears the edge of saturation | A cubic about the offset point with up to three knots a side at quarters of the widest linear output, started from a least-squares fit of the stepped waveforms against their linear output and then fitted to the product power. It meets the products within 0.29 to 0.46 dB at those four corners, with three knots a side at each |
 | The least-squares fit of the waveforms alone missed the product power by 2.7 to 11 dB | The memoryless curve that best matches the waveforms averages the products on either side of the tones, which the TIA's memory turns apart | That fit only starts the fit to product power, and it fixes the signs of a2 and a3 |
 | The first-stage tail at a third of its width moved the optimum SNDR only to 58.6 dB at ff_hot | The noise rose by 30 %, and the SNDR moves by about two thirds of that in dB | The planted fault draws the tail at a tenth of its width (tests/faults/tail_tenth.patch): 43.5, 43.2 and 44.1 dB |
