@@ -65,7 +65,7 @@ echo "bw_120_mhz = $&bw_120_mhz"
 * level, with the offset; the run stops at the trough, where the offset adds
 * to the swing, and the ota is shown again
 ac lin 1 4meg 4meg
-let popt = 0.47
+let popt = 0.53
 let h = abs(v(outp) - v(outn))
 let amp = 2 * popt / h
 alterparam apk = $&amp

@@ -36,7 +36,7 @@ set wr_vecnames
 set numdgt=15
 
 * peak per tone at the model's optimum level at 120 ohm
-let popt = 0.47
+let popt = 0.53
 
 * cases: drive in ohm, peak per tone at the output in volts, offset on or off
 let drive = vector(8)

@@ -14,6 +14,9 @@ PRODUCTS_HZ = tuple(k * 1e6 for k in (1, 2, 4, 6, 7, 8, 9, 10))
 DRIVE_OHM = 120
 AGREEMENT_DB = 2
 
+# a 2 us receive-length transient takes about 35 minutes on one core
+CHAIN_MINUTES = 110
+
 # the optimum level and 6 dB under it, as emf per tone
 LEVELS = (("", 1.0), ("_half", 0.5))
 
@@ -106,7 +109,7 @@ def run(folder):
             suffix, scale = level
             target = folder / f"chain{suffix}"
             spice.run(spice.ROOT / "benches/chain_im3.sp", target, params={"emf": scale * emf},
-                      outputs=("chain.dat",))
+                      outputs=("chain.dat",), minutes=CHAIN_MINUTES)
             table = wrdata.read(target / "chain.dat")
             return table.scale, table.take(1)[0]
 

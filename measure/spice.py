@@ -45,17 +45,17 @@ def compose(deck, params=None):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
 
 
-def run(deck, folder, params=None, outputs=()):
+def run(deck, folder, params=None, outputs=(), minutes=MINUTES):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(compose(deck, params))
     try:
         completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                   text=True, timeout=60 * MINUTES)
+                                   text=True, timeout=60 * minutes)
     except FileNotFoundError:
         raise DataError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise DataError(f"{deck}: ngspice ran past {MINUTES} minutes") from None
+        raise DataError(f"{deck}: ngspice ran past {minutes} minutes") from None
     log = completed.stdout + completed.stderr
     (folder / "run.log").write_text(log)
     if completed.returncode != 0:
