@@ -7,6 +7,10 @@ from .common import Figures, data_dir, grid_size, spectrum, window
 from .gates import LO_HZ, gate_figures, windows
 from .wrdata import DataError
 
+# the 0.6 us transient takes 10 to 15 minutes on one core with the extracted ota,
+# and longer on a loaded machine
+RECEIVER_MINUTES = 45
+
 TONE_HZ = 5e6
 WINDOW_S = 0.2e-6
 GUARD_DB = 30
@@ -113,7 +117,7 @@ def model_gain(folder, figures):
 def run(folder):
     try:
         log = spice.run(spice.ROOT / "benches/receiver.sp", folder / "receiver",
-                        outputs=("receiver.dat", "lo.dat", "turnon.txt"))
+                        outputs=("receiver.dat", "lo.dat", "turnon.txt"), minutes=RECEIVER_MINUTES)
         values = {name: spice.echoed(log, name) for name in ("vocm_v", "vcmi_v", "power_mw")}
     except DataError as error:
         figures = Figures()

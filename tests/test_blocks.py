@@ -134,3 +134,4 @@ def test_model_third_reads_known_products():
 def test_model_third_without_tones_fails():
     with pytest.raises(DataError, match="no tone"):
         chain.model_third(np.zeros(model.SAMPLES))
+

@@ -154,6 +154,10 @@ The outputs were lifted from VCMI to VOCM = VDD/2 by a level-shift resistor Rls 
 | Gff's admittance at 10 MHz read 0.46 mS at ss_cold (extracted), over the 0.3 mS target | Gff senses the first stage's output, whose gain rose by 6.5 dB | Cc of 16 um read 0.21 mS but 50.0 deg at ff_hot, and Cc of 12 um 40.5 deg. Cc kept at 22 um, and the target is left open |
 | tia_ac read the 500 Ohm bandwidth about 1 MHz high | Its 10 nF coupling capacitors put a 32 kHz high-pass under the 100 kHz reference, which therefore read the flat band 0.42 dB low. The landed circuit read 11.8 MHz at tt where its -3 dB point lies at 10.8 MHz | The source sits at VCMI with no coupling capacitor. Cf retrimmed from 54.75 to 52.4 um: 11.81, 9.45 and 15.38 MHz at tt, ss_cold and ff_hot |
 | With steps up to 0.8 V per tone the characteristic missed the stepped products by 2.6 dB at tt and ss_cold (the bound is 3 dB) | The deepest steps clip hard, which the knots placed at fractions of the widest linear output follow poorly | Steps up to 0.71 V per tone, above every optimum found. The same records refitted without the 0.8 V step missed by 0.29 dB at tt and 1.82 dB at ss_cold |
+| On the first compact drawing the even-order products at 0.47 V per tone with the offset read -72.3 and -71.4 dBc at tt and ss_cold (extracted), against -85.6 and -84.8 dBc on the schematic | One side of each pair ran beside a common-mode node in the spine field and the channels: OUTP beside cm2 with 14.6 fF against OUTN's 1.0 fF, OUTN beside VOCM with 7.9 fF, fdn beside cm2 with 9.2 fF. The outputs' swing enters the second stage's common mode at the signal frequency, and the class-AB stage mixes it with the differential swing. On the schematic 5 fF from OUTP to cm2 alone took ss_cold to -79.8 dBc, while 15 to 30 fF more to VSS on one side of o1, xa, s1 or o2 moved nothing | Only a supply stands next to a signal track or spine, with the common-mode and bias nets grouped beyond a supply; shields of 0.4 um, 0.5 um between spines and 0.4 um between tracks hold the area at 58,204 um2. -84.9 and -84.1 dBc |
+| The symmetric drawing took the CMFB loop's margin from about 70 to 57 deg | CMO no longer couples into the outputs (3.6 and 3.3 fF before), a path that led the CMFB's slow gate network, and the sense node carries 15 fF more | Kept, because the margin holds the 50 deg row and the 55 deg target at the locked corners (see Open targets) |
+| With the symmetric drawing the model bench stopped at tt and one more corner, because the 500 Ohm sweep held its best level at the sweep's top edge | The 500 Ohm optimum moved up with the lower even-order products, past the 4 dB that the sweep spans above its predicted centre | The sweep grows a step at a time past an edge that holds the best level, up to 8 steps, and a 500 Ohm optimum that still cannot be held, or lies past the stepped range, earns a note, as its fit errors do. The 120 Ohm figure still fails on either |
+| The whole-chain bench stopped at 20 minutes | The 2 us receive-length transient takes about 35 minutes on one core | The chain runs its transients with a 110 minute limit |
 
 ## Output swing
 
@@ -161,17 +165,17 @@ The outputs sit at VOCM and swing about it. The headroom figure (tia_ac.vds_marg
 
 ## Open targets
 
-These design targets are missed. Each attempt is listed with the figure it gave. Figures are from `signoff run signoff/eritia.toml` and the sweeps at commits 073d4ea and a99c616, with the ota extracted, unless named.
+These design targets are missed. Each attempt is listed with the figure it gave. Figures are from `signoff run signoff/eritia.toml` at commit 95e73ba, with the ota extracted, unless named.
 
 | target | figure now | attempts |
 |---|---|---|
-| Output offset 3 sigma of 20 mV at tt | -76.6 to 64.4 mV (30 samples, signed, about the mean) | The input pair sets most of it. A pair of four times the area read 29 mV of sigma against 55 mV (magnitudes), and L = 0.5 and 0.7 um read 62 and 57 mV, but both longer pairs lost the loop (see above) |
-| Third-order slope at 300 mV per tone, 120 Ohm | 15.1 to 15.7 dB per 6 dB | The product is read anyway. At the lowest peak the output NMOS keeps 43 to 51 mV of VDS above VDSAT, so fifth-order terms start there |
-| Gain of 23.0 dB at every corner, crossings included | 22.63 dB at ff, 1.7 V, 85 C with low passives (make crossed-receiver); 23.10 dB at ff_hot | Three attempts at that crossing on copies of commit df30081 (`signoff sim sweeps/crossed.toml receiver --corner ff_hot_low_1v7`): Ch of 3 pF (39 um) read 22.74 dB; mixer switches of 200 um read 22.96 dB and 26.28 mW against 25.15 mW; both read 23.09 dB at 26.29 mW. Not adopted, because the wider switches load the LO drivers, which already take 11.6 mW against their 8 mW budget, and the row's 22 dB holds with 0.63 dB to spare |
-| VDS - VDSAT of 0.1 V in the ota | 0.084 V at ss_cold (CMFB tail), 0.024 V at fs, 1.9 V, 85 C, low passives (input pair) | The CMFB wells at VDD cost the tail its margin at ss_cold. With the pair's wells at their sources instead, start-up failed at fs, 1.9 V, 85 C (see above) |
-| No LO overlap and 24 % conduction at the skew crossings | 3.4 ps of overlap at sf, 1.7 V, -40 C, high passives (7.2 ps under mismatch), 23.7 % at fs, 1.7 V, -40 C under mismatch | Not attempted. The targets are set at ss_cold and ff_hot, where they hold. The pulse width follows the balance of NMOS and PMOS, which the skew corners move, and gain and image rejection hold there |
-| Optimum SNDR of 60 dB at every locked corner | 59.89 dB at ff_hot (60.55 at tt, 61.75 at ss_cold), model, `make signoff` at commit ac62a19. Noise sets it first (-61.2 dBc at the best level), then the products past the cubic (-67.0 dBc) | Three attempts at ff_hot on copies of commit 96d796b (`signoff sim signoff/eritia.toml model tia_loop --corner ff_hot`, ota extracted): first-stage tail of 1.8 mA (360 um) read 59.67 dB, with the 120 Ohm noise up from 248.9 to 250.8 uV; first-stage load degeneration of 200 Ohm (l = 7.75 um) read 59.67 dB, noise 252.7 uV; output NMOS of 186 um read 59.67 dB, its products past the cubic 0.7 dB higher. None adopted. The sndr_opt row's 58 dB holds with 1.9 dB to spare |
-| Open-input DM margin of 55 deg | 54.5 deg at ss_cold (56.2 deg on the schematic before the ota was drawn) | Not attempted. The loop is stable there, and the rows take the 500 and 120 Ohm drives |
+| Output offset 3 sigma of 20 mV at tt | -45.5 to 50.2 mV (30 samples, signed, at commit ec4fab9) | The input pair sets most of it. A pair of four times the area read 29 mV of sigma against 55 mV (magnitudes) in an earlier design, and the pair of 896 um at l = 0.5 um, about twice the earlier area, took the 3 sigma figure from 76.6 to 50.2 mV |
+| Gff admittance under 0.3 mS at 10 MHz | 0.46 mS at ss_cold, 0.27 mS at tt, 0.20 mS at ff_hot | Cc of 16 um read 0.21 mS and Cc of 12 um 0.20 mS at ss_cold, but 50.0 and 40.5 deg of DM margin at ff_hot (schematic). The 120 Ohm noise, which the admittance would raise, meets its targets |
+| 10 dB gain margin on the positive common-mode loop through the virtual ground | Its peak return ratio reads -5.5 dB at ss_cold, -8.6 dB at tt and -10.5 dB at ff_hot | Load degeneration of 125 Ohm (from 162 Ohm) took ss_cold from -1.8 to -4.3 dB on the first compact drawing. The landed design read -6.4 dB at ss_cold |
+| CM phase margin of 55 deg at the crossings | 54.0 deg at ff, 1.9 V, -40 C (56.7 deg worst at the locked corners), all in the CMFB loop | The drawing that shields every signal track with a supply lost about 13 deg of CMFB margin (70 to 57 deg), because CMO no longer couples into the outputs and the sense node carries 15 fF more. CMFB sense capacitors of 15 um (from 10 um) gave 59.3 to 59.5 deg, but 59.5 deg of DM margin at ff_hot, under its 60 deg target. Not adopted |
+| Gain of 23.0 dB at every corner, crossings included | 23.38 dB at ff_hot; at ff, 1.7 V, 85 C with low passives 22.63 dB in make crossed-receiver at commit a99c616, not run again | As before: Ch of 3 pF, 200 um switches and both read 22.74, 22.96 and 23.09 dB at that crossing on the earlier design. Not adopted, because the wider switches load the LO drivers |
+| No LO overlap and 24 % conduction at the skew crossings | 3.4 ps of overlap at sf, 1.7 V, -40 C, high passives (7.2 ps under mismatch), 23.7 % at fs, 1.7 V, -40 C under mismatch (make crossed at commit a99c616) | Not attempted. The LO drivers and mixer are unchanged, the targets are set at ss_cold and ff_hot, where they hold, and gain and image rejection hold at the skew corners |
+| LO drivers' power of 8 mW | 11.6 mW for the four at tt | 17 sizings recorded under LO driver power |
 
 ## Drawn ota
 
