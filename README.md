@@ -18,58 +18,60 @@ eritia has no synthesised logic. Every block is a hand-written SPICE subcircuit 
 
 ## Results
 
-The ota is drawn (layout/ota.py) and every bench simulates its Magic extraction, with capacitance only. The mixer, LO drivers and bias are simulated from their schematics. Every figure below comes from one `signoff run signoff/eritia.toml` (`make signoff`) at commit ac62a19, at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low). Noise figures are .noise estimates on one TIA, because .noise cannot see noise that the mixer folds down.
+The ota is drawn (layout/ota.py) and every bench simulates its Magic extraction, with capacitance only. The mixer, LO drivers and bias are simulated from their schematics. Every figure below comes from one `signoff run signoff/eritia.toml` (`make signoff`) at commit 514c03a, at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low). Noise figures are .noise estimates on one TIA, because .noise cannot see noise that the mixer folds down.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| conversion gain (receiver.gain_db) | 22 to 32 dB | 24.01 | 24.28 | 23.10 |
-| image rejection (receiver.irr_db) | 30 dB or more | 94.1 | 92.9 | 95.3 |
-| total power (receiver.power_mw) | 40 mW or less at tt | 26.89 | 23.67 | 30.33 |
-| IM3 at 500 Ohm, 250 mV per tone (tia_im3.im3_dbc) | -50 dBc or less | -83.7 | -86.0 | -82.3 |
-| DM phase margin (tia_loop.dm_pm_deg) | 55 deg or more | 77.2 | 64.8 | 63.9 |
-| CM phase margin (tia_loop.cm_pm_deg) | 50 deg or more | 74.6 | 73.3 | 74.6 |
-| -3 dB bandwidth (tia_ac.bw_mhz) | 9 to 16 MHz | 11.79 | 9.46 | 15.33 |
-| output noise 0.1 to 10 MHz (tia_noise.vn_uv) | 150 uV or less at tt | 96.5 | 87.9 | 100.7 |
-| start-up (startup.settle_us) | 2 us or less | 0.21 | 0.36 | 0.37 |
-| optimum SNDR at 120 Ohm per side (model.sndr_opt_db) | 58 dB or more | 60.5 | 61.8 | 59.9 |
-| model gain error (receiver.model_gain_error_db) | 1 dB or less | 0.17 | 0.15 | 0.19 |
+| conversion gain (receiver.gain_db) | 22 to 32 dB | 24.31 | 24.65 | 23.38 |
+| image rejection (receiver.irr_db) | 30 dB or more | 102.2 | 99.7 | 104.1 |
+| total power (receiver.power_mw) | 40 mW or less at tt | 29.87 | 26.26 | 33.65 |
+| IM3 at 500 Ohm, 250 mV per tone (tia_im3.im3_dbc) | -50 dBc or less | -100.6 | -100.8 | -100.7 |
+| DM phase margin (tia_loop.dm_pm_deg) | 55 deg or more | 75.1 | 71.5 | 60.7 |
+| CM phase margin (tia_loop.cm_pm_deg) | 50 deg or more | 56.8 | 56.7 | 57.3 |
+| -3 dB bandwidth (tia_ac.bw_mhz) | 9 to 16 MHz | 11.87 | 9.47 | 15.52 |
+| output noise 0.1 to 10 MHz (tia_noise.vn_uv) | 150 uV or less at tt | 95.9 | 88.8 | 97.8 |
+| start-up (startup.settle_us) | 2 us or less | 0.21 | 0.36 | 0.33 |
+| optimum SNDR at 120 Ohm per side (model.sndr_opt_db) | 58 dB or more | 67.8 | 68.5 | 67.6 |
+| model gain error (receiver.model_gain_error_db) | 1 dB or less | 0.13 | 0.17 | 0.13 |
 
-The optimum SNDR comes from the real-number model, whose parameters are fitted to block simulations of the same netlists at the same corner, and the model gain error compares its conversion gain with the receiver transient. The output noise on the schematic, from `signoff sim signoff/eritia.toml tia_noise --corner tt,ss_cold,ff_hot --schematic` at commit 073d4ea (the circuit has not changed since), is 96.0, 87.4 and 100.3 uV (223.2, 193.7 and 245.2 uV at 120 Ohm per side), against 96.5, 87.9 and 100.7 uV extracted.
+The optimum SNDR comes from the real-number model, whose parameters are fitted to block simulations of the same netlists at the same corner, and the model gain error compares its conversion gain with the receiver transient.
 
 The project adds rows of its own in the same run:
 
 | row | limit | result |
 |---|---|---|
 | lo_mismatch (lo_match.irr_db, 3 sigma of 30 samples at tt) | 30 dB or more | 42.0 dB |
-| dm_phase_margin_crossed (1.7 and 1.9 V, -40 and 85 C on every locked corner) | 55 deg or more | 60.4 deg worst (ss, 1.9 V, -40 C) |
-| cm_phase_margin_crossed | 50 deg or more | 72.5 deg worst |
-| startup_crossed | 2 us or less | 0.43 us worst |
-| im3_crossed | -50 dBc or less | -74.5 dBc worst |
+| dm_phase_margin_crossed (1.7 and 1.9 V, -40 and 85 C on every locked corner) | 55 deg or more | 57.8 deg worst (ff, 1.7 V, 85 C) |
+| cm_phase_margin_crossed | 50 deg or more | 54.0 deg worst (ff, 1.9 V, -40 C) |
+| startup_crossed | 2 us or less | 0.38 us worst |
+| im3_crossed | -50 dBc or less | -94.2 dBc worst |
 
-Stretch rows are printed by the run and gate nothing. Of these, the optimum SNDR is missed (59.9 to 61.8 dB against 66 dB), and so is the output offset: -76.6 to 64.4 mV at 3 sigma of 30 samples at tt, untrimmed, against 20 mV (the stage offsets reach the output with a DC noise gain of about 22 when the inputs are joined by 240 Ohm). The others are met: IM3 at 500 Ohm under -60 dBc, noise under 125 uV at every corner, noise at 120 Ohm per side under 260 uV (193.8 to 245.4 uV), and IM3 at 120 Ohm and 300 mV per tone with the 3 sigma offset under -68 dBc (-71.2 to -68.2 dBc).
+Stretch rows are printed by the run and gate nothing. Of these, only the output offset is missed: -45.5 to 50.2 mV at 3 sigma of 30 samples at tt, untrimmed, against 20 mV (the stage offsets reach the output with a DC noise gain of about 23 when the inputs are joined by 240 Ohm). The optimum SNDR meets its 66 dB stretch row (67.6 to 68.5 dB), and the design-target rows are met: sndr_opt_target (63 dB), IM3 at 500 Ohm under -60 dBc, noise under 125 uV at every corner, noise at 120 Ohm under 245 uV at every corner and 215 uV at tt (179.7 to 215.3 uV), IM3 at 120 Ohm with the 3 sigma offset under -68 dBc at 300 mV per tone and under -72 dBc at the optimum level, the even-order products there under -72 dBc, the CMFB loop gain at the supply and temperature crossings over 33 dB (38.3 dB worst), the headroom over 50 mV (0.101 V at ss_cold), the receive-mode power under 32 mW (29.87 mW) and the gain over 23.0 dB (23.38 dB at ff_hot).
 
 Design figures from the same run:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| switch conduction at VCM + Vth, lowest phase (receiver.duty_min_pct) | 24.7 % | 24.6 % | 24.8 % |
-| I/Q overlap at VCM + Vth (receiver.overlap_ps) | 0 ps | 0 ps | 0 ps |
-| VCM (receiver.vcm_v) | 0.500 V | 0.472 V | 0.528 V |
-| DM phase margin at 500 Ohm / 120 Ohm / open input | 77.3 / 77.2 / 65.2 deg | 64.8 / 101.4 / 54.5 deg | 63.9 / 67.8 / 61.0 deg |
-| DM loop gain at 7 MHz, 500 Ohm (tia_loop.dm_t7_db) | 36.2 dB | 37.6 dB | 35.0 dB |
-| peak CM return ratio at the virtual ground (tia_loop.cm_peak_db) | -9.9 dB | -6.4 dB | -12.6 dB |
-| CMFB loop gain at 1 kHz (tia_loop.cmfb_dc_db) | 36.2 dB | 38.1 dB | 34.6 dB |
-| Gff admittance at 10 MHz (tia_loop.gff_y10_ms) | 0.17 mS | 0.33 mS | 0.18 mS |
-| worst VDS - VDSAT in the ota (tia_ac.vds_margin_v) | 0.225 V | 0.084 V (CMFB tail) | 0.125 V |
-| bandwidth at 120 Ohm (tia_ac.bw_120_mhz) | 10.78 MHz | 8.75 MHz | 13.81 MHz |
-| noise at 120 Ohm (tia_noise.vn_120_uv) | 223.4 uV | 193.8 uV | 245.4 uV |
-| IM3 at 120 Ohm, 250 mV per tone (tia_im3.im3_120_dbc) | -75.0 dBc | -77.5 dBc | -73.4 dBc |
-| IM3 at 120 Ohm, 300 mV per tone, 3 sigma offset (tia_im3.im3_120_300_dbc) | -69.3 dBc | -71.2 dBc | -68.2 dBc |
-| IM3 change for 6 dB of tone, 500 Ohm / 120 Ohm 300 mV (im3_slope_db) | 14.0 / 15.3 dB | 14.2 / 15.7 dB | 13.9 / 15.1 dB |
+| switch conduction at VCMI + Vth, lowest phase (receiver.duty_min_pct), % | 24.8 | 24.6 | 24.8 |
+| I/Q overlap at VCMI + Vth (receiver.overlap_ps), ps | 0 | 0 | 0 |
+| VOCM and VCMI (receiver.vocm_v, vcmi_v) | 0.900 / 0.496 V | 0.850 / 0.473 V | 0.950 / 0.518 V |
+| DM phase margin at 500 Ohm / 120 Ohm / open input | 82.5 / 75.1 / 74.2 deg | 71.5 / 99.6 / 62.4 deg | 60.7 / 63.9 / 59.2 deg |
+| DM loop gain at 7 MHz, 500 Ohm (tia_loop.dm_t7_db), dB | 38.7 | 39.1 | 38.6 |
+| peak CM return ratio at the virtual ground (tia_loop.cm_peak_db), dB | -8.6 | -5.5 | -10.5 |
+| CMFB loop gain at 1 kHz (tia_loop.cmfb_dc_db), dB | 40.2 | 41.3 | 38.9 |
+| Gff admittance at 10 MHz (tia_loop.gff_y10_ms), mS | 0.27 | 0.46 | 0.20 |
+| worst VDS - VDSAT in the ota, at rest and at the optimum level's trough (tia_ac.vds_margin_v), V | 0.166 | 0.101 | 0.182 |
+| bandwidth at 120 Ohm (tia_ac.bw_120_mhz), MHz | 11.84 | 9.44 | 15.51 |
+| noise at 120 Ohm (tia_noise.vn_120_uv), uV | 202.5 | 179.7 | 215.3 |
+| IM3 at 120 Ohm, 250 mV per tone (tia_im3.im3_120_dbc), dBc | -92.2 | -92.4 | -92.2 |
+| IM3 at 120 Ohm, optimum level (0.53 V per tone), 3 sigma offset (tia_im3.im3_120_opt_dbc), dBc | -76.9 | -76.9 | -77.0 |
+| even-order products in the same case (tia_im3.even_120_opt_dbc), dBc | -82.5 | -81.6 | -84.2 |
+| IM3 change for 6 dB of tone, 500 Ohm / 120 Ohm at the optimum level | 12.2 / 14.2 dB | 12.2 / 14.4 dB | 12.4 / 14.1 dB |
+| model's optimum level per tone and its split: noise / IM3 / even order / clipping | 532 mV: -68.6 / -80.8 / -87.4 / -77.4 dBc | 529 mV: -69.7 / -81.0 / -86.9 / -76.4 dBc | 564 mV: -68.5 / -80.0 / -88.6 / -76.5 dBc |
 
-Each IM3 figure is printed only when its product moves 9 dB or more for 6 dB of tone level, so a settling step or drift cannot pass as distortion. The products move 14 to 16 dB rather than 12, because fifth-order terms (which land on the same bins) begin where the output NMOS nears the edge of saturation. The TIA at the receiver's own drive and its swing are in doc/running_drive.md, and the SNDR budget per corner in doc/datasheet.md.
+Each IM3 figure is printed only when its product moves 9 dB or more for 6 dB of tone level, and each even-order figure when its products move 3 dB or more against the tones, so a settling step or drift cannot pass as distortion. At the optimum level the third-order products move 14.1 to 14.4 dB rather than 12, because terms past the cubic begin there. The TIA at the receiver's own drive and its swing are in doc/running_drive.md, and the SNDR budget per corner in doc/datasheet.md.
 
-The four LO drivers take 11.6 mW at tt (lo_match.lo_power_mw in the same run), and 9.9 mW at ss_cold and 13.7 mW at ff_hot in `signoff sim signoff/eritia.toml lo_match --samples 0` at those corners, against an 8 mW design budget that sizing alone cannot reach (doc/design_notes.md).
+The four LO drivers take 11.6 mW at tt (lo_match.lo_power_mw in the same run), against an 8 mW design budget that sizing alone cannot reach (doc/design_notes.md). They are unchanged by the move of the output common mode.
 
 ## Layout
 
@@ -83,19 +85,19 @@ The ota cell, with its CMFB, is drawn by layout/ota.py, a klayout.db script that
 | first-stage tail (xm1t) | two folds, in the two PMOS rows above the pair |
 | Gff pair (xmfp, xmfn) | A, BB, A halves, each in the well of its own source, dummy fingers at every end |
 | first-stage loads (xm1lp, xm1ln) | islands of two fingers in AB order, VSS dummies at both ends, the second-stage mirror in the row below beside its degeneration resistors |
-| first-stage outputs (o1p, o1n) | drains on local interconnect, 1.5 um of room around every track and spine, a quiet net or a VSS shield between the two |
-| signal tracks and spines | a quiet net or a VSS shield between any two neighbours. The capacitor rows' m4 tracks cross over the device rows on their way to the spines, two layers above the m2 channels |
+| first-stage outputs (o1p, o1n) | drains on local interconnect, 1.5 um of room around every track and spine, a supply between the two |
+| signal tracks and spines | only a supply (VDD, VSS or a 0.4 um VSS shield) beside any signal track or spine, with the common-mode and bias nets grouped beyond a supply, so that neither side of a pair couples into a common-mode node. The capacitor rows' m4 tracks cross over the device rows on their way to the spines, two layers above the m2 channels |
 
 signoff/ota.toml (kind analog) lists the ota alone and runs the kit's KLayout deck, Magic's full rules, netgen LVS, Magic's extraction (capacitance only) and the locked DM phase margin on the extracted cell. The extracted netlist that every bench simulates is Magic's, with its parallel fingers joined into one device each by layout/merge.py (`make extracted`), because the receiver bench took over 21 minutes a corner with every finger apart. signoff's pex check holds the joined netlist to the schematic and to Magic's capacitance, and tia_loop, tia_noise, tia_ac and tia_im3 read the same on both netlists at tt (design notes).
 
-| figure (`signoff run signoff/ota.toml` at commit 98a428e) | value |
+| figure (`signoff run signoff/ota.toml` at commit 514c03a) | value |
 |---|---|
 | DRC (KLayout deck, Magic's rules) | 0 errors |
 | LVS (netgen) | match |
-| area | 57,048 um2 (the bounding box, 235.6 by 242.1 um) |
-| Magic's wiring capacitance | 5.06 pF (ota.wiring_fF), the capacitors' fringe and bottom plates included |
-| Magic's capacitance on o1p / o1n | 212 / 230 fF, coupling included |
-| DM phase margin, extracted, tt / ss_cold / ff_hot | 75.9 / 71.0 / 61.6 deg |
+| area | 58,204 um2 (the bounding box, 238.6 by 243.9 um) |
+| Magic's wiring capacitance | 5.54 pF (ota.wiring_fF), the capacitors' fringe and bottom plates included |
+| Magic's capacitance on o1p / o1n | 218 / 236 fF, coupling included |
+| DM phase margin, extracted, tt / ss_cold / ff_hot | 75.1 / 71.5 / 60.7 deg |
 
 Antenna rules and density are not checked. The planted layout fault (tests/faults/pair_drain_cut.patch) leaves one drain of the input pair on a track of its own, and LVS must fail.
 
@@ -112,7 +114,7 @@ These run outside CI and write their output, failures included, to doc/sweeps/. 
 | make chain | the whole chain at tt, ss_cold and ff_hot with RF tones at LO + 3 and LO + 5 MHz, at the optimum level on I and 6 dB under it, against the model at the same levels with a characteristic stepped without the offset (sweeps/chain.toml, measure/chain.py) | doc/sweeps/chain.txt |
 | make plots | the model and tia_loop at the three locked corners, then the datasheet's curves (doc/plot.py) | doc/plots/ |
 
-What the crossings show, and which of them became rows, is in doc/crossed_corners.md.
+What the crossings show, and which of them became rows, is in doc/crossed_corners.md. make crossed and make crossed-model were run again at commit 95e73ba, each with fewer cores (-j 5 and -j 3) and its own output folder, and make chain at the same commit. make crossed-receiver and make mismatch were not run again, so their records describe the design before the outputs moved to VDD/2 (commit a99c616). The chain's third-order products do not move with the tones in that run, so its comparison with the model is open (doc/design_notes.md).
 
 Every row that is not met and every part of the specification not yet built is listed in signoff/pending, which CI prints. Stretch rows that are missed are printed by the run, not listed. The design's failures and their fixes are kept in doc/design_notes.md, and the review of the plan in doc/design_review.rst.
 
@@ -127,7 +129,7 @@ make test     # measurement and layout-script tests, then signoff run on each co
 
 `make bench BENCH=tia_loop CORNER=ss_cold` runs one bench at one corner. CI runs `.ci/run`, which checks the tools and runs `make test`. The configurations run side by side, and each log is printed whole once it ends.
 
-`signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the run named above, signoff/eritia.toml and signoff/ota.toml both end SIGNOFF PASS.
+`signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the run named above, signoff/ota.toml ends SIGNOFF PASS and signoff/eritia.toml ends SIGNOFF OPEN: every row is met, the Gff fault is caught, and the model fault (tail_tenth) is not counted as caught, because the model bench gives no figure for it. That miss stands in signoff/pending.
 
 ## Cells
 
@@ -169,7 +171,7 @@ The tia cell brings out the OTA's input-pair gates (GP, GN) and Gff's outputs (F
 | tia_offset | operating point under 30 mismatch samples, inputs joined by 240 Ohm | offset_mv, signed |
 | lo_match | the four LO drivers into the mixer's gates, 3 LO periods to settle and 4 measured, 30 mismatch samples | irr_db that the conduction windows allow, width_diff_ps, skew_ps, duty_min_pct, overlap_ps, rise_ps, fall_ps, lo_power_mw |
 
-Every output carries 2 pF per side and 10 kOhm differential. The measurement scripts in measure/ read the data that the decks write, and tests/ holds their tests. Three planted faults stand in tests/faults/. Gff's outputs wired straight (gff_uncrossed.patch, in the schematic, which the layout follows) must fail the differential phase margin. The first-stage tail drawn at a tenth of its width (tail_tenth.patch) must fail the optimum SNDR, and reads 43.2 to 44.1 dB in the run named above. A drain of the input pair cut off in the layout script (pair_drain_cut.patch) must fail LVS.
+Every output carries 2 pF per side and 10 kOhm differential. The measurement scripts in measure/ read the data that the decks write, and tests/ holds their tests. Three planted faults stand in tests/faults/. Gff's outputs wired straight (gff_uncrossed.patch, in the schematic, which the layout follows) must fail the differential phase margin. The first-stage tail drawn at a tenth of its width (tail_tenth.patch) must fail the optimum SNDR, but with the outputs at VDD/2 the starved OTA no longer fits the model's two-pole transimpedance, the model bench gives no figure, and signoff cannot count the fault as caught. It stands in signoff/pending with the other slips tried. A drain of the input pair cut off in the layout script (pair_drain_cut.patch) must fail LVS.
 
 ## Model
 

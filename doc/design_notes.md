@@ -158,10 +158,11 @@ The outputs were lifted from VCMI to VOCM = VDD/2 by a level-shift resistor Rls 
 | The symmetric drawing took the CMFB loop's margin from about 70 to 57 deg | CMO no longer couples into the outputs (3.6 and 3.3 fF before), a path that led the CMFB's slow gate network, and the sense node carries 15 fF more | Kept, because the margin holds the 50 deg row and the 55 deg target at the locked corners (see Open targets) |
 | With the symmetric drawing the model bench stopped at tt and one more corner, because the 500 Ohm sweep held its best level at the sweep's top edge | The 500 Ohm optimum moved up with the lower even-order products, past the 4 dB that the sweep spans above its predicted centre | The sweep grows a step at a time past an edge that holds the best level, up to 8 steps, and a 500 Ohm optimum that still cannot be held, or lies past the stepped range, earns a note, as its fit errors do. The 120 Ohm figure still fails on either |
 | The whole-chain bench stopped at 20 minutes | The 2 us receive-length transient takes about 35 minutes on one core | The chain runs its transients with a 110 minute limit |
+| make chain at commit 95e73ba (doc/sweeps/chain.txt) read the chain's third-order products at -77.1, -73.7 and -75.9 dBc at 0.54 V per tone on I at tt, ss_cold and ff_hot, and at -76.0, -77.8 and -75.2 dBc 6 dB lower, so they moved -1.1, 4.1 and -0.7 dB for 6 dB of tone instead of 12. The model read -77.2, -76.7 and -77.6 dBc and -93.0 to -93.2 dBc, so the agreement figure failed by 15 to 18 dB | Products that do not move with the tones are not distortion. The chain's window is one period of 1 MHz (1 to 2 us) after 1 us of settling, and a settling tail in that window leaks into the 1 MHz bin, as it did in tia_im3 and in the stepped bench before their fixes. The level-independent floor, about -74 to -78 dBc, hides the chain's own third-order products, which the model puts at about -93 dBc at 0.27 V per tone | Open. The runs took 16,939 s of CPU (4,667 s wall with three corners side by side on a loaded machine). A longer settling time, or a two-period window with the tail fitted out as in the stepped bench, roughly doubles that. The comparison is therefore not made, and the model keeps the TIA's characteristic |
 
 ## Output swing
 
-The outputs sit at VOCM and swing about it. The headroom figure (tia_ac.vds_margin_v) is the worse of the operating point and the trough of a 4 MHz tone at 120 Ohm per side whose peak equals that of two tones at the optimum level (0.47 V per tone), with the 3 sigma offset. In the design figures of tia_im3 the outputs reach OUT_SWING_TABLE.
+The outputs sit at VOCM and swing about it. The headroom figure (tia_ac.vds_margin_v) is the worse of the operating point and the trough of a 4 MHz tone at 120 Ohm per side whose peak equals that of two tones at the optimum level (0.47 V per tone), with the 3 sigma offset. The outputs reach 0.33 V and 1.38 V at ss_cold in tia_im3 at the optimum level (0.53 V per tone) with the offset, and the figures per corner are in doc/running_drive.md.
 
 ## Open targets
 
@@ -211,6 +212,7 @@ Figures from `signoff sim signoff/eritia.toml tia_loop` (and tia_im3) at the nam
 | The fifth-order characteristic missed the stepped products by 3.1 to 3.3 dB at ss_hot_high, ss_hot_low and ff_hot_low_1v7 with the outputs at VCMI, and by 2.0 to 2.8 dB at tt and ss_hot_high with the outputs at VDD/2 | One polynomial cannot follow the products both at low levels and where an output nears the edge of saturation | A cubic about the offset point with up to three knots a side at quarters of the widest linear output, started from a least-squares fit of the stepped waveforms against their linear output and then fitted to the product power. It meets the products within 0.29 to 0.46 dB at those four corners, with three knots a side at each |
 | The least-squares fit of the waveforms alone missed the product power by 2.7 to 11 dB | The memoryless curve that best matches the waveforms averages the products on either side of the tones, which the TIA's memory turns apart | That fit only starts the fit to product power, and it fixes the signs of a2 and a3 |
 | The first-stage tail at a third of its width moved the optimum SNDR only to 58.6 dB at ff_hot | The noise rose by 30 %, and the SNDR moves by about two thirds of that in dB | The planted fault draws the tail at a tenth of its width (tests/faults/tail_tenth.patch): 43.5, 43.2 and 44.1 dB |
+| The planted tail fault (tail at a tenth of its width) gave no model figure once the outputs sat at VDD/2, so signoff could not count it as caught | The starved OTA's input at 5 MHz reads -47.4 + 91.9j Ohm, a negative resistance that the bench's mixer network refuses. With that check relaxed on a scratch copy, the transimpedance then missed the two-pole form by 1.78 dB against the bench's 0.5 dB bound. At a fifth of the width the input reads -4.2 + 17.0j Ohm. Neither check is loosened in the project | Open, listed in signoff/pending. Other slips were run on the schematic at tt (`signoff sim signoff/eritia.toml model --schematic` on patched copies of commit 95e73ba): the input pair at a tenth of its width read 62.8 dB (noise 365 uV), the second CMFB sense resistor on OUTP 60.9 dB, and the sense resistor and capacitor both on OUTP 60.8 dB at tt and ff_hot. Each stays over the row's 58 dB, because the design now holds 67.6 to 68.5 dB |
 
 ## Benches
 

@@ -8,26 +8,26 @@ The outputs sit at VOCM = VDD/2 (0.85, 0.90 and 0.95 V at ss_cold, tt and ff_hot
 
 ## Figures at 120 Ohm per side
 
-All figures are from `signoff run signoff/eritia.toml` at commit ec4fab9 (tia_noise, tia_im3, tia_ac), with the ota drawn and extracted. Noise is a .noise estimate integrated from 0.1 to 10 MHz. The cases with the offset carry the 3 sigma output offset (60 mV differential, the largest of the three locked corners in tia_offset, rounded up) as a DC current into one virtual ground, which moves one output toward VSS by 30 mV. The optimum level is 0.47 V per tone, the model's optimum at tt.
+All figures are from `signoff run signoff/eritia.toml` at commit 514c03a (tia_noise, tia_im3, tia_ac), with the ota drawn and extracted. Noise is a .noise estimate integrated from 0.1 to 10 MHz. The cases with the offset carry the 3 sigma output offset (60 mV differential, the largest of the three locked corners in tia_offset, rounded up) as a DC current into one virtual ground, which moves one output toward VSS by 30 mV. The optimum level is 0.53 V per tone, the model's optimum at tt (532 mV, with 529 mV at ss_cold and 564 mV at ff_hot).
 
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
 | output noise, vn_120_uv | 202.5 uV | 179.7 uV | 215.3 uV | 215 at tt, 245 at every locked corner |
 | IM3 at 250 mV per tone, im3_120_dbc | -92.2 dBc | -92.4 dBc | -92.2 dBc | |
 | IM3 at 300 mV per tone with the offset, im3_120_300_dbc | -88.7 dBc | -89.0 dBc | -88.7 dBc | -68 dBc |
-| IM3 at the optimum level with the offset, im3_120_opt_dbc | -79.7 dBc | -79.8 dBc | -79.7 dBc | -72 dBc |
-| product change for 6 dB of tone there, im3_120_opt_slope_db | 13.5 dB | 13.6 dB | 13.6 dB | 12 for a pure cubic |
-| even-order products in the same case, even_120_opt_dbc | -84.9 dBc | -84.1 dBc | -86.4 dBc | -72 dBc |
-| their change for 6 dB of tone, even_120_opt_slope_db | 8.6 dB | 8.8 dB | 8.6 dB | 6 for a pure square |
-| lowest and highest output in that case | 0.427 / 1.361 V | 0.381 / 1.323 V | 0.472 / 1.398 V | |
-| worst VDS - VDSAT in the ota at the trough of the same swing, vds_margin_peak_v | 0.172 V | 0.101 V | 0.183 V | 50 mV |
+| IM3 at the optimum level with the offset, im3_120_opt_dbc | -76.9 dBc | -76.9 dBc | -77.0 dBc | -72 dBc |
+| product change for 6 dB of tone there, im3_120_opt_slope_db | 14.2 dB | 14.4 dB | 14.1 dB | 12 for a pure cubic |
+| even-order products in the same case, even_120_opt_dbc | -82.5 dBc | -81.6 dBc | -84.2 dBc | -72 dBc |
+| their change for 6 dB of tone, even_120_opt_slope_db | 9.7 dB | 10.1 dB | 9.5 dB | 6 for a pure square |
+| lowest and highest output in that case | 0.372 / 1.417 V | 0.326 / 1.379 V | 0.417 / 1.455 V | |
+| worst VDS - VDSAT in the ota at the trough of the same swing, vds_margin_peak_v | 0.166 V | 0.102 V | 0.183 V | 50 mV |
 
 ## Output swing
 
-At the optimum level the two tones and the offset take one output to 0.38 V at ss_cold and the other to 1.32 V. The output NMOS (124 um, lvt) and PMOS (360 um) keep their saturation there, and the worst device at the trough of the swing is still the CMFB tail at ss_cold (0.101 V) and the input pair at ff_hot (0.183 V), as at rest. The products move 13.5 to 13.6 dB for 6 dB of tone, so terms past the cubic begin near this level, which the model's characteristic follows with its knots.
+At the optimum level the two tones and the offset take one output to 0.33 V at ss_cold and the other to 1.38 V. Every device of the ota stays in saturation there. At the trough of the swing the worst device is the output PMOS of OUTN at tt (0.166 V), the CMFB tail at ss_cold (0.102 V) and the input pair at ff_hot (0.183 V), against 0.171, 0.101 and 0.182 V at rest. The third-order products move 14.1 to 14.4 dB for 6 dB of tone and the even-order products 9.5 to 10.1 dB, so terms past the cubic begin near this level, which the model's characteristic follows with its knots.
 
 ## SNDR
 
-The judged figure is the model's sndr_opt_db (doc/datasheet.md), taken on a two-tone record over level with every in-band product. Noise sets most of the budget at the optimum, then the even-order products and the terms past the cubic. At the crossings, `make crossed-model` gives the same figure at each of the 14 pairings of sweeps/crossed.toml (doc/crossed_corners.md).
+The judged figure is the model's sndr_opt_db (doc/datasheet.md), taken on a two-tone record over level with every in-band product: 67.8, 68.5 and 67.6 dB at tt, ss_cold and ff_hot. Noise sets most of the budget at the optimum (-68.5 to -69.7 dBc), then the terms past the cubic (-76.4 to -77.4 dBc), IM3 (-80.0 to -81.0 dBc) and the even-order products (-86.9 to -88.6 dBc). At the crossings, `make crossed-model` gives the same figure at each of the 14 pairings of sweeps/crossed.toml (doc/crossed_corners.md).
 
-The even-order products at the optimum level read -72.3 and -71.4 dBc at tt and ss_cold on the first compact drawing, 13 dB above the schematic's. One side of each output pair ran beside a common-mode node (OUTP beside cm2 with 14.6 fF against OUTN's 1.0 fF, for example), which turned the outputs' swing into common mode at the signal frequency, and the class-AB output stage mixed it with the differential swing. The drawing now keeps only supplies beside signal tracks and spines (doc/design_notes.md).
+At 0.47 V per tone the even-order products read -72.3 and -71.4 dBc at tt and ss_cold on the first compact drawing, 13 dB above the schematic's. One side of each output pair ran beside a common-mode node (OUTP beside cm2 with 14.6 fF against OUTN's 1.0 fF, for example), which turned the outputs' swing into common mode at the signal frequency, and the class-AB output stage mixed it with the differential swing. The drawing now keeps only supplies beside signal tracks and spines (doc/design_notes.md).
