@@ -66,12 +66,16 @@ def level(runs, out):
         peaks = np.linspace(steps[0, 0], steps[-1, 0], 40)
         model = np.array([fit.model_powers(peak, characteristic) for peak in peaks])
         products.plot(1e3 * steps[:, 0], 10 * np.log10(steps[:, 1]), "o", color=color, ms=3,
-                      label=f"{corner}, odd, schematic steps")
+                      label=f"{corner}, odd, stepped TIA")
         products.plot(1e3 * steps[:, 0], 10 * np.log10(steps[:, 2]), "s", color=color, ms=3, mfc="none",
                       label=f"{corner}, even")
         products.plot(1e3 * peaks, 10 * np.log10(model[:, 0]), "-", color=color, lw=0.8)
         products.plot(1e3 * peaks, 10 * np.log10(model[:, 1]), ":", color=color, lw=0.8)
         for suffix, style in (("", "-"), ("_500", "--")):
+            # the model bench writes no 500 Ohm sweep where it cannot hold that optimum
+            if suffix and not (folder / f"sweep{suffix}.csv").is_file():
+                print(f"note: no 500 Ohm sweep at {corner}", file=sys.stderr)
+                continue
             sweep = np.loadtxt(need(folder / f"sweep{suffix}.csv"), delimiter=",", ndmin=2)
             ratio.plot(1e3 * sweep[:, 1], sweep[:, 2], style, color=color,
                        label=f"{corner}, {'120' if not suffix else '500'} Ohm")

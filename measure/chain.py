@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, fit, hdl, im3, model, sndr, spice, wrdata
-from .common import Figures, data_dir, grid_size, spectrum, window
+from .common import Figures, command, grid_size, spectrum, window
 from .wrdata import DataError
 
 WINDOW_S = 1e-6
@@ -131,15 +131,7 @@ def run(folder):
 
 
 def main(arguments=None):
-    arguments = sys.argv[1:] if arguments is None else arguments
-
-    # "analyse" reads one chain.dat in SIGNOFF_DIR
-    if arguments == ["analyse"]:
-        return measure(data_dir()).emit()
-    if arguments:
-        print(f"error: unknown arguments {arguments}", file=sys.stderr)
-        return 2
-    return run(data_dir()).emit()
+    return command(measure, run, arguments)
 
 
 if __name__ == "__main__":

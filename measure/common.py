@@ -76,3 +76,15 @@ def grid_size(time, start, stop, least=4096):
 
 def spectrum(time, values, start, stop, count):
     return np.fft.fft(resample(time, values, start, stop, count)) / count
+
+
+def command(measure, run, arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+
+    # "analyse" reads the records of an earlier run in SIGNOFF_DIR
+    if arguments == ["analyse"]:
+        return measure(data_dir()).emit()
+    if arguments:
+        print(f"error: unknown arguments {arguments}", file=sys.stderr)
+        return 2
+    return run(data_dir()).emit()

@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from . import hdl, model, spice, wrdata
-from .common import Figures, data_dir, grid_size, spectrum, window
+from .common import Figures, command, grid_size, spectrum, window
 from .gates import LO_HZ, gate_figures, windows
 from .wrdata import DataError
 
@@ -132,15 +132,7 @@ def run(folder):
 
 
 def main(arguments=None):
-    arguments = sys.argv[1:] if arguments is None else arguments
-
-    # "analyse" reads the records of an earlier run in SIGNOFF_DIR
-    if arguments == ["analyse"]:
-        return measure(data_dir()).emit()
-    if arguments:
-        print(f"error: unknown arguments {arguments}", file=sys.stderr)
-        return 2
-    return run(data_dir()).emit()
+    return command(measure, run, arguments)
 
 
 if __name__ == "__main__":

@@ -92,7 +92,7 @@ Differential loop gain and phase at 120 and 500 Ohm per side (tia_loop, extracte
 
 ![loop gain](plots/loop.png)
 
-Products against level, measured on the TIA with the 3 sigma offset (points, extracted ota) and the model's fitted characteristic (lines), and S/(N+D) against level from the model:
+Products against level, measured on the TIA with the 3 sigma offset (points, extracted ota) and the model's fitted characteristic (lines), and S/(N+D) against level from the model (at 500 Ohm only where the model bench holds that optimum, ss_cold at this commit):
 
 ![level](plots/level.png)
 
