@@ -232,7 +232,7 @@ The first circuit was measured against the plan once it converted at every corne
    * - 41
      - The 120 Ohm noise was 223 uV at tt and 306 to 329 uV at 85 C with high passives, of which the OTA gave about 190 uV at tt.
      - serious
-     - First stage at 2.1 mA with a pair at l = 0.5 um, whose higher gain keeps the second stage's noise out, and a lag network and lower Rz for the loop.
+     - First stage at about 1.9 mA (a 2.1 mA mirror ratio) with a pair at l = 0.5 um, whose higher gain keeps the second stage's noise out, and a lag network and lower Rz for the loop.
      - noise_120 and noise_120_tt stretch rows; make crossed
    * - 42
      - The input pair kept 24 mV of VDS - VDSAT at fs, 1.9 V, 85 C with low passives, and the CMFB tail 84 mV at ss_cold.

@@ -146,7 +146,7 @@ The outputs were lifted from VCMI to VOCM = VDD/2 by a level-shift resistor Rls 
 | A PMOS lvt CMFB pair sensing 0.9 V would have left its tail no room at 1.7 V and ss_cold | Its source sits a PMOS VGS above 0.85 V, at about 1.6 V | An nfet_01v8_lvt pair with an NMOS tail, pfet_01v8_lvt diode loads and a 1:1 PMOS mirror into CMO, so CMO stays an NMOS VGS above VSS as the output NMOS gate needs |
 | CMFB tail at VDS - VDSAT of 22 mV | The 2 um BIASN diode set a VDSAT of 0.24 V for every NMOS mirrored from it | BIASN diode 8 um (two fingers), its mirrors scaled to match, CMFB pair and tail 40 um: 0.17 V at tt and 0.10 V at ss_cold |
 | Output common mode 26 to 41 mV under VOCM (tia_offset, 30 samples) | The CMO sink and diode took 40 uA of the pair's 50 uA half, so the pair ran off balance | Sink of 45 uA: -10.6 to 2.8 mV |
-| Noise at 120 Ohm of 231.6 uV with Rls, and still 227.3 uV with the first stage at 2.1 mA | The first stage gave a gain of only 7.2: the l = 0.35 um pair at 0.28 V of VDS has a gds of 1.43 mS against a gm of 10.9 mS, so the second stage's PMOS load (63 uV a side) and degeneration reached the output almost unsuppressed | Pair of 896 um at l = 0.5 um, with the same W/L: first-stage gain 23.7 dB, 192.3 uV |
+| Noise at 120 Ohm of 231.6 uV with Rls, and still 227.3 uV with the first stage at 1.9 mA (tail of 420 um) | The first stage gave a gain of only 7.2: the l = 0.35 um pair at 0.28 V of VDS has a gds of 1.43 mS against a gm of 10.9 mS, so the second stage's PMOS load (63 uV a side) and degeneration reached the output almost unsuppressed | Pair of 896 um at l = 0.5 um, with the same W/L: first-stage gain 23.7 dB, 192.3 uV |
 | The l = 0.5 um pair took the DM margin to 47 deg at tt (39 deg open input) | The higher first-stage gain raised both the main and the Gff path, and its output pole, now near 50 MHz, added 15 to 21 deg of lag at the 300 MHz crossover. The earlier sessions met the same loss (design notes above) | A lag network between o1p and o1n (1.56 kOhm a side and 5 pF), which lets the first stage's gain fall above the band: 67.7 deg. Rz cut from 215 to 167 Ohm, which lowers the virtual ground's impedance at the crossover against the larger pair's gate capacitance: 73.4 deg at tt, 64.9 at ss_cold, 62.6 at ff_hot |
 | A 2 pF lag capacitor, for area, read 60.1 deg at ff_hot | Less of the first stage's gain is taken away at the crossover | 5 pF kept |
 | Rz of 125 Ohm read 58.4 deg at ff_hot | The zero moves up, past the main path's dip at the hot corners | 167 Ohm kept |
