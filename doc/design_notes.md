@@ -157,6 +157,8 @@ The outputs were lifted from VCMI to VOCM = VDD/2 by a level-shift resistor Rls 
 | On the first compact drawing the even-order products at 0.47 V per tone with the offset read -72.3 and -71.4 dBc at tt and ss_cold (extracted), against -85.6 and -84.8 dBc on the schematic | One side of each pair ran beside a common-mode node in the spine field and the channels: OUTP beside cm2 with 14.6 fF against OUTN's 1.0 fF, OUTN beside VOCM with 7.9 fF, fdn beside cm2 with 9.2 fF. The outputs' swing enters the second stage's common mode at the signal frequency, and the class-AB stage mixes it with the differential swing. On the schematic 5 fF from OUTP to cm2 alone took ss_cold to -79.8 dBc, while 15 to 30 fF more to VSS on one side of o1, xa, s1 or o2 moved nothing | Only a supply stands next to a signal track or spine, with the common-mode and bias nets grouped beyond a supply; shields of 0.4 um, 0.5 um between spines and 0.4 um between tracks hold the area at 58,204 um2. -84.9 and -84.1 dBc |
 | The symmetric drawing took the CMFB loop's margin from about 70 to 57 deg | CMO no longer couples into the outputs (3.6 and 3.3 fF before), a path that led the CMFB's slow gate network, and the sense node carries 15 fF more | Kept, because the margin holds the 50 deg row and the 55 deg target at the locked corners (see Open targets) |
 | With the symmetric drawing the model bench stopped at tt and one more corner, because the 500 Ohm sweep held its best level at the sweep's top edge | The 500 Ohm optimum moved up with the lower even-order products, past the 4 dB that the sweep spans above its predicted centre | The sweep grows a step at a time past an edge that holds the best level, up to 8 steps, and a 500 Ohm optimum that still cannot be held, or lies past the stepped range, earns a note, as its fit errors do. The 120 Ohm figure still fails on either |
+| The receiver bench stopped at its 20 minute ngspice limit in one signoff run at commit 95e73ba | The 0.6 us transient takes about 61 s per 60 ns on the compact drawing's extraction against 34 s on the schematic (the same 15,000 time points, more nodes and coupling capacitors), about 10 minutes alone and over 20 on a machine running the sweeps beside it | The receiver runs its transient with a 45 minute limit and the bench with 60 minutes. CI on an idle machine took 15.2 minutes in all |
+| The tail fault's patch no longer applied once the tail was widened | Its context was the old tail line | Rewritten for the 420 um tail, still a tenth of its width |
 | The whole-chain bench stopped at 20 minutes | The 2 us receive-length transient takes about 35 minutes on one core | The chain runs its transients with a 110 minute limit |
 | make chain at commit 95e73ba (doc/sweeps/chain.txt) read the chain's third-order products at -77.1, -73.7 and -75.9 dBc at 0.54 V per tone on I at tt, ss_cold and ff_hot, and at -76.0, -77.8 and -75.2 dBc 6 dB lower, so they moved -1.1, 4.1 and -0.7 dB for 6 dB of tone instead of 12. The model read -77.2, -76.7 and -77.6 dBc and -93.0 to -93.2 dBc, so the agreement figure failed by 15 to 18 dB | Products that do not move with the tones are not distortion. The chain's window is one period of 1 MHz (1 to 2 us) after 1 us of settling, and a settling tail in that window leaks into the 1 MHz bin, as it did in tia_im3 and in the stepped bench before their fixes. The level-independent floor, about -74 to -78 dBc, hides the chain's own third-order products, which the model puts at about -93 dBc at 0.27 V per tone | Open. The runs took 16,939 s of CPU (4,667 s wall with three corners side by side on a loaded machine). A longer settling time, or a two-period window with the tail fitted out as in the stepped bench, roughly doubles that. The comparison is therefore not made, and the model keeps the TIA's characteristic |
 
