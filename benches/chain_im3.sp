@@ -51,8 +51,9 @@ set wr_vecnames
 set numdgt=15
 save v(outip) v(outin)
 
-* the window starts after 1 us, four times the lo start-up time constant
-tran 2p 2u 1u 5p
+* two periods of the tones after 1 us, four times the lo start-up time
+* constant; the measurement fits the remaining tail out
+tran 2p 3u 1u 5p
 let vout = v(outip) - v(outin)
 wrdata chain.dat vout
 .endc

@@ -5,31 +5,24 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, fit, hdl, im3, model, sndr, spice, wrdata
-from .common import Figures, command, grid_size, spectrum, window
+from .common import Figures, command
 from .wrdata import DataError
 
-WINDOW_S = 1e-6
 TONES_HZ = (3e6, 5e6)
 PRODUCTS_HZ = tuple(k * 1e6 for k in (1, 2, 4, 6, 7, 8, 9, 10))
 DRIVE_OHM = 120
 AGREEMENT_DB = 2
 
-# a 2 us receive-length transient takes about 35 minutes on one core
-CHAIN_MINUTES = 110
+# a 3 us transient took about 47 minutes a 2 us one on one core
+CHAIN_MINUTES = 150
 
 # the optimum level and 6 dB under it, as emf per tone
 LEVELS = (("", 1.0), ("_half", 0.5))
 
 
-def phasors(time, vout, start, stop):
-    count = grid_size(time, start, stop)
-    values = 2 * spectrum(time, vout, start, stop, count)
-    return {hz: values[round(hz * (stop - start))] for hz in (*TONES_HZ, *PRODUCTS_HZ)}
-
-
 def analyse(time, vout, figures, suffix=""):
-    start, stop = window(time, WINDOW_S, "chain.dat")
-    found = phasors(time, vout, start, stop)
+    # two periods of the tones with the settling tail fitted out, as the stepped bench
+    found = blocks.phasors(time, vout, (*TONES_HZ, *PRODUCTS_HZ))
     first, second = (abs(found[hz]) for hz in TONES_HZ)
     if min(first, second) == 0:
         raise DataError("chain.dat: a tone is missing")

@@ -51,7 +51,7 @@ def test_conversion_needs_the_whole_window(tmp_path, write_table):
 
 
 def chain_record(cube, tone=0.25):
-    time = 1e-6 + np.linspace(0, 1e-6, 20001)
+    time = 1e-6 + np.linspace(0, 2e-6, 40001)
     x = tone * (np.cos(2 * np.pi * 3e6 * time) + np.cos(2 * np.pi * 5e6 * time))
     return time, x + cube * x ** 3
 
