@@ -7,8 +7,10 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+# the layout scripts run as scripts and import their device module beside them
+for path in (ROOT, ROOT / "layout"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
 
 
 def write_wrdata(path, names, columns):
