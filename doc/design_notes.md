@@ -215,6 +215,7 @@ Figures from `signoff sim signoff/eritia.toml tia_loop` (and tia_im3) at the nam
 | The least-squares fit of the waveforms alone missed the product power by 2.7 to 11 dB | The memoryless curve that best matches the waveforms averages the products on either side of the tones, which the TIA's memory turns apart | That fit only starts the fit to product power, and it fixes the signs of a2 and a3 |
 | The first-stage tail at a third of its width moved the optimum SNDR only to 58.6 dB at ff_hot | The noise rose by 30 %, and the SNDR moves by about two thirds of that in dB | The planted fault draws the tail at a tenth of its width (tests/faults/tail_tenth.patch): 43.5, 43.2 and 44.1 dB |
 | The planted tail fault (tail at a tenth of its width) gave no model figure once the outputs sat at VDD/2, so signoff could not count it as caught | The starved OTA's input at 5 MHz reads -47.4 + 91.9j Ohm, a negative resistance that the bench's mixer network refuses. With that check relaxed on a scratch copy, the transimpedance then missed the two-pole form by 1.78 dB against the bench's 0.5 dB bound. At a fifth of the width the input reads -4.2 + 17.0j Ohm. Neither check is loosened in the project | Open, listed in signoff/pending. Other slips were run on the schematic at tt (`signoff sim signoff/eritia.toml model --schematic` on patched copies of commit 95e73ba): the input pair at a tenth of its width read 62.8 dB (noise 365 uV), the second CMFB sense resistor on OUTP 60.9 dB, and the sense resistor and capacitor both on OUTP 60.8 dB at tt and ff_hot. Each stays over the row's 58 dB, because the design now holds 67.6 to 68.5 dB |
+| The tail fault still gave no model figure after two checks were relaxed on a scratch copy (commit 694e646, schematic, tt) | With the lossy-inductance check and the two-pole bound both lifted, the noise shape missed the .noise density at 120 Ohm by 5.7 dB. The model drives the open transimpedance with a Norton current, which holds while the virtual ground is small against the source. The starved OTA's input reaches -252 + 484j Ohm at 10 MHz, so the 120 Ohm response and its noise follow another shape. A transimpedance with a third pole fits the open response within 0.36 dB, but only with a pole pair of Q 35 at 12.9 MHz. tia_loop on the same copy finds the common-mode loop at -85 dB at 1 kHz, never crossing 0 dB, so the starved tail leaves the CMFB without control. The stepped deck alone, with the .noise total at 120 Ohm, reads its best S/(N+D) as 40.2 dB at 75 mV per tone, with S/D of 24 to 43 dB over the levels | Open. The fault leaves no working amplifier for the model to represent, and every analog bench refuses the copy rather than reading it. The model keeps its checks, and the fault stays listed in signoff/pending |
 
 ## Benches
 
