@@ -27,7 +27,7 @@ measure-test: $(VENV)/ok
 	$(VENV)/bin/python -m pytest -q tests
 
 # the configurations run side by side, each printed whole once it ends
-signoff: $(VENV)/ok tools extracted
+signoff: $(VENV)/ok tools extracted extracted-bias
 	@for config in $(RUNS); do \
 	  signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & \
 	done; wait
@@ -91,8 +91,21 @@ plots: $(VENV)/ok tools extracted layout-png
 	-signoff sim signoff/eritia.toml model tia_loop --corner tt,ss_cold,ff_hot -j 6 --out build/plots
 	$(VENV)/bin/python doc/plot.py build/plots/spec doc/plots
 
-layout-png: gds
+layout-png: gds layout-png-bias
 	$(VENV)/bin/python layout/png.py build/gds/ota.gds doc/ota_layout.png 600 640
+
+# the bias cell, drawn by layout/bias.py and extracted like the ota
+.PHONY: gds-bias extracted-bias layout-png-bias
+gds-bias: $(VENV)/ok
+	@mkdir -p build/gds
+	$(VENV)/bin/python layout/bias.py spice/bias.spice build/gds/bias.gds
+
+extracted-bias: gds-bias tools
+	signoff extract signoff/bias.toml bias -D merged=
+	$(VENV)/bin/python layout/merge.py build/extracted/bias.spice build/extracted/bias.merged.spice
+
+layout-png-bias: gds-bias
+	$(VENV)/bin/python layout/png.py build/gds/bias.gds doc/bias_layout.png 800 440
 
 tools:
 	@mkdir -p build

@@ -1,6 +1,7 @@
 eritia start-up, supply ramp with the lo stopped
 .include spice/tia.spice
 .include spice/eritia.spice
+.include benches/startup_fixture.inc
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 iref vdd iref 10u

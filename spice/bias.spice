@@ -40,12 +40,4 @@ xrb7 bottom6 bottom7 VSS sky130_fd_pr__res_high_po w=0.69 l=24
 xrb8 bottom7 bottom8 VSS sky130_fd_pr__res_high_po w=0.69 l=24
 xrb9 bottom8 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=24
 
-* wire load estimate
-cw_iref IREF VSS 10f
-cw_pmos_gate pmos_gate VSS 10f
-cw_vocm VOCM VSS 15f
-cw_biasn_i BIASN_I VSS 10f
-cw_biasp_i BIASP_I VSS 10f
-cw_biasn_q BIASN_Q VSS 10f
-cw_biasp_q BIASP_Q VSS 10f
 .ends bias

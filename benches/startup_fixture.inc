@@ -1,0 +1,4 @@
+* receiver cells that a configuration may leave out, the ota as drawn
+.include spice/mixer.spice
+.include spice/lo_driver.spice
+.include build/extracted/ota.merged.spice
