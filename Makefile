@@ -94,6 +94,22 @@ plots: $(VENV)/ok tools extracted layout-png
 layout-png: gds
 	$(VENV)/bin/python layout/png.py build/gds/ota.gds doc/ota_layout.png 600 640
 
+# the drawn lo driver, and magic's netlist of it with its fingers joined
+gds-lo_driver: $(VENV)/ok
+	@mkdir -p build/gds
+	$(VENV)/bin/python layout/lo_driver.py spice/lo_driver.spice build/gds/lo_driver.gds
+
+extracted-lo_driver: gds-lo_driver tools
+	signoff extract signoff/lo_driver.toml lo_driver -D merged=
+	$(VENV)/bin/python layout/merge.py build/extracted/lo_driver.spice build/extracted/lo_driver.merged.spice
+
+layout-png-lo_driver: gds-lo_driver
+	$(VENV)/bin/python layout/png.py build/gds/lo_driver.gds doc/lo_driver_layout.png 800 560
+
+.PHONY: gds-lo_driver extracted-lo_driver layout-png-lo_driver
+signoff: extracted-lo_driver
+layout-png: layout-png-lo_driver
+
 tools:
 	@mkdir -p build
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }

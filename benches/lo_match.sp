@@ -1,4 +1,6 @@
 eritia lo drivers into the mixer gates, conduction windows under mismatch
+.include spice/bias.spice
+.include spice/mixer.spice
 .param per = {1/0.9e9}
 .param edge = 50p
 .param width = {per/4 - edge}

@@ -19,10 +19,4 @@ xp3 stage3 stage2 VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.
 * output stage
 xn4 LO stage3 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=10 ad=6.96 as=8.352 pd=50.9 ps=61.08 $ sets fall edge and duty
 xp4 LO stage3 VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 $ 30 ps rise at ss_cold
-
-* wire load estimate
-cw_stage1 stage1 VSS 5f
-cw_stage2 stage2 VSS 8f
-cw_stage3 stage3 VSS 11f
-cw_lo LO VSS 10f
 .ends lo_driver
