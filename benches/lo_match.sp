@@ -28,11 +28,11 @@ xlo1 ck1 lo1 vddlo 0 lo_driver
 xlo2 ck2 lo2 vddlo 0 lo_driver
 xlo3 ck3 lo3 vddlo 0 lo_driver
 
-* lo routing estimate, as in eritia
-cw_lo0 lo0 0 25f
-cw_lo1 lo1 0 25f
-cw_lo2 lo2 0 25f
-cw_lo3 lo3 0 25f
+* lo lines of the floorplan, as in eritia
+cw_lo0 lo0 0 1.6f
+cw_lo1 lo1 0 1.6f
+cw_lo2 lo2 0 1.6f
+cw_lo3 lo3 0 1.6f
 
 * mixer with rf and baseband held at the tia input common mode,
 * rls / (rf + rls) of vocm

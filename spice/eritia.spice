@@ -16,20 +16,21 @@ xbias IREF VOCM BIASN_I BIASP_I BIASN_Q BIASP_Q VDD VSS bias
 xtiai BBIP BBIN BBIP BBIN BBIP BBIN OUTIP OUTIN CMFBI CMFBI VOCM BIASN_I BIASP_I VDD VSS tia
 xtiaq BBQP BBQN BBQP BBQN BBQP BBQN OUTQP OUTQN CMFBQ CMFBQ VOCM BIASN_Q BIASP_Q VDD VSS tia
 
-* wire load estimate
-cw_lo0 LO0 VSS 25f
-cw_lo1 LO1 VSS 25f
-cw_lo2 LO2 VSS 25f
-cw_lo3 LO3 VSS 25f
-cw_rfp RFP VSS 40f
-cw_rfn RFN VSS 40f
-cw_bbip BBIP VSS 30f
-cw_bbin BBIN VSS 30f
-cw_bbqp BBQP VSS 30f
-cw_bbqn BBQN VSS 30f
-cw_vocm VOCM VSS 20f
-cw_bni BIASN_I VSS 15f
-cw_bpi BIASP_I VSS 15f
-cw_bnq BIASN_Q VSS 15f
-cw_bpq BIASP_Q VSS 15f
+* floorplan wire loads, m3 lines at about 0.094 fF per um of length (1 um wide),
+* the lo lines 2 um wide at 0.107 fF per um; lengths in the readme
+cw_lo0 LO0 VSS 1.6f
+cw_lo1 LO1 VSS 1.6f
+cw_lo2 LO2 VSS 1.6f
+cw_lo3 LO3 VSS 1.6f
+cw_rfp RFP VSS 9.4f
+cw_rfn RFN VSS 9.4f
+cw_bbip BBIP VSS 14f
+cw_bbin BBIN VSS 14f
+cw_bbqp BBQP VSS 14f
+cw_bbqn BBQN VSS 14f
+cw_vocm VOCM VSS 28f
+cw_bni BIASN_I VSS 14f
+cw_bpi BIASP_I VSS 14f
+cw_bnq BIASN_Q VSS 14f
+cw_bpq BIASP_Q VSS 14f
 .ends eritia
