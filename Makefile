@@ -86,6 +86,22 @@ extracted: gds tools
 	signoff extract signoff/ota.toml ota -D merged=
 	$(VENV)/bin/python layout/merge.py build/extracted/ota.spice build/extracted/ota.merged.spice
 
+# the drawn mixer, rebuilt every time like the ota
+.PHONY: gds-mixer extracted-mixer layout-png-mixer
+gds-mixer: $(VENV)/ok
+	@mkdir -p build/gds
+	$(VENV)/bin/python layout/mixer.py spice/mixer.spice build/gds/mixer.gds
+
+extracted-mixer: gds-mixer tools
+	signoff extract signoff/mixer.toml mixer -D merged=
+	$(VENV)/bin/python layout/merge.py build/extracted/mixer.spice build/extracted/mixer.merged.spice
+
+layout-png-mixer: gds-mixer
+	$(VENV)/bin/python layout/png.py build/gds/mixer.gds doc/mixer_layout.png 900 380
+
+signoff: extracted-mixer
+layout-png: layout-png-mixer
+
 # the datasheet's curves, from the model and tia_loop at the three locked corners
 plots: $(VENV)/ok tools extracted layout-png
 	-signoff sim signoff/eritia.toml model tia_loop --corner tt,ss_cold,ff_hot -j 6 --out build/plots

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from . import spice
 from .wrdata import DataError
 
 
@@ -79,7 +80,18 @@ def spectrum(time, values, start, stop, count):
 
 
 def command(measure, run, arguments=None):
-    arguments = sys.argv[1:] if arguments is None else arguments
+    arguments = list(sys.argv[1:] if arguments is None else arguments)
+
+    # "--fixture FILE" adds the leaf cells that a configuration leaves out to every deck
+    while arguments[:1] == ["--fixture"]:
+        try:
+            if len(arguments) < 2:
+                raise DataError("--fixture names no file")
+            spice.use_fixture(arguments[1])
+        except DataError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        arguments = arguments[2:]
 
     # "analyse" reads the records of an earlier run in SIGNOFF_DIR
     if arguments == ["analyse"]:

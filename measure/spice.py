@@ -8,6 +8,9 @@ from .wrdata import DataError
 ROOT = Path(__file__).resolve().parent.parent
 MINUTES = 20
 
+# leaf files that a configuration does not supply, named by a command's --fixture
+FIXTURES = []
+
 # ngspice reports trouble in many forms, and returns 0 for most of them
 TROUBLE = re.compile(r"^\s*(error|fatal)\b|\berror\b.*\b(line|parameter|node|model)\b|"
                      r"timestep too small|singular matrix|no convergence", re.IGNORECASE)
@@ -25,24 +28,36 @@ def configured():
     return paths
 
 
+def rooted(line):
+    include = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+    if include and not os.path.isabs(include.group(1)):
+        return f".include {ROOT / include.group(1)}"
+    return line
+
+
+def use_fixture(path):
+    if not (ROOT / path).is_file():
+        raise DataError(f"fixture {path} is missing")
+    FIXTURES.append(ROOT / path)
+
+
 def compose(deck, params=None):
     header, netlist = configured()
     lines = Path(deck).read_text().splitlines()
     if not lines:
         raise DataError(f"{deck}: empty")
     params = dict(params or {})
+    fixtures = [rooted(line) for path in FIXTURES for line in path.read_text().splitlines()]
     body = []
     for line in lines[1:]:
-        include = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        if include and not os.path.isabs(include.group(1)):
-            line = f".include {ROOT / include.group(1)}"
+        line = rooted(line)
         single = re.match(r"\s*\.param\s+(\w+)\s*=\s*\S+\s*$", line, re.IGNORECASE)
         if single and single.group(1) in params:
             line = f".param {single.group(1)} = {params.pop(single.group(1)):.12g}"
         body.append(line)
     if params:
         raise DataError(f"{deck}: no single .param line for {', '.join(sorted(params))}")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *fixtures, *body]) + "\n"
 
 
 def run(deck, folder, params=None, outputs=(), minutes=MINUTES):

@@ -17,15 +17,4 @@ xs2n RFN LO2 BBIP VSS sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.
 xs3p RFP LO3 BBQN VSS sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28
 xs3n RFN LO3 BBQP VSS sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28
 
-* wire load estimate
-cw_rfp RFP VSS 20f
-cw_rfn RFN VSS 20f
-cw_bbip BBIP VSS 10f
-cw_bbin BBIN VSS 10f
-cw_bbqp BBQP VSS 10f
-cw_bbqn BBQN VSS 10f
-cw_lo0 LO0 VSS 15f
-cw_lo1 LO1 VSS 15f
-cw_lo2 LO2 VSS 15f
-cw_lo3 LO3 VSS 15f
 .ends mixer
