@@ -4,10 +4,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
 # cells drawn by layout/CELL.py, each signed off by signoff/CELL.toml
-DRAWN := ota bias lo_driver
+DRAWN := ota bias lo_driver mixer
 PNG_SIZE_ota := 600 640
 PNG_SIZE_bias := 800 440
 PNG_SIZE_lo_driver := 800 560
+PNG_SIZE_mixer := 900 380
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -96,22 +97,6 @@ extracted: $(DRAWN:%=extracted-%)
 $(DRAWN:%=extracted-%): extracted-%: gds-% tools
 	signoff extract signoff/$*.toml $* -D merged=
 	$(VENV)/bin/python layout/merge.py build/extracted/$*.spice build/extracted/$*.merged.spice
-
-# the drawn mixer, rebuilt every time like the ota
-.PHONY: gds-mixer extracted-mixer layout-png-mixer
-gds-mixer: $(VENV)/ok
-	@mkdir -p build/gds
-	$(VENV)/bin/python layout/mixer.py spice/mixer.spice build/gds/mixer.gds
-
-extracted-mixer: gds-mixer tools
-	signoff extract signoff/mixer.toml mixer -D merged=
-	$(VENV)/bin/python layout/merge.py build/extracted/mixer.spice build/extracted/mixer.merged.spice
-
-layout-png-mixer: gds-mixer
-	$(VENV)/bin/python layout/png.py build/gds/mixer.gds doc/mixer_layout.png 900 380
-
-signoff: extracted-mixer
-layout-png: layout-png-mixer
 
 # the datasheet's curves, from the model and tia_loop at the three locked corners
 plots: $(VENV)/ok tools extracted layout-png
