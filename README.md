@@ -101,6 +101,43 @@ signoff/ota.toml (kind analog) lists the ota alone and runs the kit's KLayout de
 
 Antenna rules and density are not checked. The planted layout fault (tests/faults/pair_drain_cut.patch) leaves one drain of the input pair on a track of its own, and LVS must fail.
 
+### Mixer, LO driver and bias
+
+![mixer layout](doc/mixer_layout.png)
+
+layout/mixer.py draws the eight switches in two rows mirrored about a middle channel that carries RF and LO. Each of the four columns is one phase, so LO0 to LO3 leave the bottom edge in phase order. The top row holds s0p, s1p, s2n and s3n and the bottom row s0n, s1n, s2p and s3p, so each baseband net stays in its own row's outer channel. Each RF net is fed halfway between its two switches on each side, and RFP and RFN cross at the centre, so every switch sees the same RF line. In each baseband channel the nets change tracks at the middle, so every baseband net runs half its length on each track. Two-finger dummies stand at both row ends, and a VSS track shields the outside of each channel.
+
+![lo_driver layout](doc/lo_driver_layout.png)
+
+layout/lo_driver.py draws the four stages in a row, CK on the left edge and LO on the right, each stage's PMOS over its NMOS with two m2 tracks between them. The supplies are 2 um straps on m1, m2 and m3, and LO is 1.2 um wide. One drawing serves all four phases.
+
+![bias layout](doc/bias_layout.png)
+
+layout/bias.py splits each mirror device in two halves placed symmetrically about its row's centre (NMOS row A B A' B' C R R C B' A' B A, PMOS row A B A' B' R R B' A' B A), with tied dummies at both ends, so every output has its centroid at the reference's. The divider's upper and lower segments alternate in pairs (ULLUULLUULLUULLUUL) between a dummy segment at each end, and the two segments at VOCM stand side by side.
+
+Each cell has a configuration of kind analog (signoff/mixer.toml, signoff/lo_driver.toml, signoff/bias.toml) that lists the cell alone, runs the same decks as the ota's and its own locked row with the cell extracted. Its bench fixture brings in the other leaf cells (benches/mixer_fixture.inc, benches/startup_fixture.inc, and spice/bias.spice in benches/lo_match.sp), with the ota as drawn. `make gds`, `make extracted` and `make layout-png` build every drawn cell. The planted layout fault of the mixer (tests/faults/mixer_lo_swap.patch) exchanges the LO1 and LO2 lines, and LVS must fail.
+
+| figure (each cell's own `signoff run`) | mixer | lo_driver | bias |
+|---|---|---|---|
+| DRC (KLayout deck, Magic's rules) | 0 errors | 0 errors | 0 errors |
+| LVS (netgen) | match | match | match |
+| bounding box | 73.8 by 30.2 um (2,229 um2) | 26.7 by 18.4 um (491 um2) | 114.6 by 58.7 um (6,720 um2) |
+| Magic's wiring capacitance | 381 fF | 108 fF | 260 fF |
+| locked row, tt / ss_cold / ff_hot | conversion_gain 24.29 / 24.61 / 23.36 dB | downconversion 200 / 200 / 200 dB (no image at nominal) | startup 0.22 / 0.35 / 0.33 us |
+| commit | 2cb9a0a | db2c891 | 8b7f085 |
+
+### Floorplan
+
+The mixer sits at the centre with the four LO drivers side by side under it, each turned a quarter so that its output faces the LO pin of its phase. TIA I stands left of the mixer and TIA Q right of it, each ota mirrored so that its input spines are nearest the mixer, and the bias cell stands above the mixer between the two TIAs. The lines between the cells are set from this floorplan in spice/eritia.spice, on m3 at Magic's default capacitance for the kit (12.37 aF/um2 of area and 40.99 aF/um of each edge to substrate).
+
+| line | from, to | length | width | load |
+|---|---|---|---|---|
+| LO0 to LO3 | each driver's output to its mixer pin | 15 um | 2 um | 1.6 fF |
+| RFP, RFN | eritia's RF pins on the top edge to the mixer's centre | 100 um | 1 um | 9.4 fF |
+| BBIP, BBIN, BBQP, BBQN | mixer to each TIA's virtual ground | 150 um | 1 um | 14 fF |
+| VOCM | bias to both TIAs | 300 um | 1 um | 28 fF |
+| BIASN_I, BIASP_I, BIASN_Q, BIASP_Q | bias to its TIA | 150 um | 1 um | 14 fF |
+
 ## Recorded sweeps
 
 These run outside CI and write their output, failures included, to doc/sweeps/. Each record names the commit that made it.
@@ -135,10 +172,10 @@ make test     # measurement and layout-script tests, then signoff run on each co
 
 | cell | file | contents |
 |---|---|---|
-| mixer | spice/mixer.spice | 8 nfet_01v8 switches of 150 um / 0.15 um. Phase k connects RFP to path k and RFN to path k+2 |
-| lo_driver | spice/lo_driver.spice | four-inverter chain from one bench phase to the two switch gates of that phase, 11.6 mW for all four at tt |
+| mixer | spice/mixer.spice, layout/mixer.py | 8 nfet_01v8 switches of 150 um / 0.15 um. Phase k connects RFP to path k and RFN to path k+2 |
+| lo_driver | spice/lo_driver.spice, layout/lo_driver.py | four-inverter chain from one bench phase to the two switch gates of that phase, 12.6 mW for all four at tt as drawn |
 | ota | spice/ota.spice, layout/ota.py | lvt PMOS input pair (896 um / 0.5 um) at 1.9 mA with source-degenerated NMOS loads and a lag network across its outputs, degenerated NMOS second stage, class-AB output with the NMOS gate driven from the CMFB and AC-coupled to the second stage, Gff with its three high-pass orders, CMFB with an NMOS lvt pair |
-| bias | spice/bias.spice | mirrors of the 10 uA reference to 20 uA lines for each OTA, and VOCM as half of VDD from 18 equal resistor segments |
+| bias | spice/bias.spice, layout/bias.py | mirrors of the 10 uA reference to 20 uA lines for each OTA, and VOCM as half of VDD from 18 equal resistor segments |
 | tia | spice/tia.spice | ota with, per side, Rf (four 625 Ohm units), Rls (five of the same units) to VSS, Cf (about 5.5 pF), Rz (about 167 Ohm) in series with Cs (34 pF) and Ch (1.9 pF) |
 | eritia | spice/eritia.spice | mixer, four lo_driver, bias, two tia |
 

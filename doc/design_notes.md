@@ -194,6 +194,22 @@ Figures from `signoff sim signoff/eritia.toml tia_loop` (and tia_im3) at the nam
 | VSS shields between every two signal tracks took the ff_hot margin from 60.35 to 59.78 deg | They moved o1's coupling to ground rather than removing it | Kept for the other nets, which the margin hardly sees; o1 gets room instead of shields |
 | IM3 at 120 Ohm, 300 mV per tone, with the offset: -67.73 dBc at ff_hot against the -68 dBc target | The drawn second-stage outputs carry about 240 fF to VSS (the 55 um coupling capacitor's bottom plate and C2's own fringe) against the schematic's 166 fF estimate; removing o2's capacitance alone gave -68.40 dBc | C2 trimmed from 35 to 33 um for the extra load: -68.20 dBc at ff_hot, DM margin 77.2, 64.8 and 63.9 deg |
 
+## Drawn mixer, LO driver and bias
+
+Figures from each cell's own configuration (`signoff run signoff/CELL.toml`) at commit 2cb9a0a, db2c891 and 8b7f085, and from `signoff sim signoff/eritia.toml` at the named corner.
+
+| failure | cause | fix |
+|---|---|---|
+| LVS refused every cell's schematic at first | The wire-load capacitors (cw_*) are ideal elements with no drawn counterpart | They are gone from the drawn cells' SPICE files, because the extraction carries the real wiring. The estimates between the cells stay in spice/eritia.spice, set from the floorplan |
+| The mixer and the LO driver failed DRC at the end gates (li.3, licon.1, licon.8) | A 0.15 um gate is narrower than its 0.17 um contact, so the gate bar that Island draws leaves the outer contacts overhanging the poly | Each script carries the poly bar 0.135 um past the centres of its end fingers, and each dummy of the mixer has one tie run instead of two bars 0.11 um apart |
+| The LO driver failed the implant spacings nsdm.1 and psdm.1 | Each island draws its implant with a 0.125 um margin, which leaves 0.35 um between islands 0.6 um apart | One implant box over each device row |
+| The LO driver's first drawing put 51.5 fF on LO and 41 fF on stage3, against estimates of 10 and 11 fF | Metal 1 source strips ran beside every drain strip, with a gate stub at every source column | Sources rise to metal 2 from metal 1 pads at every third contact, and stubs sit at every other source column: 41.3 and 35.7 fF. Most of what is left is finger-to-finger coupling along the output devices' columns (23.1 fF of LO's is to VDD) |
+| The four extracted LO drivers take 12.62 mW at tt (lo_match), over their 8 mW design budget and the schematic's 11.60 mW with its wire loads | The drawn cell carries 108 fF of wiring, mostly on stage3 and LO | Not met. The receive-mode power stays under its 32 mW target, and the budget is printed beside it (lo_power_mw) |
+| The bias divider's walk took both segments at VOCM into its upper half | The script's chain search did not exclude the segments already taken | The lower chain excludes the upper chain's segments; tests/test_layout_bias.py checks both chains |
+| Each extracted RF net carries 134 fF, against a 20 fF estimate | About 106 fF of it couples to the four baseband nets inside the switches, whose drain and source columns interleave | Kept. The conversion gain moved by under 0.05 dB. The image rejection fell from 102 dB to 72.9 to 77.4 dB with the drawn mixer, against the 30 dB row |
+| BBIN and BBQN take about 0.27 fF more from the LO lines than BBIP and BBQP | The LO lines cross only the bottom baseband channel of the mixer | Kept, because carrying them up through the top channel would put LO beside the other two baseband nets |
+| The mirrors' joined netlist gives two unit devices of one output a single mismatch draw | layout/merge.py joins parallel devices on the same nets, such as xnpi1 and xnpi2 | No row runs mismatch on the bias today. lo_match keeps a draw for each driver, because each is its own instance |
+
 ## Model
 
 | failure | cause | fix |
