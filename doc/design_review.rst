@@ -43,7 +43,7 @@ Rows 39 to 45 come from a review of the landed design, which measured it at the 
      - LO-harmonic currents return through Rz and Cs, adding about 19 Ohm to the source loop, and the switch conducts only above VCM + Vth. The gain falls to 23.0 dB at tt and 21.5 dB at ss_cold, and a model built on Ron and a half-swing duty reads 1.75 dB high.
      - serious
      - Ch per baseband node with no series resistance, VCM of 0.50 V, switches of about 150 um, conduction measured at VCM + Vth, and the model's mixer factor taken from a mixer bench loaded by the TIA's input network.
-     - conversion_gain row; model_agreement row (benches/model/mixer.sp loads the mixer with the TIA's input impedance; 0.15 to 0.19 dB)
+     - conversion_gain row, with the mixer, LO drivers, bias and ota drawn and extracted, and the mixer's own conversion_gain row in signoff/mixer.toml; model_agreement row (benches/model/mixer.sp loads the mixer with the TIA's input impedance)
    * - 7
      - A duty measured at half swing hides 1.3 to 2.6 % of lost conduction at ss_cold and allows 17 ps of I/Q overlap at ff_hot.
      - serious
@@ -53,7 +53,7 @@ Rows 39 to 45 come from a review of the landed design, which measured it at the 
      - Q pulses 1.5 % of the period shorter than I give 29.3 dB of image rejection, under the 30 dB row.
      - serious
      - I and Q widths within 5 ps and skew within 3.5 ps.
-     - downconversion rows; receiver prints width_diff_ps and skew_ps; lo_match bench and its lo_mismatch row (30 samples)
+     - downconversion rows; receiver prints width_diff_ps and skew_ps; lo_match bench and its lo_mismatch row (30 samples), on the drawn and extracted LO drivers, and the drivers' own downconversion row in signoff/lo_driver.toml
    * - 9
      - Taking the lower margin of the loops that cross 0 dB passes a CMFB loop that lost its gain, and reads a positive common-mode loop that crosses 0 dB as a large margin.
      - serious

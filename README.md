@@ -18,21 +18,21 @@ eritia has no synthesised logic. Every block is a hand-written SPICE subcircuit 
 
 ## Results
 
-The ota is drawn (layout/ota.py) and every bench simulates its Magic extraction, with capacitance only. The mixer, LO drivers and bias are simulated from their schematics. Every figure below comes from one `signoff run signoff/eritia.toml` (`make signoff`) at commit 514c03a, at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low). Noise figures are .noise estimates on one TIA, because .noise cannot see noise that the mixer folds down.
+The mixer, the LO drivers, the ota and the bias are drawn (layout/), and every bench simulates their Magic extractions, with capacitance only. The TIA's Rf, Rls, Cf, Rz, Cs and Ch and the lines between the cells are not drawn; they are simulated from spice/tia.spice and from the floorplan's wire loads in spice/eritia.spice. Every figure below comes from one `signoff run signoff/eritia.toml` (`make signoff`) at commit 7191447, at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low). Noise figures are .noise estimates on one TIA, because .noise cannot see noise that the mixer folds down.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| conversion gain (receiver.gain_db) | 22 to 32 dB | 24.31 | 24.65 | 23.38 |
-| image rejection (receiver.irr_db) | 30 dB or more | 102.2 | 99.7 | 104.1 |
-| total power (receiver.power_mw) | 40 mW or less at tt | 29.87 | 26.26 | 33.65 |
+| conversion gain (receiver.gain_db) | 22 to 32 dB | 24.28 | 24.61 | 23.34 |
+| image rejection (receiver.irr_db) | 30 dB or more | 77.4 | 77.8 | 77.8 |
+| total power (receiver.power_mw) | 40 mW or less at tt | 30.70 | 27.05 | 34.58 |
 | IM3 at 500 Ohm, 250 mV per tone (tia_im3.im3_dbc) | -50 dBc or less | -100.6 | -100.8 | -100.7 |
-| DM phase margin (tia_loop.dm_pm_deg) | 55 deg or more | 75.1 | 71.5 | 60.7 |
-| CM phase margin (tia_loop.cm_pm_deg) | 50 deg or more | 56.8 | 56.7 | 57.3 |
+| DM phase margin (tia_loop.dm_pm_deg) | 55 deg or more | 75.1 | 71.4 | 60.7 |
+| CM phase margin (tia_loop.cm_pm_deg) | 50 deg or more | 56.8 | 56.7 | 57.4 |
 | -3 dB bandwidth (tia_ac.bw_mhz) | 9 to 16 MHz | 11.87 | 9.47 | 15.52 |
 | output noise 0.1 to 10 MHz (tia_noise.vn_uv) | 150 uV or less at tt | 95.9 | 88.8 | 97.8 |
-| start-up (startup.settle_us) | 2 us or less | 0.21 | 0.36 | 0.33 |
+| start-up (startup.settle_us) | 2 us or less | 0.22 | 0.35 | 0.33 |
 | optimum SNDR at 120 Ohm per side (model.sndr_opt_db) | 58 dB or more | 67.8 | 68.5 | 67.6 |
-| model gain error (receiver.model_gain_error_db) | 1 dB or less | 0.13 | 0.17 | 0.13 |
+| model gain error (receiver.model_gain_error_db) | 1 dB or less | 0.15 | 0.20 | 0.14 |
 
 The optimum SNDR comes from the real-number model, whose parameters are fitted to block simulations of the same netlists at the same corner, and the model gain error compares its conversion gain with the receiver transient.
 
@@ -40,22 +40,22 @@ The project adds rows of its own in the same run:
 
 | row | limit | result |
 |---|---|---|
-| lo_mismatch (lo_match.irr_db, 3 sigma of 30 samples at tt) | 30 dB or more | 42.0 dB |
+| lo_mismatch (lo_match.irr_db, 3 sigma of 30 samples at tt, drivers and mixer extracted) | 30 dB or more | 40.9 dB |
 | dm_phase_margin_crossed (1.7 and 1.9 V, -40 and 85 C on every locked corner) | 55 deg or more | 57.8 deg worst (ff, 1.7 V, 85 C) |
-| cm_phase_margin_crossed | 50 deg or more | 54.0 deg worst (ff, 1.9 V, -40 C) |
+| cm_phase_margin_crossed | 50 deg or more | 54.1 deg worst (ff, 1.9 V, -40 C) |
 | startup_crossed | 2 us or less | 0.38 us worst |
 | im3_crossed | -50 dBc or less | -94.2 dBc worst |
 
-Stretch rows are printed by the run and gate nothing. Of these, only the output offset is missed: -45.5 to 50.2 mV at 3 sigma of 30 samples at tt, untrimmed, against 20 mV (the stage offsets reach the output with a DC noise gain of about 23 when the inputs are joined by 240 Ohm). The optimum SNDR meets its 66 dB stretch row (67.6 to 68.5 dB), and the design-target rows are met: sndr_opt_target (63 dB), IM3 at 500 Ohm under -60 dBc, noise under 125 uV at every corner, noise at 120 Ohm under 245 uV at every corner and 215 uV at tt (179.7 to 215.3 uV), IM3 at 120 Ohm with the 3 sigma offset under -68 dBc at 300 mV per tone and under -72 dBc at the optimum level, the even-order products there under -72 dBc, the CMFB loop gain at the supply and temperature crossings over 33 dB (38.3 dB worst), the headroom over 50 mV (0.101 V at ss_cold), the receive-mode power under 32 mW (29.87 mW) and the gain over 23.0 dB (23.38 dB at ff_hot).
+Stretch rows are printed by the run and gate nothing. Of these, only the output offset is missed: -57.3 to 56.4 mV at 3 sigma of 30 samples at tt, untrimmed, against 20 mV (the stage offsets reach the output with a DC noise gain of about 23 when the inputs are joined by 240 Ohm). The optimum SNDR meets its 66 dB stretch row (67.6 to 68.5 dB), and the design-target rows are met: sndr_opt_target (63 dB), IM3 at 500 Ohm under -60 dBc, noise under 125 uV at every corner, noise at 120 Ohm under 245 uV at every corner and 215 uV at tt (179.7 to 215.3 uV), IM3 at 120 Ohm with the 3 sigma offset under -68 dBc at 300 mV per tone and under -72 dBc at the optimum level, the even-order products there under -72 dBc, the CMFB loop gain at the supply and temperature crossings over 33 dB (38.3 dB worst), the headroom over 50 mV (0.101 V at ss_cold), the receive-mode power under 32 mW (30.70 mW) and the gain over 23.0 dB (23.34 dB at ff_hot).
 
 Design figures from the same run:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| switch conduction at VCMI + Vth, lowest phase (receiver.duty_min_pct), % | 24.8 | 24.6 | 24.8 |
+| switch conduction at VCMI + Vth, lowest phase (receiver.duty_min_pct), % | 24.7 | 24.5 | 24.8 |
 | I/Q overlap at VCMI + Vth (receiver.overlap_ps), ps | 0 | 0 | 0 |
 | VOCM and VCMI (receiver.vocm_v, vcmi_v) | 0.900 / 0.496 V | 0.850 / 0.473 V | 0.950 / 0.518 V |
-| DM phase margin at 500 Ohm / 120 Ohm / open input | 82.5 / 75.1 / 74.2 deg | 71.5 / 99.6 / 62.4 deg | 60.7 / 63.9 / 59.2 deg |
+| DM phase margin at 500 Ohm / 120 Ohm / open input | 82.5 / 75.1 / 74.2 deg | 71.4 / 99.8 / 62.3 deg | 60.7 / 63.8 / 59.1 deg |
 | DM loop gain at 7 MHz, 500 Ohm (tia_loop.dm_t7_db), dB | 38.7 | 39.1 | 38.6 |
 | peak CM return ratio at the virtual ground (tia_loop.cm_peak_db), dB | -8.6 | -5.5 | -10.5 |
 | CMFB loop gain at 1 kHz (tia_loop.cmfb_dc_db), dB | 40.2 | 41.3 | 38.9 |
@@ -71,7 +71,7 @@ Design figures from the same run:
 
 Each IM3 figure is printed only when its product moves 9 dB or more for 6 dB of tone level, and each even-order figure when its products move 3 dB or more against the tones, so a settling step or drift cannot pass as distortion. At the optimum level the third-order products move 14.1 to 14.4 dB rather than 12, because terms past the cubic begin there. The TIA at the receiver's own drive and its swing are in doc/running_drive.md, and the SNDR budget per corner in doc/datasheet.md.
 
-The four LO drivers take 11.6 mW at tt (lo_match.lo_power_mw in the same run), against an 8 mW design budget that sizing alone cannot reach (doc/design_notes.md). They are unchanged by the move of the output common mode.
+The four drawn LO drivers take 12.45 mW at tt (lo_match.lo_power_mw in the same run, into the extracted mixer), and 10.40 and 14.36 mW at ss_cold and ff_hot (signoff/lo_driver.toml's run, into the mixer's schematic). That is over their 8 mW design budget, which sizing alone could not reach on the schematic (11.6 mW), and the drawing adds 108 fF of its own wiring (doc/design_notes.md). The image rejection fell from about 102 dB on the mixer's schematic to 77.4 dB with it drawn, where the four baseband nets are not loaded exactly alike: the RF nets couple about 106 fF into them inside the switches, the mixer's near and far baseband tracks couple I and Q by 9.5 fF, and the LO lines cross only the bottom baseband channel.
 
 ## Layout
 
@@ -90,14 +90,14 @@ The ota cell, with its CMFB, is drawn by layout/ota.py, a klayout.db script that
 
 signoff/ota.toml (kind analog) lists the ota alone and runs the kit's KLayout deck, Magic's full rules, netgen LVS, Magic's extraction (capacitance only) and the locked DM phase margin on the extracted cell. The extracted netlist that every bench simulates is Magic's, with its parallel fingers joined into one device each by layout/merge.py (`make extracted`), because the receiver bench took over 21 minutes a corner with every finger apart. signoff's pex check holds the joined netlist to the schematic and to Magic's capacitance, and tia_loop, tia_noise, tia_ac and tia_im3 read the same on both netlists at tt (design notes).
 
-| figure (`signoff run signoff/ota.toml` at commit 514c03a) | value |
+| figure (`signoff run signoff/ota.toml` at commit 7191447) | value |
 |---|---|
 | DRC (KLayout deck, Magic's rules) | 0 errors |
 | LVS (netgen) | match |
 | area | 58,204 um2 (the bounding box, 238.6 by 243.9 um) |
 | Magic's wiring capacitance | 5.54 pF (ota.wiring_fF), the capacitors' fringe and bottom plates included |
 | Magic's capacitance on o1p / o1n | 218 / 236 fF, coupling included |
-| DM phase margin, extracted, tt / ss_cold / ff_hot | 75.1 / 71.5 / 60.7 deg |
+| DM phase margin, extracted, tt / ss_cold / ff_hot | 75.1 / 71.4 / 60.7 deg |
 
 Antenna rules and density are not checked. The planted layout fault (tests/faults/pair_drain_cut.patch) leaves one drain of the input pair on a track of its own, and LVS must fail.
 
@@ -117,14 +117,13 @@ layout/bias.py splits each mirror device in two halves placed symmetrically abou
 
 Each cell has a configuration of kind analog (signoff/mixer.toml, signoff/lo_driver.toml, signoff/bias.toml) that lists the cell alone, runs the same decks as the ota's and its own locked row with the cell extracted. Its bench fixture brings in the other leaf cells (benches/mixer_fixture.inc, benches/startup_fixture.inc, and spice/bias.spice in benches/lo_match.sp), with the ota as drawn. `make gds`, `make extracted` and `make layout-png` build every drawn cell. The planted layout fault of the mixer (tests/faults/mixer_lo_swap.patch) exchanges the LO1 and LO2 lines, and LVS must fail.
 
-| figure (each cell's own `signoff run`) | mixer | lo_driver | bias |
+| figure (each cell's own `signoff run`, `make signoff` at commit 7191447) | mixer | lo_driver | bias |
 |---|---|---|---|
 | DRC (KLayout deck, Magic's rules) | 0 errors | 0 errors | 0 errors |
 | LVS (netgen) | match | match | match |
 | bounding box | 73.8 by 30.2 um (2,229 um2) | 26.7 by 18.4 um (491 um2) | 114.6 by 58.7 um (6,720 um2) |
 | Magic's wiring capacitance | 381 fF | 108 fF | 260 fF |
-| locked row, tt / ss_cold / ff_hot | conversion_gain 24.29 / 24.61 / 23.36 dB | downconversion 200 / 200 / 200 dB (no image at nominal) | startup 0.22 / 0.35 / 0.33 us |
-| commit | 2cb9a0a | db2c891 | 8b7f085 |
+| locked row, tt / ss_cold / ff_hot | conversion_gain 24.33 / 24.67 / 23.39 dB | downconversion 200 / 200 / 200 dB (no image without mismatch) | startup 0.22 / 0.35 / 0.33 us |
 
 ### Floorplan
 

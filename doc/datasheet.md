@@ -40,13 +40,13 @@ A tone above the LO puts Q 90 degrees ahead of I, so the wanted tone lies at neg
 
 ## Electrical characteristics
 
-Every figure comes from `signoff run signoff/eritia.toml` (`make signoff`) at commit 514c03a unless the table names another run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). Min and max are over these three corners, and typ is tt. The source column says what was simulated. Extracted means the ota's Magic extraction (capacitance only) with the mixer, LO drivers and bias as schematics. Model means the real-number model, whose parameters come from block simulations of the same netlists at the same corner.
+Every figure comes from `signoff run signoff/eritia.toml` (`make signoff`) at commit 7191447 unless the table names another run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). Min and max are over these three corners, and typ is tt. The source column says what was simulated. Extracted means the Magic extractions (capacitance only) of the four drawn cells (mixer, LO driver, ota and bias), with the TIA's passives from spice/tia.spice and the floorplan's wire loads between the cells. Model means the real-number model, whose parameters come from block simulations of the same netlists at the same corner.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| conversion gain | I channel, output over source EMF, RF 5 MHz above the LO | 23.38 | 24.31 | 24.65 | dB | extracted |
-| image rejection | I + jQ, wanted against image | 99.7 | 102.2 | 104.1 | dB | extracted |
-| total power | LO running | 26.26 | 29.87 | 33.65 | mW | extracted |
+| conversion gain | I channel, output over source EMF, RF 5 MHz above the LO | 23.34 | 24.28 | 24.61 | dB | extracted |
+| image rejection | I + jQ, wanted against image | 77.4 | 77.4 | 77.8 | dB | extracted |
+| total power | LO running | 27.05 | 30.70 | 34.58 | mW | extracted |
 | -3 dB bandwidth | TIA, 500 Ohm per side | 9.47 | 11.87 | 15.52 | MHz | extracted |
 | -3 dB bandwidth | TIA, 120 Ohm per side | 9.44 | 11.84 | 15.51 | MHz | extracted |
 | output noise, 0.1 to 10 MHz | TIA, 500 Ohm per side, .noise estimate | 88.8 | 95.9 | 97.8 | uV rms | extracted |
@@ -56,18 +56,19 @@ Every figure comes from `signoff run signoff/eritia.toml` (`make signoff`) at co
 | IM3 | TIA, 120 Ohm per side, 0.53 V per tone, 3 sigma offset applied | -77.0 | -76.9 | -76.9 | dBc | extracted |
 | even-order products | same case | -84.2 | -82.5 | -81.6 | dBc | extracted |
 | optimum SNDR in 10 MHz | 120 Ohm per side (the running drive), two tones | 67.6 | 67.8 | 68.5 | dB | model |
-| model gain against the transistors | magnitude of the difference | 0.13 | 0.13 | 0.17 | dB | model, extracted |
+| model gain against the transistors | magnitude of the difference | 0.14 | 0.15 | 0.20 | dB | model, extracted |
 | DM phase margin | worse of 500 and 120 Ohm per side | 60.7 | 75.1 | 75.1 | deg | extracted |
-| CM phase margin | lowest loop, 500 Ohm, 120 Ohm and open input | 56.7 | 56.8 | 57.3 | deg | extracted |
-| start-up | after a 1 us supply ramp, LO stopped | 0.21 | 0.21 | 0.36 | us | extracted |
-| output offset, untrimmed | 3 sigma of 30 mismatch samples at tt, inputs joined by 240 Ohm | -45.5 | | 50.2 | mV | extracted |
-| switch conduction at VCMI + Vth | lowest phase | 24.56 | 24.76 | 24.83 | % | extracted |
+| CM phase margin | lowest loop, 500 Ohm, 120 Ohm and open input | 56.7 | 56.8 | 57.4 | deg | extracted |
+| start-up | after a 1 us supply ramp, LO stopped | 0.22 | 0.22 | 0.35 | us | extracted |
+| output offset, untrimmed | 3 sigma of 30 mismatch samples at tt, inputs joined by 240 Ohm | -57.3 | | 56.4 | mV | extracted |
+| switch conduction at VCMI + Vth | lowest phase | 24.50 | 24.72 | 24.79 | % | extracted |
+| LO drivers' own power | all four, `signoff run signoff/lo_driver.toml` in the same `make signoff` (ss_cold, ff_hot) and lo_match in eritia's run (tt) | 10.40 | 12.45 | 14.36 | mW | extracted |
 | VOCM | | 0.850 | 0.900 | 0.950 | V | extracted |
 | VCMI | | 0.473 | 0.496 | 0.518 | V | extracted |
 
-Every noise figure is a .noise estimate on one TIA, because .noise cannot see noise that the mixer folds down. The offset is reported untrimmed, and eritia has no trim. The ota alone (`signoff run signoff/ota.toml` at the same commit) passes DRC and LVS and covers 58,204 um2.
+Every noise figure is a .noise estimate on one TIA, because .noise cannot see noise that the mixer folds down. The offset is reported untrimmed, and eritia has no trim. Each drawn cell's own configuration (signoff/mixer.toml, lo_driver.toml, ota.toml, bias.toml, in the same `make signoff`) passes DRC and LVS. The cells cover 2,229 um2 (mixer), 491 um2 (each LO driver), 58,204 um2 (ota) and 6,720 um2 (bias).
 
-At the supply and temperature ends of each locked corner (12 crossings, same run), the DM phase margin is 57.8 deg or more, the CM phase margin 54.0 deg or more, start-up 0.38 us or less, and IM3 at 500 Ohm -94.2 dBc or less. Other pairings of process, supply, temperature and passives are recorded in doc/sweeps/ and discussed in doc/crossed_corners.md.
+At the supply and temperature ends of each locked corner (12 crossings, same run), the DM phase margin is 57.8 deg or more, the CM phase margin 54.1 deg or more, start-up 0.38 us or less, and IM3 at 500 Ohm -94.2 dBc or less. Other pairings of process, supply, temperature and passives are recorded in doc/sweeps/ and discussed in doc/crossed_corners.md.
 
 ## SNDR budget
 

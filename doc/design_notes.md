@@ -208,6 +208,7 @@ Figures from each cell's own configuration (`signoff run signoff/CELL.toml`) at 
 | The bias divider's walk took both segments at VOCM into its upper half | The script's chain search did not exclude the segments already taken | The lower chain excludes the upper chain's segments; tests/test_layout_bias.py checks both chains |
 | Each extracted RF net carries 134 fF, against a 20 fF estimate | About 106 fF of it couples to the four baseband nets inside the switches, whose drain and source columns interleave | Kept. The conversion gain moved by under 0.05 dB. The image rejection fell from 102 dB to 72.9 to 77.4 dB with the drawn mixer, against the 30 dB row |
 | BBIN and BBQN take about 0.27 fF more from the LO lines than BBIP and BBQP | The LO lines cross only the bottom baseband channel of the mixer | Kept, because carrying them up through the top channel would put LO beside the other two baseband nets |
+| With the four cells extracted (`make signoff` at commit 7191447), the untrimmed offset read -57.3 to 56.4 mV at 3 sigma of 30 samples at tt, against -45.5 to 50.2 mV with the mixer, LO drivers and bias as schematics (commit 514c03a) | Not isolated. The ota is the same drawing in both runs. The extracted bias and LO drivers bring other device lists, so the same seeds give other samples, and 3 sigma of 30 samples carries a sampling spread of about 13 % | Recorded. The row is a stretch row, missed in both runs against 20 mV. Every other figure of eritia moved by less than a tenth of its margin, apart from the image rejection above |
 | The mirrors' joined netlist gives two unit devices of one output a single mismatch draw | layout/merge.py joins parallel devices on the same nets, such as xnpi1 and xnpi2 | No row runs mismatch on the bias today. lo_match keeps a draw for each driver, because each is its own instance |
 
 ## Model
