@@ -2,7 +2,7 @@ import sys
 
 import klayout.db as db
 
-from devices import LAYERS, Cell, Island, draw_res_row, draw_tap, read_netlist, um
+from devices import Cell, Island, draw_res_row, draw_tap, read_netlist, um, write_merged
 
 # mirror rows, each device in two halves placed symmetrically about the row's centre
 NMOS = ["xnpi1", "xnpq1", "xnpi2", "xnpq2", "xnpref", "xnref",
@@ -200,14 +200,7 @@ def build(netlist, out):
             c.box("m3pin", x - w / 2, y1, x + w / 2, y1 + 2.0)
             c.text("m3pin", net, x, y1 + 1.0)
             c.text("m3txt", net, x, y1 + 1.0)
-    for li in list(ly.layer_indices()):
-        info = ly.get_info(li)
-        if (info.layer, info.datatype) in (LAYERS["m3txt"], LAYERS["m3pin"]):
-            continue
-        region = db.Region(top.shapes(li))
-        top.shapes(li).clear()
-        top.shapes(li).insert(region.merged())
-    ly.write(out)
+    write_merged(ly, top, out)
 
 
 if __name__ == "__main__":

@@ -186,3 +186,15 @@ def draw_res_row(c, devs, names, segment):
             c.box(lay, x - e, -(0.2 if lay == "rpm" else e), ex + e, h + (0.2 if lay == "rpm" else e))
         x = ex + 2.5
     return terms, -0.4, top + 0.4
+
+
+def write_merged(layout, top, out):
+    """every drawn layer merged into plain polygons, pins and labels kept apart"""
+    for index in list(layout.layer_indices()):
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) in (LAYERS["m3txt"], LAYERS["m3pin"]):
+            continue
+        region = db.Region(top.shapes(index))
+        top.shapes(index).clear()
+        top.shapes(index).insert(region.merged())
+    layout.write(out)

@@ -2,7 +2,7 @@ import sys
 
 import klayout.db as db
 
-from devices import LAYERS, Cell, Island, draw_tap, read_netlist
+from devices import Cell, Island, draw_tap, read_netlist, write_merged
 
 # spacing in um
 GAP = 0.6
@@ -213,14 +213,7 @@ def build(netlist, out):
     for layer in ("strip", "pad"):
         ly.delete_layer(c.idx.pop(layer))
 
-    for li in list(ly.layer_indices()):
-        info = ly.get_info(li)
-        if (info.layer, info.datatype) in (LAYERS["m3txt"], LAYERS["m3pin"]):
-            continue
-        r = db.Region(top.shapes(li))
-        top.shapes(li).clear()
-        top.shapes(li).insert(r.merged())
-    ly.write(out)
+    write_merged(ly, top, out)
 
 
 if __name__ == "__main__":

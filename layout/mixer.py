@@ -2,7 +2,7 @@ import sys
 
 import klayout.db as db
 
-from devices import LAYERS, Cell, Island, draw_tap, read_netlist
+from devices import Cell, Island, draw_tap, read_netlist, write_merged
 
 # one column per phase, so that the lo pins leave the bottom edge in phase order
 # the top row holds the switches onto the positive baseband nets, the bottom row the negative
@@ -257,14 +257,7 @@ def build(netlist, out):
         c.box("m3", x - 0.5, -edge, x + 0.5, edge)
     pin(c, "VSS", -SPINE_OUT - 0.5, -1.0, -SPINE_OUT + 0.5, 1.0)
 
-    for li in list(ly.layer_indices()):
-        info = ly.get_info(li)
-        if (info.layer, info.datatype) in (LAYERS["m3txt"], LAYERS["m3pin"]):
-            continue
-        region = db.Region(top.shapes(li))
-        top.shapes(li).clear()
-        top.shapes(li).insert(region.merged())
-    ly.write(out)
+    write_merged(ly, top, out)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,8 @@
-import math
 import sys
 
 import klayout.db as db
 
-from devices import LAYERS, Cell, Island, draw_res_row, draw_tap, read_netlist, snap, um
+from devices import Cell, Island, draw_res_row, draw_tap, read_netlist, um, write_merged
 
 # device rows from the bottom, right of the capacitors
 # a key NAME:K/N draws the K-th of N folds of a device's fingers
@@ -362,14 +361,7 @@ def build(netlist, out):
     lo, hi = min(spines["VSS"]) - 0.5, max(spines["VSS"]) + 0.5
     for x in shields:
         c.box("m3", x - 0.3, lo, x + 0.3, hi)
-    for li in list(ly.layer_indices()):
-        r = db.Region(top.shapes(li))
-        info = ly.get_info(li)
-        if (info.layer, info.datatype) in (LAYERS["m3txt"], LAYERS["m3pin"]):
-            continue
-        top.shapes(li).clear()
-        top.shapes(li).insert(r.merged())
-    ly.write(out)
+    write_merged(ly, top, out)
 
 
 if __name__ == "__main__":

@@ -59,3 +59,16 @@ def run_measure():
 @pytest.fixture
 def write_table():
     return write_wrdata
+
+
+@pytest.fixture
+def configured(tmp_path, monkeypatch):
+    # configured models and cells as signoff sets them, and no bench fixture
+    from measure import spice
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setattr(spice, "FIXTURES", [])
+    return header, netlist

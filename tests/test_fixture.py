@@ -6,17 +6,6 @@ from measure.wrdata import DataError
 CASE = spice.ROOT / "tests/cases/compose.sp"
 
 
-@pytest.fixture
-def configured(tmp_path, monkeypatch):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setattr(spice, "FIXTURES", [])
-    return header, netlist
-
-
 def test_fixture_lines_follow_the_configured_cells(configured):
     header, netlist = configured
     spice.use_fixture("benches/mixer_fixture.inc")

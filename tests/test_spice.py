@@ -6,16 +6,6 @@ from measure.wrdata import DataError
 CASE = spice.ROOT / "tests/cases/compose.sp"
 
 
-@pytest.fixture
-def configured(tmp_path, monkeypatch):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    return header, netlist
-
-
 def test_header_and_cells_follow_the_title(configured):
     header, netlist = configured
     lines = spice.compose(CASE).splitlines()
