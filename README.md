@@ -156,7 +156,7 @@ Every row that is not met and every part of the specification not yet built is l
 
 ## Set-up
 
-The two commands below do all the set-up on a fresh machine with ngspice, Icarus Verilog, Verilator, Magic, netgen, the SKY130 kit under $PDK_ROOT (sky130A) and the sign-off command `signoff` on the PATH. They make a Python virtual environment in .venv with numpy, scipy, pytest, matplotlib and the klayout module, and build the ota's GDS and its extraction before any simulation.
+The two commands below do all the set-up on a fresh machine with ngspice, Icarus Verilog, Verilator, Magic, netgen, the SKY130 kit under $PDK_ROOT (sky130A) and the sign-off command `signoff` on the PATH. They make a Python virtual environment in .venv with numpy, scipy, pytest, matplotlib and the klayout module, and build the GDS and the extraction of every drawn cell (mixer, lo_driver, ota, bias) before any simulation.
 
 ```
 make          # the whole receiver at tt, with its figures printed
@@ -165,7 +165,7 @@ make test     # measurement and layout-script tests, then signoff run on each co
 
 `make bench BENCH=tia_loop CORNER=ss_cold` runs one bench at one corner. CI runs `.ci/run`, which checks the tools and runs `make test`. The configurations run side by side, and each log is printed whole once it ends.
 
-`signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the run named above, signoff/ota.toml ends SIGNOFF PASS and signoff/eritia.toml ends SIGNOFF OPEN: every row is met, the Gff fault is caught, and the model fault (tail_tenth) is not counted as caught, because the model bench gives no figure for it. That miss stands in signoff/pending.
+`signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the run named above, signoff/mixer.toml, lo_driver.toml, ota.toml and bias.toml end SIGNOFF PASS (the mixer's LO fault and the ota's pair fault are caught by LVS), and signoff/eritia.toml ends SIGNOFF OPEN: every row is met, the Gff fault is caught, and the model fault (tail_tenth) is not counted as caught, because every analog bench refuses the starved copy instead of reading it. That miss stands in signoff/pending.
 
 ## Cells
 
