@@ -150,7 +150,7 @@ These run outside CI and write their output, failures included, to doc/sweeps/. 
 | make chain | the whole chain at tt, ss_cold and ff_hot with RF tones at LO + 3 and LO + 5 MHz, at the optimum level on I and 6 dB under it, against the model at the same levels with a characteristic stepped without the offset (sweeps/chain.toml, measure/chain.py) | doc/sweeps/chain.txt |
 | make plots | the model and tia_loop at the three locked corners, then the datasheet's curves (doc/plot.py) | doc/plots/ |
 
-What the crossings show, and which of them became rows, is in doc/crossed_corners.md. make crossed and make crossed-model were run again at commit 95e73ba, each with fewer cores (-j 5 and -j 3) and its own output folder, and make chain at the same commit. make mismatch was run again at commit 514c03a. make crossed-receiver was not run again, so its record describes the design before the outputs moved to VDD/2 (commit a99c616). The chain's third-order products do not move with the tones in that run, so its comparison with the model is open (doc/design_notes.md).
+What the crossings show, and which of them became rows, is in doc/crossed_corners.md. make crossed and make crossed-model were run again at commit 95e73ba, each with fewer cores (-j 5 and -j 3) and its own output folder, make chain was run at commit 694e646 with a two-period window. make mismatch was run again at commit 514c03a. make crossed-receiver was not run again, so its record describes the design before the outputs moved to VDD/2 (commit a99c616). Its third-order products agree with the model's within 2.7 dB at the optimum level, but 6 dB lower they stay near -76 dBc where the model reads -93 dBc, so the comparison is open (doc/design_notes.md).
 
 Every row that is not met and every part of the specification not yet built is listed in signoff/pending, which CI prints. Stretch rows that are missed are printed by the run, not listed. The design's failures and their fixes are kept in doc/design_notes.md, and the review of the plan in doc/design_review.rst.
 

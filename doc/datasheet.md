@@ -107,4 +107,4 @@ The curves are written by `make plots` (doc/plot.py, generated and committed wit
 
 The real-number SystemVerilog model (model/) is a mixer conversion factor, a two-pole transimpedance, an input-referred noise current with a flicker shelf, and a piecewise-cubic characteristic about the offset point, taken from the stepped two-tone TIA at 13 levels up to 0.71 V per tone and continued along its tangent past them. Its parameters are fitted at each corner to block simulations of the same netlists (benches/model/). It runs in Icarus Verilog and in Verilator, whose records differ by at most 0.002 nV against a 1 nV tolerance. The characteristic meets the stepped products within 0.26 to 0.51 dB at 120 Ohm, and its third-order products at 250 mV per tone read within 0.3 dB of the stepped TIA simulation.
 
-`make chain` at commit 95e73ba (doc/sweeps/chain.txt, 16,939 s of CPU) ran the whole chain at tt, ss_cold and ff_hot with RF tones at LO + 3 and LO + 5 MHz, at the model's optimum level on I (0.54 V per tone) and 6 dB under it, a 1 us window after 1 us of settling, against the model at the same levels with a characteristic stepped without the offset. The chain's third-order products read -73.7 to -77.1 dBc at the optimum level and -75.2 to -77.8 dBc 6 dB under it, so they do not move with the tones (-1.1 to 4.1 dB for 6 dB instead of 12). They are a settling floor in the window, not distortion, and the model's own products at the lower level read about -93 dBc. The comparison between the chain and the model is therefore not made, and it stays open (doc/design_notes.md).
+`make chain` (doc/sweeps/chain.txt, commit 694e646, 19,365 s of CPU) runs the whole chain at tt, ss_cold and ff_hot with RF tones at LO + 3 and LO + 5 MHz, at the model's optimum level on I (0.54 V per tone) and 6 dB under it, over two periods of the tones after 1 us with the settling tail fitted out, against the model at the same levels with a characteristic stepped without the offset. At the optimum level the chain's third-order products read -76.7, -74.0 and -75.6 dBc, and the model meets them within 0.6, 2.7 and 2.0 dB. 6 dB under it the chain reads -75.6, -78.3 and -74.8 dBc where the model reads about -93 dBc, so the chain holds a third-order floor near -76 dBc that does not fall with the tones. It is neither a settling tail nor the simulator's tolerance (doc/design_notes.md), its cause is not found, and the comparison stays open in signoff/pending. The floor lies 6 to 9 dB under the noise at the optimum level.
