@@ -159,7 +159,7 @@ The outputs were lifted from VCMI to VOCM = VDD/2 by a level-shift resistor Rls 
 | With the symmetric drawing the model bench stopped at tt and one more corner, because the 500 Ohm sweep held its best level at the sweep's top edge | The 500 Ohm optimum moved up with the lower even-order products, past the 4 dB that the sweep spans above its predicted centre | The sweep grows a step at a time past an edge that holds the best level, up to 8 steps, and a 500 Ohm optimum that still cannot be held, or lies past the stepped range, earns a note, as its fit errors do. The 120 Ohm figure still fails on either |
 | The receiver bench stopped at its 20 minute ngspice limit in one signoff run at commit 95e73ba | The 0.6 us transient takes about 61 s per 60 ns on the compact drawing's extraction against 34 s on the schematic (the same 15,000 time points, more nodes and coupling capacitors), about 10 minutes alone and over 20 on a machine running the sweeps beside it | The receiver runs its transient with a 45 minute limit and the bench with 60 minutes. CI on an idle machine took 15.2 minutes in all |
 | The tail fault's patch no longer applied once the tail was widened | Its context was the old tail line | Rewritten for the 420 um tail, still a tenth of its width |
-| The whole-chain bench stopped at 20 minutes | The 2 us receive-length transient takes about 35 minutes on one core | The chain runs its transients with a 150 minute limit, since the 3 us record of the two-period window took about 50 minutes a run beside the other corners |
+| The whole-chain bench stopped at 20 minutes | The 2 us receive-length transient takes about 35 minutes on one core | The chain runs its transients with a 150 minute limit, since the 3 us record of the two-period window took 50 to 60 minutes a run beside the other corners |
 | make chain at commit 95e73ba read the chain's third-order products at -77.1, -73.7 and -75.9 dBc at 0.54 V per tone on I at tt, ss_cold and ff_hot, and at -76.0, -77.8 and -75.2 dBc 6 dB lower, so they moved -1.1, 4.1 and -0.7 dB for 6 dB of tone instead of 12. The model read -77.2, -76.7 and -77.6 dBc and -93.0 to -93.2 dBc, so the agreement figure failed by 15 to 18 dB | Products that do not move with the tones are not distortion. The chain's window is one period of 1 MHz (1 to 2 us) after 1 us of settling, and a settling tail in that window leaks into the 1 MHz bin, as it did in tia_im3 and in the stepped bench before their fixes. The level-independent floor, about -74 to -78 dBc, hides the chain's own third-order products, which the model puts at about -93 dBc at 0.27 V per tone | Open. The runs took 16,939 s of CPU (4,667 s wall with three corners side by side on a loaded machine). A longer settling time, or a two-period window with the tail fitted out as in the stepped bench, roughly doubles that. The comparison is therefore not made, and the model keeps the TIA's characteristic |
 | make chain at commit 694e646 (doc/sweeps/chain.txt), with two periods of the tones after 1 us and the settling tail fitted out, read the same floor: -76.7, -74.0 and -75.6 dBc at the optimum level and -75.6, -78.3 and -74.8 dBc 6 dB under it at tt, ss_cold and ff_hot (19,365 s of CPU, 3,849 s wall) | Not a settling tail, since the window's two halves read the same products within 0.3 dB, and not the simulator's tolerance, since a scratch copy of the ss_cold half-level deck at reltol 1e-5 read -75.1 dBc at 1 MHz against -76.3 dBc at 1e-4. At 0.27 V per tone the products at 1, 7, 11 and 13 MHz all read -75 to -79 dBc, as third-order products of one size would, while at 0.54 V the cubic grows over them (11 MHz at -68.0 dBc). Their phase against the tones moves by 24 to 27 deg between the two levels at every corner, so a level-independent part and a cubic part add. The TIA alone, stepped through resistors, shows no such part (-93 dBc at the lower level). The cause inside the chain is not found | Open. At the optimum level the model meets the chain within 0.6, 2.7 and 2.0 dB, and 6 dB under it misses by 15 to 18 dB. The model keeps the TIA's characteristic, and the comparison is listed in signoff/pending |
 
