@@ -13,7 +13,7 @@ PRODUCTS_HZ = tuple(k * 1e6 for k in (1, 2, 4, 6, 7, 8, 9, 10))
 DRIVE_OHM = 120
 AGREEMENT_DB = 2
 
-# a 3 us transient took about 47 minutes a 2 us one on one core
+# a 3 us transient takes 50 to 60 minutes on one core beside the other corners
 CHAIN_MINUTES = 150
 
 # the optimum level and 6 dB under it, as emf per tone
