@@ -1,4 +1,6 @@
-.subckt eritia RFP RFN CK0 CK1 CK2 CK3 IREF OUTIP OUTIN OUTQP OUTQN VOCM VDD VSS
+.subckt eritia RFP RFN XP XN CK0 CK1 CK2 CK3 IREF
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 VMEN
++ OUTIP OUTIN OUTQP OUTQN VOCM VDD VSS
 
 * lo drivers, one per phase
 xlo0 CK0 LO0 VDD VSS lo_driver
@@ -8,6 +10,10 @@ xlo3 CK3 LO3 VDD VSS lo_driver
 
 * 4-path mixer
 xmix RFP RFN BBIP BBIN BBQP BBQN LO0 LO1 LO2 LO3 VSS mixer
+
+* vector modulator, its outputs on the baseband nodes
+xvm XP XN BBIP BBIN BBQP BBQN CK0 CK1 CK2 CK3
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 VMEN VDD VSS vm
 
 * bias and vocm
 xbias IREF VOCM BIASN_I BIASP_I BIASN_Q BIASP_Q VDD VSS bias
@@ -28,6 +34,14 @@ cw_bbip BBIP VSS 14f
 cw_bbin BBIN VSS 14f
 cw_bbqp BBQP VSS 14f
 cw_bbqn BBQN VSS 14f
+cw_vm_bbip BBIP VSS 9.4f
+cw_vm_bbin BBIN VSS 9.4f
+cw_vm_bbqp BBQP VSS 9.4f
+cw_vm_bbqn BBQN VSS 9.4f
+cw_vm_ck0 CK0 VSS 9.4f
+cw_vm_ck1 CK1 VSS 9.4f
+cw_vm_ck2 CK2 VSS 9.4f
+cw_vm_ck3 CK3 VSS 9.4f
 cw_vocm VOCM VSS 28f
 cw_bni BIASN_I VSS 14f
 cw_bpi BIASP_I VSS 14f
