@@ -91,13 +91,13 @@ echo "$&vton" > turnon.txt
 echo "vocm_v = $&v(vocm)"
 let vcmi_v = v(vcmi)
 echo "vcmi_v = $&vcmi_v"
-tran 2p 600n 400n 5p
+tran 2p 400n 200n 5p
 let vi = v(outip) - v(outin)
 let vq = v(outqp) - v(outqn)
 let vemf = v(rfsp) - v(rfsn)
 wrdata receiver.dat vi vq vemf
 wrdata lo.dat v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
-meas tran idd_avg avg i(vdd) from=400n to=600n
+meas tran idd_avg avg i(vdd) from=200n to=400n
 let vsup = mean(v(vdd))
 let pw = -idd_avg * vsup * 1000
 echo "power_mw = $&pw"

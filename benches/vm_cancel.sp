@@ -126,13 +126,13 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(vdd) v(outip) v(outin) v(outqp) v(outqn) v(rfsp) v(rfsn) v(xsp) v(xsn) i(vdd)
-tran 2p 600n 400n 5p
+tran 2p 400n 200n 5p
 let vi = v(outip) - v(outin)
 let vq = v(outqp) - v(outqn)
 let vemf = v(rfsp) - v(rfsn)
 let xemf = v(xsp) - v(xsn)
 wrdata cancel.dat vi vq vemf xemf
-meas tran idd_avg avg i(vdd) from=400n to=600n
+meas tran idd_avg avg i(vdd) from=200n to=400n
 let vsup = mean(v(vdd))
 let pw = -idd_avg * vsup * 1000
 echo "power_mw = $&pw"

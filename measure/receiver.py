@@ -7,9 +7,9 @@ from .common import Figures, command, grid_size, spectrum, window
 from .gates import LO_HZ, gate_figures, windows
 from .wrdata import DataError
 
-# the 0.6 us transient takes 10 to 15 minutes on one core with the extracted ota,
-# and longer on a loaded machine
-RECEIVER_MINUTES = 45
+# the 0.4 us transient takes about 14 minutes on one core with the drawn cells and
+# the vm in place, and longer on a loaded machine
+RECEIVER_MINUTES = 60
 
 TONE_HZ = 5e6
 WINDOW_S = 0.2e-6

@@ -8,7 +8,7 @@ from .common import Figures, command, grid_size, spectrum, window
 from .gates import LO_HZ
 from .wrdata import DataError
 
-# each whole-circuit transient takes 20 to 40 minutes on one core with the vm in place
+# each 0.4 us whole-circuit transient takes about 20 minutes on one core in the cancel mode
 CANCEL_MINUTES = 90
 BLOCK_MINUTES = 20
 
@@ -18,11 +18,11 @@ CELL = complex(18, 8)
 REFERENCE_EMF = 0.3
 FIGURES = ("cancel_db", "power_mw", "floor_db", "vm_image_dbc", "placement_units")
 
-# whole-circuit unit vector over the held-node blocks' one, found by this bench's
-# complement pair at tt (run of the cancel bench at 5e0d1b2); it holds the tia's
-# input impedance, which the blocks' 10 ohm leave out, so the first placement lands
-# near the cell's centre at every corner
-KAPPA = complex(1, 0)
+# the whole circuit's ratio of the vm's unit vector to the rf path's gain over the
+# held-node blocks' ratio, from this bench's complement pair at tt (commit 8a54492,
+# where the first placement without it landed at 21.29 + 7.38j). it stands for the
+# tia's input impedance, which the blocks' 10 ohm leave out.
+KAPPA = complex(0.8709, 0.0739)
 
 
 def bin_of(frequency):
