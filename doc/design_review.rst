@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before circuit work, by reading the specification and the plan and working cases by hand against the kit's model files. The first review ran single-device threshold and Ron checks. The second ran no simulation. Each finding below held for the plan and was fixed in it, and each names the test or run that now covers it. No limit was eased.
 
-Rows 39 to 45 come from a review of the landed design, which measured it at the running drive and over the crossings. Rows 46 to 50 come from a third review of the plan, for the output common mode at VDD/2, the drawn RF blocks and the cancel mode, which ran two single-device operating points. Rows 46 and 47 belong to the cancel mode, which is not built. Row 51 was found while the outputs were moved.
+Rows 39 to 45 come from a review of the landed design, which measured it at the running drive and over the crossings. Rows 46 to 50 come from a third review of the plan, for the output common mode at VDD/2, the drawn RF blocks and the cancel mode, which ran two single-device operating points. Rows 46 and 47 belong to the cancel mode. Row 51 was found while the outputs were moved.
 
 .. list-table::
    :header-rows: 1
@@ -258,12 +258,12 @@ The first circuit was measured against the plan once it converted at every corne
      - 31 slices with a selector on every gate net add about 1,500 MOS to every whole-circuit transient (plan review 24).
      - serious
      - Five binary groups with one selector each, a short vm_block bench, at most two receive-length transients a corner in vm_cancel.
-     - not built; the cancel mode stands in signoff/pending
+     - vm_group_error row (vm_block.group_error_units) and the vm_group_rotation fault; vm_cancel runs its two transients side by side; the timed transient and the vm's 214 MOS in doc/design_notes.md (Cancel mode)
    * - 47
      - vm_lo as a copy of lo_driver with 124 selector inputs per line takes the cancel mode to 39 to 42 mW (plan review 25).
      - serious
      - vm_lo sized for its own load, 20 selector inputs per line, a cancel-mode power row of the project's own.
-     - not built; the cancel mode stands in signoff/pending
+     - power_cancel row (vm_cancel.power_mw at tt)
    * - 48
      - Two tones of 420 mV with half the 3 sigma offset leave the output devices 0.17 V, not 0.2 V (plan review 26).
      - minor

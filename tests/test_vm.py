@@ -191,3 +191,32 @@ def test_cancel_record_garbled_fails(tmp_path):
     path.write_text(path.read_text()[:5000] + "\n 1.0 nan\n")
     with pytest.raises(vm_cancel.DataError):
         vm_cancel.cancel_phasors(path)
+
+
+def switch_signals(tau=50e-9, step=0.02, never=False):
+    from measure import vm_switch
+    time = np.linspace(vm_switch.START_S, vm_switch.STOP_S, 180001)
+    tone = 0.2 * np.sin(2 * np.pi * 5e6 * time)
+    level = np.zeros_like(time)
+    for change in (vm_switch.ENABLE_S, vm_switch.DISABLE_S):
+        after = time >= change
+        level[after] += step * np.exp(-(time[after] - change) / tau) * (1 if change == vm_switch.ENABLE_S else -1)
+    if never:
+        level += 1e-3 * np.sin(2 * np.pi * 1.3e6 * time)
+    return time, [tone + level, tone, level, level]
+
+
+def test_switch_settling_is_found():
+    from measure import vm_switch
+    time, signals = switch_signals()
+    found = vm_switch.settle_time(time, signals, vm_switch.ENABLE_S, vm_switch.DISABLE_S, 0.2)
+    # the step's change over one period falls under 0.1 % of the tone
+    expected = -50e-9 * np.log(2e-4 / (0.02 * (1 - np.exp(-vm_switch.PERIOD_S / 50e-9))))
+    assert found == pytest.approx(expected, abs=2e-9)
+
+
+def test_switch_that_never_settles_fails():
+    from measure import vm_switch
+    time, signals = switch_signals(never=True)
+    with pytest.raises(vm_switch.DataError):
+        vm_switch.settle_time(time, signals, vm_switch.ENABLE_S, vm_switch.DISABLE_S, 0.2)

@@ -5,16 +5,19 @@ eritia is the baseband of a mixer-first auxiliary receiver for a SKY130 full-dup
 ```
               CK0..CK3 (bench, 25 %, 0.9 GHz)
                  |
-            lo_driver x4 ---- LO0..LO3 ----+
-                                           v
-  RFP ----+                    +---- BBIP/BBIN --- tia (I) --- OUTIP/OUTIN
-          |---- mixer (8 nfet) |
-  RFN ----+                    +---- BBQP/BBQN --- tia (Q) --- OUTQP/OUTQN
-                                                    ^
-  IREF (10 uA) ---- bias ---- bias lines, VOCM -----+
+                 +-- lo_driver x4 ---- LO0..LO3 ----+
+                 |                                  v
+  RFP/RFN -------------------------------------- mixer ---+-- BBIP/BBIN --- tia (I) --- OUTIP/OUTIN
+                 |                                         |
+                 +-- vm_lo x4 (gated) -- VL0..VL3 --+      +-- BBQP/BBQN --- tia (Q) --- OUTQP/OUTQN
+                                                    v      |                   ^
+  XP/XN (reference) ------------ vm (31 slices in 5 groups) -+                 |
+                                                    ^                          |
+  SCK, SDI, SLD, RSTN --- vm_ctrl --- SEL[19:0], VMEN                          |
+  IREF (10 uA) ---- bias ---- bias lines, VOCM --------------------------------+
 ```
 
-eritia has no synthesised logic. Every block is a hand-written SPICE subcircuit on the kit's devices, and the ota is also drawn. A real-number SystemVerilog model gives the optimum SNDR. The datasheet is doc/datasheet.md.
+A cancel mode adds a vector modulator (vm), a sliced copy of the mixer that downconverts a reference of the transmitter into the same virtual grounds with a programmable complex weight, so that the TIAs see the input less its linear part. Its code comes from vm_ctrl, a small block of synthesisable SystemVerilog. Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the mixer, the LO drivers, the ota and the bias are also drawn. A real-number SystemVerilog model gives the optimum SNDR. The datasheet is doc/datasheet.md.
 
 ## Results
 
@@ -149,6 +152,8 @@ These run outside CI and write their output, failures included, to doc/sweeps/. 
 | make mismatch | tia_loop and tia_im3 at tt under 10 mismatch samples (sweeps/mismatch.toml) | doc/sweeps/mismatch.txt |
 | make chain | the whole chain at tt, ss_cold and ff_hot with RF tones at LO + 3 and LO + 5 MHz, at the optimum level on I and 6 dB under it, against the model at the same levels with a characteristic stepped without the offset (sweeps/chain.toml, measure/chain.py) | doc/sweeps/chain.txt |
 | make plots | the model and tia_loop at the three locked corners, then the datasheet's curves (doc/plot.py) | doc/plots/ |
+| make vm-switch | the whole circuit at tt switched from the receive mode to the cancel mode at 0.4 us and back at 1.2 us in one 2 us transient, VMEN and SEL stepping through 1 kOhm with 100 ps edges, and the time after each change until the outputs repeat period to period within 0.1 % of the tone (sweeps/vm.toml, measure/vm_switch.py) | doc/sweeps/vm_switch.txt |
+| make vm-mismatch | vm_block at tt under 30 mismatch samples, and the grid's worst cell at 3 sigma (sweeps/vm.toml) | doc/sweeps/vm_mismatch.txt |
 
 What the crossings show, and which of them became rows, is in doc/crossed_corners.md. make crossed and make crossed-model were run again at commit 95e73ba, each with fewer cores (-j 5 and -j 3) and its own output folder, make chain was run at commit 694e646 with a two-period window. make mismatch was run again at commit 514c03a. make crossed-receiver was not run again, so its record describes the design before the outputs moved to VDD/2 (commit a99c616). Its third-order products agree with the model's within 2.7 dB at the optimum level, but 6 dB lower they stay near -76 dBc where the model reads -93 dBc, so the comparison is open (doc/design_notes.md).
 
@@ -176,7 +181,12 @@ make test     # measurement and layout-script tests, then signoff run on each co
 | ota | spice/ota.spice, layout/ota.py | lvt PMOS input pair (896 um / 0.5 um) at 1.9 mA with source-degenerated NMOS loads and a lag network across its outputs, degenerated NMOS second stage, class-AB output with the NMOS gate driven from the CMFB and AC-coupled to the second stage, Gff with its three high-pass orders, CMFB with an NMOS lvt pair |
 | bias | spice/bias.spice, layout/bias.py | mirrors of the 10 uA reference to 20 uA lines for each OTA, and VOCM as half of VDD from 18 equal resistor segments |
 | tia | spice/tia.spice | ota with, per side, Rf (four 625 Ohm units), Rls (five of the same units) to VSS, Cf (about 5.5 pF), Rz (about 167 Ohm) in series with Cs (34 pF) and Ch (1.9 pF) |
-| eritia | spice/eritia.spice | mixer, four lo_driver, bias, two tia |
+| vm_slice | spice/vm_slice.spice | the switches of a group's slices, eight nfet_01v8 of 2 um a slice in the mixer's pattern, one device of the group's width at each position |
+| vm_sel | spice/vm_sel.spice | one group's selector: sixteen lvt PMOS pass devices, select inverters, and gate nets held low while VMEN is low |
+| vm_lo | spice/vm_lo.spice | NAND of one clock phase and VMEN, and a line driver into about 0.3 pF |
+| vm | spice/vm.spice | four vm_lo, and for each group a vm_sel, a vm_slice and its 2^g resistors Rv per side (32 kOhm each) |
+| eritia | spice/eritia.spice | mixer, four lo_driver, bias, two tia, vm |
+| vm_ctrl | rtl/vm_ctrl.sv | eleven-bit shift register, group decoder and output register (logic) |
 
 ## Ports of eritia
 
@@ -184,8 +194,10 @@ make test     # measurement and layout-script tests, then signoff run on each co
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | RFP, RFN | input | RF, DC-coupled to the switches. Their DC level is the TIA input common mode VCMI, so the source must be AC-coupled |
+| XP, XN | input | reference of the transmitter for the cancel mode, DC-coupled to the vm's resistors, so the source must be AC-coupled |
 | CK0, CK1, CK2, CK3 | input | four-phase 25 % clock. CK0 drives I+, CK1 (a quarter period later) Q+, CK2 I-, CK3 Q- |
 | IREF | input | 10 uA into a diode-connected NMOS |
+| SEL[19:0], VMEN | input | from vm_ctrl. SEL[4g+p] high gives group g the phase p, and VMEN starts the vm's LO lines |
 | OUTIP, OUTIN, OUTQP, OUTQN | output | baseband, common mode at VOCM |
 | VOCM | output | output common-mode reference (VDD/2), for test only |
 
@@ -193,11 +205,38 @@ With this phase order a tone above the LO puts Q 90 degrees ahead of I, so the w
 
 The tia cell brings out the OTA's input-pair gates (GP, GN) and Gff's outputs (FFP, FFN) apart from the virtual grounds (VGP, VGN), and the CMFB output (CMO) apart from the control input it steers (CMI). Every user joins them. Only the tia_loop bench keeps them apart, to inject in series with the gates and at the CMFB control node, and to read Gff's current through 0 V probes, which an extracted ota keeps.
 
+## Cancel mode
+
+The vm is a sliced copy of the mixer. Each of its 31 unit slices joins the reference XP/XN through its own Rv (res_high_po, 32 kOhm) per side and eight switches into the four baseband paths. A slice whose gates are turned by phase p (0, 90, 180 or 270 degrees) adds the unit vector j^p to I + jQ. The slices form five binary groups of 16, 8, 4, 2 and 1, and every slice of a group takes the group's phase from one selector (vm_sel), which gives gate net m the line VL((m - p) mod 4). The sum a + jb has |a| + |b| <= 31 and a + b odd, 1024 points on a 32 by 32 grid turned by 45 degrees, and the groups reach each point exactly once. Every slice conducts in the cancel mode whatever the code, so the vm's load on the virtual grounds does not change with the code. In the receive mode VMEN is low, vm_lo holds the four VL lines low and every gate net is held low, so the vm is a small capacitance on each baseband node.
+
+A group's switches are simulated as one device of the group's width at each position, and its resistors stay separate instances, because copies made with m share one mismatch draw. The selectors pass the LO through lvt PMOS alone, so a gate net falls to the PMOS threshold (0.4 to 0.6 V), which leaves its switches off with their sources at VCMI. The vm holds 214 MOS and 62 resistors.
+
+vm_ctrl (rtl/vm_ctrl.sv) shifts eleven bits in on rising SCK, most significant first, and loads them into its output register at a rising SLD, so every group changes at once. RSTN (active low, asynchronous) clears every register, which leaves the vm off.
+
+| bits | meaning |
+|---|---|
+| 10 | VMEN |
+| 9 to 5 | U[4:0] |
+| 4 to 0 | V[4:0] |
+
+The code's vector is a + jb with a = U + V - 31 and b = U - V. Group g (weight 2^g) takes its phase from bit g of U and bit g of V.
+
+| U[g], V[g] | phase | group's vector | select high |
+|---|---|---|---|
+| 1, 1 | 0 | +2^g | SEL[4g] |
+| 1, 0 | 1 | +j 2^g | SEL[4g+1] |
+| 0, 0 | 2 | -2^g | SEL[4g+2] |
+| 0, 1 | 3 | -j 2^g | SEL[4g+3] |
+
+With VMEN low every select is low.
+
+CANCEL_RESULTS
+
 ## Benches
 
 | bench | what it runs | figures |
 |---|---|---|
-| receiver (command) | whole circuit, 0.6 us transient with the last 0.2 us measured, 905 MHz tone from a 100 Ohm source. The clock starts in phase 0, so the operating point already holds the RF coupling at VCMI. Then the model's block simulations and its gain at 5 MHz in Icarus | gain_db, irr_db, power_mw, duty_min_pct, overlap_ps, width_diff_ps, skew_ps, model_gain_db, model_gain_error_db |
+| receiver (command) | whole circuit in the receive mode with the vm in place, 0.4 us transient with the last 0.2 us measured, 905 MHz tone from a 100 Ohm source. The clock starts in phase 0, so the operating point already holds the RF coupling at VCMI. Then the model's block simulations and its gain at 5 MHz in Icarus | gain_db, irr_db, power_mw, duty_min_pct, overlap_ps, width_diff_ps, skew_ps, model_gain_db, model_gain_error_db |
 | model (command) | block simulations (below), then the real-number model in Icarus and Verilator on two-tone records at 21 levels 0.5 dB apart, at 120 and 500 Ohm per side | sndr_opt_db and its split, the 500 Ohm figures, the thesis formula, the fitted parameters and their fit errors |
 | tia_ac | operating point, then AC transimpedance at 500 and 120 Ohm per side from a source at VCMI with no coupling capacitor, then a 4 MHz tone at 120 Ohm whose peak is that of two tones at the optimum level, with the 3 sigma offset, shown again at its trough | bw_mhz, bw_120_mhz, vds_margin_v (the worse of vds_margin_rest_v and vds_margin_peak_v) |
 | tia_loop | double injection in series with the gates and at the CMFB control node, at 500 Ohm, 120 Ohm and open input | dm_pm_deg, cm_pm_deg, margins per case, gff_y10_ms |
@@ -206,8 +245,11 @@ The tia cell brings out the OTA's input-pair gates (GP, GN) and Gff's outputs (F
 | startup | supply ramp of 1 us with the LO stopped, 6 us run | settle_us |
 | tia_offset | operating point under 30 mismatch samples, inputs joined by 240 Ohm | offset_mv, signed |
 | lo_match | the four LO drivers into the mixer's gates, 3 LO periods to settle and 4 measured, 30 mismatch samples | irr_db that the conduction windows allow, width_diff_ps, skew_ps, duty_min_pct, overlap_ps, rise_ps, fall_ps, lo_power_mw |
+| vm_block | the vm and vm_lo from the reference's 100 Ohm source at LO + 45 MHz into baseband nodes held at VCMI by 10 Ohm and 2 pF, every group at each of the four phases in turn (four transients of 32 ns, 22 ns measured). Each group's current comes from its switches' currents, which must add up to the held nodes' current within 2 % | group_error_units, unit_angle_deg, image_dbc, worst_cell_db (the ring of cells at 90 % of the inscribed radius, from the measured group vectors) |
+| vm_cancel (command) | vm_ctrl's RTL in Icarus gives the selects for the code nearest a cell centre at 18 + 8j units (19.7 units, 90 % of the inscribed radius) and for its complement. vm_block and a held-node mixer block give the vm's unit vector against the RF path's gain, which places a self-interference tone at 905 MHz. Then the whole circuit runs in the cancel mode with each code, side by side (0.4 us each). The complement turns every group by 180 degrees, so the pair splits the output into the self-interference and the vm's vector and shows where the tone landed | cancel_db, power_mw, floor_db (the code's own error, from the held-node groups), vm_image_dbc, placement_units |
+| vm_ctrl_bench (command, no corners) | rtl/vm_ctrl_tb.sv in Icarus: every code (U and V from 0 to 31, VMEN both ways) against the vector summed back from SEL, one select a group, outputs steady while bits shift, and RSTN at time 0, between clock edges and mid-word with every output checked for X and Z | failures |
 
-Every output carries 2 pF per side and 10 kOhm differential. The measurement scripts in measure/ read the data that the decks write, and tests/ holds their tests. Three planted faults stand in tests/faults/. Gff's outputs wired straight (gff_uncrossed.patch, in the schematic, which the layout follows) must fail the differential phase margin. The first-stage tail drawn at a tenth of its width (tail_tenth.patch) must fail the optimum SNDR, but with the outputs at VDD/2 the starved OTA no longer fits the model's two-pole transimpedance, the model bench gives no figure, and signoff cannot count the fault as caught. It stands in signoff/pending with the other slips tried. A drain of the input pair cut off in the layout script (pair_drain_cut.patch) must fail LVS.
+Every output carries 2 pF per side and 10 kOhm differential. The measurement scripts in measure/ read the data that the decks write, and tests/ holds their tests. The planted faults stand in tests/faults/. Group 2's selector with the selects of phases 1 and 3 crossed (vm_group_rotation.patch) must fail vm_block's group row, and vm_ctrl's decoder with phases 1 and 3 swapped (vm_ctrl_decoder.patch) must fail vm_ctrl_bench. Gff's outputs wired straight (gff_uncrossed.patch, in the schematic, which the layout follows) must fail the differential phase margin. The first-stage tail drawn at a tenth of its width (tail_tenth.patch) must fail the optimum SNDR, but with the outputs at VDD/2 the starved OTA no longer fits the model's two-pole transimpedance, the model bench gives no figure, and signoff cannot count the fault as caught. It stands in signoff/pending with the other slips tried. A drain of the input pair cut off in the layout script (pair_drain_cut.patch) must fail LVS.
 
 ## Model
 

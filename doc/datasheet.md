@@ -14,14 +14,18 @@ eritia is the baseband of a mixer-first auxiliary receiver for a SKY130 full-dup
   IREF (10 uA) ---- bias ---- bias lines, VOCM -----+
 ```
 
+In the cancel mode a vector modulator, a sliced copy of the mixer with 31 slices in five binary groups, downconverts a reference of the transmitter (XP, XN) into the same virtual grounds with a complex weight set by vm_ctrl's code, so that the TIAs see the input less its linear part. README.md gives its code table.
+
 ## Pins
 
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | RFP, RFN | input | RF, DC-coupled to the switches. Their DC level is the TIA input common mode VCMI, so the source must be AC-coupled |
+| XP, XN | input | reference of the transmitter for the cancel mode, DC-coupled to the vector modulator's resistors, so the source must be AC-coupled |
 | CK0, CK1, CK2, CK3 | input | four-phase 25 % clock at the LO frequency. CK0 drives I+, CK1 (a quarter period later) Q+, CK2 I-, CK3 Q- |
 | IREF | input | 10 uA into a diode-connected NMOS |
+| SEL[19:0], VMEN | input | from vm_ctrl: SEL[4g+p] high gives group g the phase p, VMEN starts the vector modulator's LO lines. All low in the receive mode |
 | OUTIP, OUTIN, OUTQP, OUTQN | output | differential baseband, common mode at VOCM |
 | VOCM | output | output common-mode reference (VDD/2), for test only |
 

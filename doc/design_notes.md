@@ -254,6 +254,7 @@ Figures from each cell's own configuration (`signoff run signoff/CELL.toml`) at 
 | failure | cause | fix |
 |---|---|---|
 | With the vm in place, the receiver's 0.6 us transient took 35.4 minutes of CPU at tt, against about 10.5 minutes without it | The first vm held 310 MOS (a transmission gate on every selector input, a four-stage vm_lo) and 62 resistors, more than twice the 120 MOS of the rest of the circuit. A 40 ns scratch run took the same 10,700 time points with and without the vm, in 141 s against 45.6 s, so the cost is device evaluation, not time steps | The selectors pass the LO through lvt PMOS alone (a gate net then falls to the PMOS threshold, which leaves its switches off at VCMI), and vm_lo is a NAND and one driver. The vm holds 214 MOS, and the 40 ns run takes 81.6 s |
+| A vm of 31 unit slices, each holding its resistors and its eight switches, would put 248 switches in every whole-circuit transient | One cell per unit slice | A vm_slice holds the switches of a group's slices, one device of the group's width at each position (40 switches in all), and the 62 resistors stay separate instances in vm, because a subcircuit cannot repeat an instance by parameter and copies made with m share one mismatch draw |
 | `.option bypass=1` left the 40 ns scratch run as slow (151 s) and moved VCMI to 0.02 V | The bypass tolerances let the operating point settle far from the real one | Not used |
 | vm_block's group currents missed the baseband current by 94 % | ngspice's BSIM4 `[id]` reads the magnitude of the channel current when a switch conducts from source to drain, so the switch currents were rectified | Each switch current takes the sign of its VDS, read from the slice's resistor node and the held baseband node. The groups then add up to the held nodes' current within the bench's 2 % check |
 | vm_block's device currents were missing from its records | `reset` after `alterparam` drops the save list, so ngspice saved every node and no device current | The saves follow each `reset` |
