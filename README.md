@@ -170,7 +170,7 @@ make test     # measurement and layout-script tests, then signoff run on each co
 
 `make bench BENCH=tia_loop CORNER=ss_cold` runs one bench at one corner. CI runs `.ci/run`, which checks the tools and runs `make test`. The configurations run side by side, and each log is printed whole once it ends.
 
-`signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the run named above, signoff/mixer.toml, lo_driver.toml, ota.toml and bias.toml end SIGNOFF PASS (the mixer's LO fault and the ota's pair fault are caught by LVS), and signoff/eritia.toml ends SIGNOFF OPEN: every row is met, the Gff fault is caught, and the model fault (tail_tenth) is not counted as caught, because every analog bench refuses the starved copy instead of reading it. That miss stands in signoff/pending.
+`signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the run named in Results, signoff/mixer.toml, lo_driver.toml, ota.toml and bias.toml end SIGNOFF PASS (the mixer's LO fault and the ota's pair fault are caught by LVS), and signoff/eritia.toml ends SIGNOFF OPEN: every row is met, the Gff, vm group and vm_ctrl decoder faults are caught, and the model fault (tail_tenth) is not counted as caught, because every analog bench refuses the starved copy instead of reading it. That miss stands in signoff/pending, with the cancel mode's parts not yet built (the drawn vm, vm_ctrl through the OpenROAD flow, the vm in the model) and the cancel bench's placement at ss_cold and ff_hot.
 
 ## Cells
 
@@ -230,7 +230,23 @@ The code's vector is a + jb with a = U + V - 31 and b = U - V. Group g (weight 2
 
 With VMEN low every select is low.
 
-CANCEL_RESULTS
+The figures below come from `signoff sim signoff/eritia.toml vm_cancel --corner tt,ss_cold,ff_hot` and `signoff sim signoff/eritia.toml vm_block` at commit 7c4ebf2 (the drawn cells extracted, the vm schematic).
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| cancellation, worst cell at 90 % of the inscribed radius (vm_cancel.cancel_db) | 24 dB or more | 25.95 | 26.57 | 27.28 |
+| where the self-interference landed, from the cell centre (vm_cancel.placement_units) | | 0.11 | 0.50 | 0.59 |
+| whole-circuit power in the cancel mode (vm_cancel.power_mw) | 40 mW or less at tt | 34.26 | 29.68 | 39.09 |
+| group error (vm_block.group_error_units) | 0.5 unit or less | 0.049 | 0.087 | 0.044 |
+| the code's own error as a cancellation (vm_cancel.floor_db) | | 48.4 | 42.4 | 49.9 |
+| the vm's image in the whole circuit (vm_cancel.vm_image_dbc) | | -80.8 | -79.4 | -82.3 |
+| the vm's image into held nodes (vm_block.image_dbc) | | -101.0 | -92.2 | -103.5 |
+| angle from the phase-0 to the phase-1 unit vector (vm_block.unit_angle_deg) | | 90.00 | 90.00 | 90.00 |
+| grid's worst cell from the held-node groups (vm_block.worst_cell_db) | | 25.37 | 24.86 | 25.44 |
+
+An ideal vm cancels this cell by 25.9 dB, because the nearest code lies one unit from a centre 19.70 units out. The bench places the tone from held-node blocks of the vm and the mixer, scaled by a factor that its own complement pair found at tt, where the tone lands 0.11 units from the centre. At ss_cold and ff_hot it lands 0.50 and 0.59 units off, on the side of the code, so those two figures overstate the worst cell. The placement is listed in signoff/pending (vm_cancel_placement). The cancel mode takes 3.6 mW more than the receive mode at tt (34.26 against 30.70 mW). vm_ctrl_bench reads no failure over its 2048 loads and reset checks.
+
+The receive-mode rows hold with the vm in place. The receiver at tt read 24.29 dB of gain, 78.4 dB of image rejection and 30.70 mW in a 0.4 us transient that took 22.7 minutes of CPU on a loaded machine (`signoff sim signoff/eritia.toml receiver --corner tt` at commit de85dfc, before the pass devices took the 0.35 um for the line). Without the vm, the same 40 ns of transient takes 45.6 s, with the vm's 214 MOS 81.6 s, and with the first vm's 310 MOS 141 s (doc/design_notes.md).
 
 ## Benches
 

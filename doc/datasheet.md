@@ -74,6 +74,20 @@ Every noise figure is a .noise estimate on one TIA, because .noise cannot see no
 
 At the supply and temperature ends of each locked corner (12 crossings, same run), the DM phase margin is 57.8 deg or more, the CM phase margin 54.1 deg or more, start-up 0.38 us or less, and IM3 at 500 Ohm -94.2 dBc or less. Other pairings of process, supply, temperature and passives are recorded in doc/sweeps/ and discussed in doc/crossed_corners.md.
 
+## Cancel mode
+
+The figures come from `signoff sim signoff/eritia.toml vm_cancel vm_block` at commit 7c4ebf2, with the drawn cells extracted and the vector modulator as its schematic. The self-interference is a tone at 905 MHz placed at the centre of the grid cell at 18 + 8j units (90 % of the grid's inscribed radius), cancelled with the nearest code through a 300 mV reference. Min and max are over tt, ss_cold and ff_hot.
+
+| parameter | condition | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| cancellation | worst cell at 90 % of the inscribed radius, whole circuit | 25.95 | 25.95 | 27.28 | dB | schematic vm, extracted cells |
+| total power | cancel mode | 29.68 | 34.26 | 39.09 | mW | schematic vm, extracted cells |
+| vector modulator's group error | largest distance of a group's vector from its weight times the unit vector | 0.044 | 0.049 | 0.087 | unit | schematic |
+| code error as a cancellation | the cancel code against the held-node unit vector | 42.4 | 48.4 | 49.9 | dB | schematic |
+| vector modulator's image | whole circuit | -82.3 | -80.8 | -79.4 | dBc | schematic vm, extracted cells |
+
+The tone landed 0.11 units from the cell centre at tt, and 0.50 and 0.59 units at ss_cold and ff_hot, on the side of the code, so the figures at those two corners overstate the worst cell. An ideal vector modulator cancels this cell by 25.9 dB.
+
 ## SNDR budget
 
 The optimum SNDR is the highest S/(N+D) over input level on the model's two-tone record (3 and 5 MHz at the TIA output, 320 us at 102.4 MHz), with both tones as signal, noise integrated from 0.1 to 10 MHz and every in-band product counted as distortion. The TIA's distortion is taken with the 3 sigma output offset (60 mV differential) applied. At the optimum the model is run again without noise, once as it is and once with only its second- and third-order terms, which splits the distortion into the odd-order (IM3) and even-order products of those terms and the rest, which is clipping. All figures are dB against the two tones' total power.

@@ -259,6 +259,10 @@ Figures from each cell's own configuration (`signoff run signoff/CELL.toml`) at 
 | vm_block's group currents missed the baseband current by 94 % | ngspice's BSIM4 `[id]` reads the magnitude of the channel current when a switch conducts from source to drain, so the switch currents were rectified | Each switch current takes the sign of its VDS, read from the slice's resistor node and the held baseband node. The groups then add up to the held nodes' current within the bench's 2 % check |
 | vm_block's device currents were missing from its records | `reset` after `alterparam` drops the save list, so ngspice saved every node and no device current | The saves follow each `reset` |
 | wrdata refused vm_block's vectors as being of different lengths | A vector named `i` | Renamed to itotal and qtotal |
+| vm_block's group error read 0.18 units at ss_cold, with group 0 10 % short | The selectors' pass devices scaled with the group, but each gate net's line holds 2 fF that does not, and with lvt PMOS at ss_cold a gate net's time constant is near 80 ps, so the smallest groups conducted for less of the pulse | Pass devices of 1 um a slice plus 0.35 um: 0.087 units at ss_cold, with group 0 within 2.4 % |
+| Pass devices of 3 um a slice made it worse, 1.06 units at ss_cold | Each line driver then saw about 1 pF, so the VL pulses no longer reached the supply at ss_cold and every gate net's conduction hung on its own time constant | Back to 1 um a slice |
+| vm_cancel's first placement landed 3.35 units from the cell centre at tt, and read 14.3 dB | The held-node blocks hold the baseband at 10 Ohm, where the TIA's input at 5 MHz is a few ohms and inductive, and the mixer's current depends on it while the vm's, from about 2 kOhm, does not | The bench scales the blocks' ratio by 0.871 + 0.074j, found by its complement pair at tt. The tone then lands 0.11, 0.50 and 0.59 units off at tt, ss_cold and ff_hot, so the factor does not carry over the corners, and the placement stays open in signoff/pending |
+| A 0.6 us cancel-mode transient took 28 to 32 minutes of CPU at tt | The vm switches in the cancel mode | The receiver and vm_cancel take 0.4 us. A receive-mode run from time zero read the gain within 0.014 % at tt and 0.024 % at ss_cold in a window starting at 0.2 us against one at 0.4 us, and the image rejection within its own spread of about 1.5 dB between windows. A cancel-mode run read the residual within 0.16 % |
 | The testbench failed every load with VMEN high | Icarus's `$isunknown` returned 1 on a fully known concatenation of SEL and VMEN | Each output bit is compared with `!==` |
 | The reset test could miss the reset at time 0 | A register sees no edge when RSTN starts low by declaration, and a blocking assignment at time 0 races the always blocks | RSTN is driven low by a nonblocking assignment at time 0 |
 
