@@ -39,6 +39,8 @@ The mixer, the LO drivers, the ota and the bias are drawn (layout/), and every b
 
 The optimum SNDR comes from the real-number model, whose parameters are fitted to block simulations of the same netlists at the same corner, and the model gain error compares its conversion gain with the receiver transient.
 
+The vm was added after that run. The clean-clone CI run at commit 7a2fdd7 (`.ci/run`, 21 of 21 rows met) simulated every receive-mode row with the vm in place and the receiver's transient cut to 0.4 us. The rows on the TIA alone read as above. The receiver read 24.29, 24.63 and 23.36 dB of gain, 78.4, 79.6 and 76.9 dB of image rejection and 30.70 mW at tt, with a model gain error of 0.17, 0.22 and 0.16 dB, start-up in 0.22, 0.35 and 0.33 us, and an optimum SNDR of 67.8, 68.5 and 67.6 dB. lo_mismatch read 40.9 dB.
+
 The project adds rows of its own in the same run:
 
 | row | limit | result |
@@ -168,7 +170,7 @@ make          # the whole receiver at tt, with its figures printed
 make test     # measurement and layout-script tests, then signoff run on each configuration in signoff/
 ```
 
-`make bench BENCH=tia_loop CORNER=ss_cold` runs one bench at one corner. CI runs `.ci/run`, which checks the tools and runs `make test`. The configurations run side by side, and each log is printed whole once it ends.
+`make bench BENCH=tia_loop CORNER=ss_cold` runs one bench at one corner. CI runs `.ci/run`, which checks the tools and runs `make test`. The configurations run side by side, and each log is printed whole once it ends. A clean-clone run at commit 7a2fdd7 took 3,713 s (61.9 minutes) on 8 cores, beside a run of make vm-switch, against the 30 minutes aimed at. Every whole-circuit transient now holds the vm, which nearly doubles its time, and vm_cancel adds two cancel-mode transients a corner (signoff/pending, ci_time).
 
 `signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the run named in Results, signoff/mixer.toml, lo_driver.toml, ota.toml and bias.toml end SIGNOFF PASS (the mixer's LO fault and the ota's pair fault are caught by LVS), and signoff/eritia.toml ends SIGNOFF OPEN: every row is met, the Gff, vm group and vm_ctrl decoder faults are caught, and the model fault (tail_tenth) is not counted as caught, because every analog bench refuses the starved copy instead of reading it. That miss stands in signoff/pending, with the cancel mode's parts not yet built (the drawn vm, vm_ctrl through the OpenROAD flow, the vm in the model) and the cancel bench's placement at ss_cold and ff_hot.
 
@@ -245,6 +247,8 @@ The figures below come from `signoff sim signoff/eritia.toml vm_cancel --corner 
 | grid's worst cell from the held-node groups (vm_block.worst_cell_db) | | 25.37 | 24.86 | 25.44 |
 
 An ideal vm cancels this cell by 25.9 dB, because the nearest code lies one unit from a centre 19.70 units out. The bench places the tone from held-node blocks of the vm and the mixer, scaled by a factor that its own complement pair found at tt, where the tone lands 0.11 units from the centre. At ss_cold and ff_hot it lands 0.50 and 0.59 units off, on the side of the code, so those two figures overstate the worst cell. The placement is listed in signoff/pending (vm_cancel_placement). The cancel mode takes 3.6 mW more than the receive mode at tt (34.26 against 30.70 mW). vm_ctrl_bench reads no failure over its 2048 loads and reset checks.
+
+`make vm-mismatch` at commit 5991334 (doc/sweeps/vm_mismatch.txt) ran vm_block at tt under 30 mismatch samples. The grid's worst cell read 25.07 to 25.46 dB, 25.03 dB at 3 sigma against the 23 dB design target, the group error 0.039 to 0.068 units, and the unit vectors' angle 89.96 to 90.04 degrees. The vm's image into held nodes rose to -61 to -41.6 dBc, because the four paths' resistors and switches no longer match. That figure comes from the held-node groups, not from the whole circuit, and the model does not carry it yet (vm_model in signoff/pending).
 
 The receive-mode rows hold with the vm in place. The receiver at tt read 24.29 dB of gain, 78.4 dB of image rejection and 30.70 mW in a 0.4 us transient that took 22.7 minutes of CPU on a loaded machine (`signoff sim signoff/eritia.toml receiver --corner tt` at commit de85dfc, before the pass devices took the 0.35 um for the line). Without the vm, the same 40 ns of transient takes 45.6 s, with the vm's 214 MOS 81.6 s, and with the first vm's 310 MOS 141 s (doc/design_notes.md).
 

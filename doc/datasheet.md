@@ -46,6 +46,8 @@ A tone above the LO puts Q 90 degrees ahead of I, so the wanted tone lies at neg
 
 Every figure comes from `signoff run signoff/eritia.toml` (`make signoff`) at commit 7191447 unless the table names another run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). Min and max are over these three corners, and typ is tt. The source column says what was simulated. Extracted means the Magic extractions (capacitance only) of the four drawn cells (mixer, LO driver, ota and bias), with the TIA's passives from spice/tia.spice and the floorplan's wire loads between the cells. Model means the real-number model, whose parameters come from block simulations of the same netlists at the same corner.
 
+The vector modulator was added after that run. With it in place in the receive mode (clean-clone CI at commit 7a2fdd7), the conversion gain read 23.36, 24.29 and 24.63 dB, the image rejection 76.9, 78.4 and 79.6 dB and the power 30.70 mW at tt, and every figure on the TIA alone read as below.
+
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | conversion gain | I channel, output over source EMF, RF 5 MHz above the LO | 23.34 | 24.28 | 24.61 | dB | extracted |
@@ -86,7 +88,7 @@ The figures come from `signoff sim signoff/eritia.toml vm_cancel vm_block` at co
 | code error as a cancellation | the cancel code against the held-node unit vector | 42.4 | 48.4 | 49.9 | dB | schematic |
 | vector modulator's image | whole circuit | -82.3 | -80.8 | -79.4 | dBc | schematic vm, extracted cells |
 
-The tone landed 0.11 units from the cell centre at tt, and 0.50 and 0.59 units at ss_cold and ff_hot, on the side of the code, so the figures at those two corners overstate the worst cell. An ideal vector modulator cancels this cell by 25.9 dB.
+Under 30 mismatch samples at tt (`make vm-mismatch`, commit 5991334) the grid's worst cell, from the held-node groups, reads 25.03 dB at 3 sigma. The tone landed 0.11 units from the cell centre at tt, and 0.50 and 0.59 units at ss_cold and ff_hot, on the side of the code, so the figures at those two corners overstate the worst cell. An ideal vector modulator cancels this cell by 25.9 dB.
 
 ## SNDR budget
 

@@ -263,6 +263,7 @@ Figures from each cell's own configuration (`signoff run signoff/CELL.toml`) at 
 | Pass devices of 3 um a slice made it worse, 1.06 units at ss_cold | Each line driver then saw about 1 pF, so the VL pulses no longer reached the supply at ss_cold and every gate net's conduction hung on its own time constant | Back to 1 um a slice |
 | vm_cancel's first placement landed 3.35 units from the cell centre at tt, and read 14.3 dB | The held-node blocks hold the baseband at 10 Ohm, where the TIA's input at 5 MHz is a few ohms and inductive, and the mixer's current depends on it while the vm's, from about 2 kOhm, does not | The bench scales the blocks' ratio by 0.871 + 0.074j, found by its complement pair at tt. The tone then lands 0.11, 0.50 and 0.59 units off at tt, ss_cold and ff_hot, so the factor does not carry over the corners, and the placement stays open in signoff/pending |
 | A 0.6 us cancel-mode transient took 28 to 32 minutes of CPU at tt | The vm switches in the cancel mode | The receiver and vm_cancel take 0.4 us. A receive-mode run from time zero read the gain within 0.014 % at tt and 0.024 % at ss_cold in a window starting at 0.2 us against one at 0.4 us, and the image rejection within its own spread of about 1.5 dB between windows. A cancel-mode run read the residual within 0.16 % |
+| The clean-clone CI run took 61.9 minutes on 8 cores at commit 7a2fdd7, against 30 | Every whole-circuit transient holds the vm's 214 MOS beside the rest's 120, the cancel mode switches them, and eritia's and the mixer's receivers and vm_cancel's pairs make twelve such transients. The eritia configuration's rows took 3,246 s and the mixer's 2,622 s of wall time, side by side | Open, listed in signoff/pending (ci_time). The transients were cut from 0.6 to 0.4 us, and the selectors from 310 to 214 MOS. Fewer devices need another selector structure, since the switches alone are 40 |
 | The testbench failed every load with VMEN high | Icarus's `$isunknown` returned 1 on a fully known concatenation of SEL and VMEN | Each output bit is compared with `!==` |
 | The reset test could miss the reset at time 0 | A register sees no edge when RSTN starts low by declaration, and a blocking assignment at time 0 races the always blocks | RSTN is driven low by a nonblocking assignment at time 0 |
 
