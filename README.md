@@ -157,6 +157,8 @@ These run outside CI and write their output, failures included, to doc/sweeps/. 
 | make vm-switch | the whole circuit at tt switched from the receive mode to the cancel mode at 0.4 us and back at 1.2 us in one 2 us transient, VMEN and SEL stepping through 1 kOhm with 100 ps edges, and the time after each change until the outputs repeat period to period within 0.1 % of the tone (sweeps/vm.toml, measure/vm_switch.py) | doc/sweeps/vm_switch.txt |
 | make vm-mismatch | vm_block at tt under 30 mismatch samples, and the grid's worst cell at 3 sigma (sweeps/vm.toml) | doc/sweeps/vm_mismatch.txt |
 
+make vm-switch was started at commit 5991334 and had not finished after 106 minutes of CPU, so it has no record yet (signoff/pending, vm_switch_record).
+
 What the crossings show, and which of them became rows, is in doc/crossed_corners.md. make crossed and make crossed-model were run again at commit 95e73ba, each with fewer cores (-j 5 and -j 3) and its own output folder, make chain was run at commit 694e646 with a two-period window. make mismatch was run again at commit 514c03a. make crossed-receiver was not run again, so its record describes the design before the outputs moved to VDD/2 (commit a99c616). Its third-order products agree with the model's within 2.7 dB at the optimum level, but 6 dB lower they stay near -76 dBc where the model reads -93 dBc, so the comparison is open (doc/design_notes.md).
 
 Every row that is not met and every part of the specification not yet built is listed in signoff/pending, which CI prints. Stretch rows that are missed are printed by the run, not listed. The design's failures and their fixes are kept in doc/design_notes.md, and the review of the plan in doc/design_review.rst.
