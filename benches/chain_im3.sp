@@ -88,5 +88,8 @@ save v(outip) v(outin)
 tran 2p 3u 1u 5p
 let vout = v(outip) - v(outin)
 wrdata chain.dat vout
+
+* cpu time for the ci record
+shell cat /proc/$$/stat | tee cpu.txt
 .endc
 .end

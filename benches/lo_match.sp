@@ -1,6 +1,7 @@
 eritia lo drivers into the mixer gates, conduction windows under mismatch
 .include spice/bias.spice
 .include spice/mixer.spice
+.option klu
 .param per = {1/0.9e9}
 .param edge = 50p
 .param width = {per/4 - edge}
@@ -70,5 +71,8 @@ echo "$&vton" > turnon.txt
 tran 0.5p 7.78n 3.3n 1p
 wrdata lo_match.dat v(lo0) v(lo1) v(lo2) v(lo3)
 wrdata lo_supply.dat v(vddlo) i(vlo)
+
+* cpu time for the ci record
+shell cat /proc/$$/stat | tee cpu.txt
 .endc
 .end

@@ -3,6 +3,7 @@ eritia start-up, supply ramp with the lo stopped
 .include spice/vm.spice
 .include spice/eritia.spice
 .include benches/startup_fixture.inc
+.option klu
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 iref vdd iref 10u
@@ -68,5 +69,8 @@ set numdgt=15
 save v(outip) v(outin) v(outqp) v(outqn) v(vocm)
 tran 2n 6u 0 5n uic
 wrdata startup.dat v(outip) v(outin) v(outqp) v(outqn) v(vocm)
+
+* cpu time for the ci record
+shell cat /proc/$$/stat | tee cpu.txt
 .endc
 .end

@@ -1,6 +1,7 @@
 eritia tia ac transimpedance and -3 dB bandwidth at 500 ohm and 120 ohm per side
 .include spice/tia.spice
 .include benches/tia_fixture.inc
+.option klu
 
 .param rs = 500
 .param apk = 0
@@ -85,5 +86,8 @@ echo "peak_diff_v = $&peak_v"
 reset
 tran 1n $&tpeak 0 1n
 show m : vds vdsat id > show_peak.txt
+
+* cpu time for the ci record
+shell cat /proc/$$/stat | tee cpu.txt
 .endc
 .end

@@ -111,5 +111,8 @@ reset
 ac lin 1 10meg 10meg
 let yff = mag((i(vffp) - i(vffn)) / (v(vgp) - v(vgn))) * 1e3
 echo "gff_y10_ms = $&yff"
+
+* cpu time for the ci record
+shell cat /proc/$$/stat | tee cpu.txt
 .endc
 .end

@@ -26,5 +26,8 @@ noise v(outp,outn) vsp dec 40 100k 10meg
 setplot noise4
 let vn120 = onoise_total * 1e6
 echo "vn_120_uv = $&vn120"
+
+* cpu time for the ci record
+shell cat /proc/$$/stat | tee cpu.txt
 .endc
 .end

@@ -14,5 +14,8 @@ let vos = (v(outp) - v(outn)) * 1000
 let vocm = ((v(outp) + v(outn)) / 2 - v(vocm)) * 1000
 echo "offset_mv = $&vos"
 echo "out_cm_error_mv = $&vocm"
+
+* cpu time for the ci record
+shell cat /proc/$$/stat | tee cpu.txt
 .endc
 .end

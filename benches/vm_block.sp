@@ -1,5 +1,6 @@
 eritia vector modulator into held baseband nodes, every group's current at each of the four phases
 .include spice/vm.spice
+.option klu
 
 .param per = {1/0.9e9}
 .param edge = 50p
@@ -170,5 +171,8 @@ foreach phase 0 1 2 3
   set name = vm_block{$phase}.dat
   wrdata $name i0 q0 i1 q1 i2 q2 i3 q3 i4 q4 itotal qtotal vx vemf
 end
+
+* cpu time for the ci record
+shell cat /proc/$$/stat | tee cpu.txt
 .endc
 .end

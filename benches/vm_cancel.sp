@@ -1,7 +1,9 @@
-eritia cancel mode, the vm's reference and a self-interference tone at 905 MHz
+eritia cancel mode, the vm's reference and a self-interference tone at 905 MHz, three codes in turn
 .include spice/tia.spice
 .include spice/vm.spice
 .include spice/eritia.spice
+.include benches/receiver_drive.inc
+.option klu
 
 .param per = {1/0.9e9}
 .param edge = 50p
@@ -9,6 +11,22 @@ eritia cancel mode, the vm's reference and a self-interference tone at 905 MHz
 .param emf = 12m
 .param angle = 0
 .param xemf = 0.15
+
+* the code, its complement and the code turned a quarter, one window each. the first
+* window follows the start-up settling, each later one the settling of a code step
+.param settle = 50n
+.param window = 30n
+.param step = 110n
+.param t1 = {settle + window}
+.param t2 = {t1 + step + window}
+.csparam tstart = {settle}
+.csparam tfirst = {t1}
+.csparam tstop = {t2 + step + window}
+
+* level of each select in the three windows, bit k for window k
+.func first(code) {code - 2 * floor(code / 2)}
+.func second(code) {floor(code / 2) - 2 * floor(code / 4)}
+.func third(code) {floor(code / 4)}
 .param sel0 = 0
 .param sel1 = 0
 .param sel2 = 0
@@ -29,32 +47,6 @@ eritia cancel mode, the vm's reference and a self-interference tone at 905 MHz
 .param sel17 = 0
 .param sel18 = 0
 .param sel19 = 0
-.param vmen = 1
-
-vdd vdd 0 {vdd}
-iref vdd iref 10u
-riref vdd iref 10meg
-
-* four-phase clock through 50 ohm
-* phase 0 starts high, so the operating point already joins the rf nodes to
-* the i path and charges the rf coupling to vcmi, which would otherwise settle
-* through rf with a time constant of about 0.25 us after the lo starts
-vck0 cks0 0 pulse({vdd} 0 {width + edge} {edge} {edge} {per - width - 2*edge} {per})
-vck1 cks1 0 pulse(0 {vdd} {1*per/4} {edge} {edge} {width} {per})
-vck2 cks2 0 pulse(0 {vdd} {2*per/4} {edge} {edge} {width} {per})
-vck3 cks3 0 pulse(0 {vdd} {3*per/4} {edge} {edge} {width} {per})
-rck0 cks0 ck0 50
-rck1 cks1 ck1 50
-rck2 cks2 ck2 50
-rck3 cks3 ck3 50
-
-* self-interference at the rf port, 100 ohm differential, ac-coupled
-vrfp rfsp 0 sin(0 {emf/2} 905meg 0 0 {angle})
-vrfn rfsn 0 sin(0 {-emf/2} 905meg 0 0 {angle})
-rrfp rfsp rfa 50
-rrfn rfsn rfb 50
-crfp rfa rfp 100p
-crfn rfb rfn 100p
 
 * reference, 100 ohm differential, ac-coupled
 vxp xsp 0 sin(0 {xemf/2} 905meg)
@@ -64,61 +56,53 @@ rxn xsn xb 50
 cxp xa xp 100p
 cxn xb xn 100p
 
-* vm_ctrl's outputs for the code, static levels through 1 kohm
-vsel0 ss0 0 {sel0*vdd}
+* vm_ctrl's outputs for each code, stepped together as its output register loads them, through 1 kohm
+vsel0 ss0 0 pwl(0 {vdd*first(sel0)} {t1} {vdd*first(sel0)} {t1 + 100p} {vdd*second(sel0)} {t2} {vdd*second(sel0)} {t2 + 100p} {vdd*third(sel0)})
 rsel0 ss0 sel0 1k
-vsel1 ss1 0 {sel1*vdd}
+vsel1 ss1 0 pwl(0 {vdd*first(sel1)} {t1} {vdd*first(sel1)} {t1 + 100p} {vdd*second(sel1)} {t2} {vdd*second(sel1)} {t2 + 100p} {vdd*third(sel1)})
 rsel1 ss1 sel1 1k
-vsel2 ss2 0 {sel2*vdd}
+vsel2 ss2 0 pwl(0 {vdd*first(sel2)} {t1} {vdd*first(sel2)} {t1 + 100p} {vdd*second(sel2)} {t2} {vdd*second(sel2)} {t2 + 100p} {vdd*third(sel2)})
 rsel2 ss2 sel2 1k
-vsel3 ss3 0 {sel3*vdd}
+vsel3 ss3 0 pwl(0 {vdd*first(sel3)} {t1} {vdd*first(sel3)} {t1 + 100p} {vdd*second(sel3)} {t2} {vdd*second(sel3)} {t2 + 100p} {vdd*third(sel3)})
 rsel3 ss3 sel3 1k
-vsel4 ss4 0 {sel4*vdd}
+vsel4 ss4 0 pwl(0 {vdd*first(sel4)} {t1} {vdd*first(sel4)} {t1 + 100p} {vdd*second(sel4)} {t2} {vdd*second(sel4)} {t2 + 100p} {vdd*third(sel4)})
 rsel4 ss4 sel4 1k
-vsel5 ss5 0 {sel5*vdd}
+vsel5 ss5 0 pwl(0 {vdd*first(sel5)} {t1} {vdd*first(sel5)} {t1 + 100p} {vdd*second(sel5)} {t2} {vdd*second(sel5)} {t2 + 100p} {vdd*third(sel5)})
 rsel5 ss5 sel5 1k
-vsel6 ss6 0 {sel6*vdd}
+vsel6 ss6 0 pwl(0 {vdd*first(sel6)} {t1} {vdd*first(sel6)} {t1 + 100p} {vdd*second(sel6)} {t2} {vdd*second(sel6)} {t2 + 100p} {vdd*third(sel6)})
 rsel6 ss6 sel6 1k
-vsel7 ss7 0 {sel7*vdd}
+vsel7 ss7 0 pwl(0 {vdd*first(sel7)} {t1} {vdd*first(sel7)} {t1 + 100p} {vdd*second(sel7)} {t2} {vdd*second(sel7)} {t2 + 100p} {vdd*third(sel7)})
 rsel7 ss7 sel7 1k
-vsel8 ss8 0 {sel8*vdd}
+vsel8 ss8 0 pwl(0 {vdd*first(sel8)} {t1} {vdd*first(sel8)} {t1 + 100p} {vdd*second(sel8)} {t2} {vdd*second(sel8)} {t2 + 100p} {vdd*third(sel8)})
 rsel8 ss8 sel8 1k
-vsel9 ss9 0 {sel9*vdd}
+vsel9 ss9 0 pwl(0 {vdd*first(sel9)} {t1} {vdd*first(sel9)} {t1 + 100p} {vdd*second(sel9)} {t2} {vdd*second(sel9)} {t2 + 100p} {vdd*third(sel9)})
 rsel9 ss9 sel9 1k
-vsel10 ss10 0 {sel10*vdd}
+vsel10 ss10 0 pwl(0 {vdd*first(sel10)} {t1} {vdd*first(sel10)} {t1 + 100p} {vdd*second(sel10)} {t2} {vdd*second(sel10)} {t2 + 100p} {vdd*third(sel10)})
 rsel10 ss10 sel10 1k
-vsel11 ss11 0 {sel11*vdd}
+vsel11 ss11 0 pwl(0 {vdd*first(sel11)} {t1} {vdd*first(sel11)} {t1 + 100p} {vdd*second(sel11)} {t2} {vdd*second(sel11)} {t2 + 100p} {vdd*third(sel11)})
 rsel11 ss11 sel11 1k
-vsel12 ss12 0 {sel12*vdd}
+vsel12 ss12 0 pwl(0 {vdd*first(sel12)} {t1} {vdd*first(sel12)} {t1 + 100p} {vdd*second(sel12)} {t2} {vdd*second(sel12)} {t2 + 100p} {vdd*third(sel12)})
 rsel12 ss12 sel12 1k
-vsel13 ss13 0 {sel13*vdd}
+vsel13 ss13 0 pwl(0 {vdd*first(sel13)} {t1} {vdd*first(sel13)} {t1 + 100p} {vdd*second(sel13)} {t2} {vdd*second(sel13)} {t2 + 100p} {vdd*third(sel13)})
 rsel13 ss13 sel13 1k
-vsel14 ss14 0 {sel14*vdd}
+vsel14 ss14 0 pwl(0 {vdd*first(sel14)} {t1} {vdd*first(sel14)} {t1 + 100p} {vdd*second(sel14)} {t2} {vdd*second(sel14)} {t2 + 100p} {vdd*third(sel14)})
 rsel14 ss14 sel14 1k
-vsel15 ss15 0 {sel15*vdd}
+vsel15 ss15 0 pwl(0 {vdd*first(sel15)} {t1} {vdd*first(sel15)} {t1 + 100p} {vdd*second(sel15)} {t2} {vdd*second(sel15)} {t2 + 100p} {vdd*third(sel15)})
 rsel15 ss15 sel15 1k
-vsel16 ss16 0 {sel16*vdd}
+vsel16 ss16 0 pwl(0 {vdd*first(sel16)} {t1} {vdd*first(sel16)} {t1 + 100p} {vdd*second(sel16)} {t2} {vdd*second(sel16)} {t2 + 100p} {vdd*third(sel16)})
 rsel16 ss16 sel16 1k
-vsel17 ss17 0 {sel17*vdd}
+vsel17 ss17 0 pwl(0 {vdd*first(sel17)} {t1} {vdd*first(sel17)} {t1 + 100p} {vdd*second(sel17)} {t2} {vdd*second(sel17)} {t2 + 100p} {vdd*third(sel17)})
 rsel17 ss17 sel17 1k
-vsel18 ss18 0 {sel18*vdd}
+vsel18 ss18 0 pwl(0 {vdd*first(sel18)} {t1} {vdd*first(sel18)} {t1 + 100p} {vdd*second(sel18)} {t2} {vdd*second(sel18)} {t2 + 100p} {vdd*third(sel18)})
 rsel18 ss18 sel18 1k
-vsel19 ss19 0 {sel19*vdd}
+vsel19 ss19 0 pwl(0 {vdd*first(sel19)} {t1} {vdd*first(sel19)} {t1 + 100p} {vdd*second(sel19)} {t2} {vdd*second(sel19)} {t2 + 100p} {vdd*third(sel19)})
 rsel19 ss19 sel19 1k
-vvmen sen 0 {vmen*vdd}
+vvmen sen 0 {vdd}
 rvmen sen vmen 1k
 
 xdut rfp rfn xp xn ck0 ck1 ck2 ck3 iref
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 vmen
 + outip outin outqp outqn vocm vdd 0 eritia
-
-* adc load
-cl1 outip 0 2p
-cl2 outin 0 2p
-cl3 outqp 0 2p
-cl4 outqn 0 2p
-rl1 outip outin 10k
-rl2 outqp outqn 10k
 
 .control
 set num_threads=1
@@ -126,15 +110,18 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(vdd) v(outip) v(outin) v(outqp) v(outqn) v(rfsp) v(rfsn) v(xsp) v(xsn) i(vdd)
-tran 2p 400n 200n 5p
+tran 2p $&tstop $&tstart 5p
 let vi = v(outip) - v(outin)
 let vq = v(outqp) - v(outqn)
 let vemf = v(rfsp) - v(rfsn)
 let xemf = v(xsp) - v(xsn)
 wrdata cancel.dat vi vq vemf xemf
-meas tran idd_avg avg i(vdd) from=200n to=400n
+meas tran idd_avg avg i(vdd) from=$&tstart to=$&tfirst
 let vsup = mean(v(vdd))
 let pw = -idd_avg * vsup * 1000
 echo "power_mw = $&pw"
+
+* cpu time for the ci record
+shell cat /proc/$$/stat | tee cpu.txt
 .endc
 .end

@@ -1,5 +1,6 @@
 eritia mixer into held baseband nodes, rf 45 MHz above the lo, for the cancel bench's first placement
 .include spice/mixer.spice
+.option klu
 
 .param per = {1/0.9e9}
 .param edge = 50p
@@ -60,5 +61,8 @@ let itotal = (v(bbip) - v(bbin)) / 10
 let qtotal = (v(bbqp) - v(bbqn)) / 10
 let vemf = v(rfsp) - v(rfsn)
 wrdata mixer.dat itotal qtotal vemf
+
+* cpu time for the ci record
+shell cat /proc/$$/stat | tee cpu.txt
 .endc
 .end

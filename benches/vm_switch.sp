@@ -135,5 +135,8 @@ let vq = v(outqp) - v(outqn)
 let ci = (v(outip) + v(outin)) / 2 - v(vocm)
 let cq = (v(outqp) + v(outqn)) / 2 - v(vocm)
 wrdata switch.dat vi vq ci cq
+
+* cpu time for the ci record
+shell cat /proc/$$/stat | tee cpu.txt
 .endc
 .end

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before circuit work, by reading the specification and the plan and working cases by hand against the kit's model files. The first review ran single-device threshold and Ron checks. The second ran no simulation. Each finding below held for the plan and was fixed in it, and each names the test or run that now covers it. No limit was eased.
 
-Rows 39 to 45 come from a review of the landed design, which measured it at the running drive and over the crossings. Rows 46 to 50 come from a third review of the plan, for the output common mode at VDD/2, the drawn RF blocks and the cancel mode, which ran two single-device operating points. Rows 46 and 47 belong to the cancel mode. Row 51 was found while the outputs were moved.
+Rows 39 to 45 come from a review of the landed design, which measured it at the running drive and over the crossings. Rows 46 to 50 come from a third review of the plan, for the output common mode at VDD/2, the drawn RF blocks and the cancel mode, which ran two single-device operating points. Rows 46 and 47 belong to the cancel mode. Row 51 was found while the outputs were moved. Rows 52 to 60 come from a fourth review of the plan, for CI time, the drawn vm and the cancel mode in the model, which ran three short timings and read the sign-off command's scheduling, and rows 61 and 62 from runs made on the landed cancel mode. Rows that name a pending item are open until the work that builds it.
 
 .. list-table::
    :header-rows: 1
@@ -258,7 +258,7 @@ The first circuit was measured against the plan once it converted at every corne
      - 31 slices with a selector on every gate net add about 1,500 MOS to every whole-circuit transient (plan review 24).
      - serious
      - Five binary groups with one selector each, a short vm_block bench, at most two receive-length transients a corner in vm_cancel.
-     - vm_group_error row (vm_block.group_error_units) and the vm_group_rotation fault; vm_cancel runs its two transients side by side; the timed transient and the vm's 214 MOS in doc/design_notes.md (Cancel mode)
+     - vm_group_error row (vm_block.group_error_units) and the vm_group_rotation fault; vm_cancel runs its three codes in one transient; the timed transient and the vm's 214 MOS in doc/design_notes.md (Cancel mode)
    * - 47
      - vm_lo as a copy of lo_driver with 124 selector inputs per line takes the cancel mode to 39 to 42 mW (plan review 25).
      - serious
@@ -284,3 +284,58 @@ The first circuit was measured against the plan once it converted at every corne
      - serious
      - The source sits at VCMI with no coupling capacitor, and Cf was retrimmed for 11.8 MHz at tt.
      - bandwidth row; make crossed
+   * - 52
+     - Counted run by run, the planned CI reached 180 core-minutes before any short bench, and with the vm's mismatch samples in the model bench and the model fault sharing one core the eritia configuration neared 80 minutes (plan review 29).
+     - serious
+     - The transient decks take KLU, the receiver and the chain read a 100 ns window by a fit at the known tones, vm_cancel runs its three codes in one transient, the mixer's configuration runs the receive path without the vm and without the model, gff_uncrossed moves to signoff/ota.toml, and every ngspice run's CPU is recorded. The cancel mode's model bench and the rotation fault's move to the drawn vm come with that work.
+     - doc/ci_time.md (measure/cputime.py, printed by every CI run); doc/sweeps/klu.txt; vm_model and vm_layout in signoff/pending
+   * - 53
+     - vm_block reads each group's current from device probes of the schematic, which the drawn vm's extraction renames, so the group row, vm_cancel's groups and the rotation fault would read nothing (plan review 30).
+     - serious
+     - A group's vector at phase p from the change at the held nodes when that group alone turns from p to p + 2, the switch currents kept as a second reading on the schematic.
+     - open: vm_block_outputs in signoff/pending
+   * - 54
+     - A tone a fraction of a unit off the cell's centre moves the cancellation by about a dB, and one transient a corner cannot show where the tone landed, so a vm whose worst cell gives 22 dB could pass the 24 dB row (plan review 31).
+     - serious
+     - vm_cancel sets the code, its complement and the code turned a quarter in one transient and works out the cancellation of a tone at the true centre of its cell from the measured vectors, printing where the tone landed and its own cancellation beside it.
+     - cancellation_tt and cancellation rows (vm_cancel.cancel_db, landed_db, placement_units); tests/test_vm.py
+   * - 55
+     - A largest step anywhere from 5 to 50 ps repeats the same time grid, and a low-pass or LO-period averaging removes only faults of the analysis, so the chain's odd-order floor was not yet told apart from the numerical solution (plan review 32).
+     - serious
+     - The diagnosis changes the solution itself (1 ps step, gear, reltol 1e-6) and adds a level 12 dB under the half level; a surviving floor gets its own term in the model.
+     - open: chain_model_agreement in signoff/pending
+   * - 56
+     - At the landed 3.19 um pitch the vm's resistors alone take about 14,600 um2, over the 12,000 um2 box (plan review 33).
+     - minor
+     - One shared precision-resistor region at 1.6 um pitch or less.
+     - open: vm_layout in signoff/pending
+   * - 57
+     - vm_block holds the baseband nodes with 10 Ohm, so the cancel mode's 110 Ohm drive cannot be read from it (plan review 34).
+     - minor
+     - One more 32 ns case with the reference at rest and a tone of known EMF at the held nodes, for the model.
+     - open: vm_model in signoff/pending
+   * - 58
+     - The rotation fault patches spice/vm.spice with no build step, so once the vm is drawn every bench would simulate the unpatched extraction (plan review 35).
+     - minor
+     - The fault rebuilds the extraction and the layout script follows the patched netlist.
+     - open: vm_layout in signoff/pending
+   * - 59
+     - A 1 dB tolerance on image rejection for keeping KLU is tighter than the receiver's own spread between two windows of one run (plan review 36).
+     - minor
+     - The tolerance is the measured spread between windows of one record.
+     - doc/sweeps/klu.txt, with the spread from doc/sweeps/settling.txt
+   * - 60
+     - With SCK the only clock, vm_ctrl's decoder and SEL register are untimed and every path has about 19 ns of slack, so no setup row could fail (plan review 37).
+     - minor
+     - SLD is declared as a clock with the relation to SCK that the load sequence has.
+     - open: vm_ctrl_flow in signoff/pending
+   * - 61
+     - vm_cancel placed its self-interference from the block grid times one factor found at tt. At a cell in another quadrant at tt the tone landed more than 2 units off, about 10 % short and 5 degrees turned, and cancelled under 24 dB: a group at phase 0 or 2 drives the path that the mixer joins to the RF port, a group at phase 1 or 3 a path that it leaves open.
+     - serious
+     - vm_cancel measures both axes at its corner with the quarter-turned code and works out the cancellation at the true centre by superposition. Its tests include a grid whose two axes differ.
+     - cancellation rows; vm_cancel.axis_ratio_db and axis_turn_deg; tests/test_vm.py; the model's two axes are open with vm_model
+   * - 62
+     - The chain's third-order products 6 dB and 12 dB under the optimum fall 10 to 12 dB per 6 dB, so they are a third-order term about 20 dB above the TIA alone's, which the model, fitted on the TIA alone, does not hold.
+     - serious
+     - The model takes a third-order term at the virtual ground from the block that makes it, at the same corner.
+     - open: chain_model_agreement in signoff/pending

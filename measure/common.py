@@ -79,6 +79,27 @@ def spectrum(time, values, start, stop, count):
     return np.fft.fft(resample(time, values, start, stop, count)) / count
 
 
+def tones(time, values, start, stop, frequencies, count):
+    # least squares at known frequencies with a dc term, on absolute time, so a window
+    # shorter than a period reads the phasor p of Re(p exp(j w t)) and windows compare
+    grid = start + (stop - start) * np.arange(count) / count
+    samples = resample(time, values, start, stop, count)
+    columns = [np.ones(count)]
+    for frequency in frequencies:
+        columns += [np.cos(2 * np.pi * frequency * grid), np.sin(2 * np.pi * frequency * grid)]
+    basis = np.column_stack(columns)
+    if np.linalg.cond(basis) > 1e6:
+        raise DataError(f"a window of {(stop - start) * 1e9:.4g} ns cannot tell its tones apart")
+    solution, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    phasors = solution[1::2] - 1j * solution[2::2]
+    return phasors, samples - basis @ solution
+
+
+def down(phasor_i, phasor_q):
+    # i + jq at the negative and the positive tone, as the fft bins of a whole period give them
+    return (np.conj(phasor_i) + 1j * np.conj(phasor_q)) / 2, (phasor_i + 1j * phasor_q) / 2
+
+
 def command(measure, run, arguments=None):
     arguments = list(sys.argv[1:] if arguments is None else arguments)
 

@@ -8,7 +8,7 @@ from . import wrdata
 from .common import Figures, data_dir, grid_size, spectrum
 from .wrdata import DataError
 
-DECK = Path(__file__).resolve().parent.parent / "benches" / "tia_im3.sp"
+DECK = Path(__file__).resolve().parent.parent / "benches" / "tia_im3.inc"
 
 WINDOW_S = 1e-6
 TONES_HZ = (3e6, 5e6)
@@ -116,8 +116,23 @@ def measure(folder, chosen=None):
     return figures
 
 
-def main():
-    return measure(data_dir()).emit()
+# the 500 Ohm case runs at every crossing, the 120 Ohm cases at the locked corners only
+DRIVES = {"500": ("im3",), "120": ("im3_120", "im3_120_300", "im3_120_opt")}
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    drive = arguments[0] if arguments else "500"
+    if drive not in DRIVES or len(arguments) > 1:
+        print(f"error: unknown arguments {arguments}", file=sys.stderr)
+        return 2
+    try:
+        chosen = [case for case in cases() if case[0] in DRIVES[drive]]
+    except DataError as error:
+        figures = Figures()
+        figures.fail("im3_120_opt_dbc", str(error))
+        return figures.emit()
+    return measure(data_dir(), chosen).emit()
 
 
 if __name__ == "__main__":

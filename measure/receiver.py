@@ -1,74 +1,73 @@
 import sys
+from functools import partial
 
 import numpy as np
 
 from . import hdl, model, spice, wrdata
-from .common import Figures, command, grid_size, spectrum, window
+from .common import Figures, command, down, grid_size, tones, window
 from .gates import LO_HZ, gate_figures, windows
 from .wrdata import DataError
 
-# the 0.4 us transient takes about 14 minutes on one core with the drawn cells and
-# the vm in place, and longer on a loaded machine
+# the 0.225 us transient takes about 9 minutes on one core of a loaded machine with
+# the drawn cells and the vm in place
 RECEIVER_MINUTES = 60
 
 TONE_HZ = 5e6
-WINDOW_S = 0.2e-6
+SETTLE_S = 125e-9
+WINDOW_S = 100e-9
 GUARD_DB = 30
 GUARD_LOW_HZ = 10e6
 GUARD_HIGH_HZ = 500e6
 SOURCE_SHARE = 0.5
 
+# the tone and its second harmonic, and the lo's first four harmonics with their sidebands.
+# a third harmonic would leave the basis too close to singular over the window
+BASEBAND_HZ = (TONE_HZ, 2 * TONE_HZ, *(k * LO_HZ + side * TONE_HZ for k in range(1, 5) for side in (-1, 0, 1)))
 
-def bin_of(frequency):
-    return round(frequency * WINDOW_S)
+
+def guard(fitted, residual, count, name):
+    # the tone's harmonic, and what the fit leaves between 10 and 500 MHz, stay 30 dB under the tone
+    magnitude = 2 * np.abs(np.fft.fft(residual)[:count // 2]) / count
+    low, high = round(GUARD_LOW_HZ * WINDOW_S), round(GUARD_HIGH_HZ * WINDOW_S)
+    worst = int(np.argmax(magnitude[low:high + 1])) + low
+    found = [(magnitude[worst], worst / WINDOW_S), (abs(fitted[1]), 2 * TONE_HZ)]
+    level, frequency = max(found)
+    if level >= abs(fitted[0]) * 10 ** (-GUARD_DB / 20):
+        return (f"{name} holds {20 * np.log10(level / abs(fitted[0])):.1f} dBc at {frequency / 1e6:.0f} MHz, "
+                f"within {GUARD_DB} dB of the tone")
+    return None
 
 
 def outputs(time, vi, vq, vemf, figures):
     start, stop = window(time, WINDOW_S, "receiver.dat")
     count = grid_size(time, start, stop)
-    spectra = {name: spectrum(time, values, start, stop, count)
-               for name, values in (("vi", vi), ("vq", vq), ("vemf", vemf))}
-    tone = bin_of(TONE_HZ)
-    rf = bin_of(LO_HZ + TONE_HZ)
-    if rf >= count // 2:
-        raise DataError("receiver.dat: grid too coarse for the RF bin")
-
-    # oscillation guard
-    clean = {}
-    for name in ("vi", "vq"):
-        magnitude = np.abs(spectra[name])
-        band = magnitude[bin_of(GUARD_LOW_HZ):bin_of(GUARD_HIGH_HZ) + 1]
-        worst = int(np.argmax(band)) + bin_of(GUARD_LOW_HZ)
-        if magnitude[tone] == 0:
-            clean[name] = f"{name} has no 5 MHz tone"
-        elif magnitude[worst] >= magnitude[tone] * 10 ** (-GUARD_DB / 20):
-            level = 20 * np.log10(magnitude[worst] / magnitude[tone])
-            clean[name] = (f"{name} holds {level:.1f} dBc at {worst / WINDOW_S / 1e6:.0f} MHz, "
-                           f"within {GUARD_DB} dB of the tone")
-        else:
-            clean[name] = None
+    phasors, clean = {}, {}
+    for name, values in (("vi", vi), ("vq", vq)):
+        fitted, residual = tones(time, values, start, stop, BASEBAND_HZ, count)
+        phasors[name] = fitted[0]
+        clean[name] = f"{name} has no 5 MHz tone" if fitted[0] == 0 else guard(fitted, residual, count, name)
 
     # the source must hold its power at the rf frequency, or there is no gain to read
-    power = np.abs(spectra["vemf"]) ** 2
-    share = 2 * power[rf] / np.sum(power[1:]) if np.sum(power[1:]) > 0 else 0.0
+    fitted, residual = tones(time, vemf, start, stop, (LO_HZ + TONE_HZ,), count)
+    emf = abs(fitted[0])
+    total = emf ** 2 / 2 + np.mean(residual ** 2)
+    share = emf ** 2 / 2 / total if total > 0 else 0.0
     source = None
     if share < SOURCE_SHARE:
         source = (f"vemf holds {100 * share:.1f} % of its power at {(LO_HZ + TONE_HZ) / 1e6:.0f} MHz, "
                   f"under {100 * SOURCE_SHARE:.0f} %")
 
     # gain, baseband tone over the rf emf at its own frequency
-    emf = abs(spectra["vemf"][rf])
     if source or clean["vi"]:
         figures.fail("gain_db", source or clean["vi"])
     else:
-        figures.add("gain_db", 20 * np.log10(abs(spectra["vi"][tone]) / emf))
+        figures.add("gain_db", 20 * np.log10(abs(phasors["vi"]) / emf))
 
     # image rejection of i + jq, wanted at -5 MHz
     if source or clean["vi"] or clean["vq"]:
         figures.fail("irr_db", source or clean["vi"] or clean["vq"])
     else:
-        combined = spectra["vi"] + 1j * spectra["vq"]
-        wanted, image = abs(combined[-tone]), abs(combined[tone])
+        wanted, image = (abs(value) for value in down(phasors["vi"], phasors["vq"]))
         if image == 0 or wanted == 0:
             figures.fail("irr_db", "image or wanted tone is exactly zero")
         else:
@@ -80,7 +79,7 @@ def gates(time, levels, turn_on, figures):
     gate_figures(intervals, rising, WINDOW_S * LO_HZ, figures)
 
 
-def measure(folder):
+def measure(folder, chain=False):
     figures = Figures()
     try:
         table = wrdata.read(folder / "receiver.dat")
@@ -88,6 +87,8 @@ def measure(folder):
     except DataError as error:
         for name in ("gain_db", "irr_db"):
             figures.fail(name, str(error))
+    if chain:
+        return figures
     try:
         table = wrdata.read(folder / "lo.dat")
         levels = table.take(4)
@@ -114,14 +115,20 @@ def model_gain(folder, figures):
         figures.fail("model_gain_error_db", "the transistors give no gain to compare with")
 
 
-def run(folder):
+def run(folder, chain=False):
+    # the chain is the receive path alone, for the mixer's own gain, with no model
+    timing = {"settle": SETTLE_S, "window": WINDOW_S}
     try:
-        log = spice.run(spice.ROOT / "benches/receiver.sp", folder / "receiver",
+        if chain:
+            spice.run(spice.ROOT / "benches/receiver_chain.sp", folder / "receiver", params=timing,
+                      outputs=("receiver.dat",), minutes=RECEIVER_MINUTES)
+            return measure(folder / "receiver", chain=True)
+        log = spice.run(spice.ROOT / "benches/receiver.sp", folder / "receiver", params=timing,
                         outputs=("receiver.dat", "lo.dat", "turnon.txt"), minutes=RECEIVER_MINUTES)
         values = {name: spice.echoed(log, name) for name in ("vocm_v", "vcmi_v", "power_mw")}
     except DataError as error:
         figures = Figures()
-        for name in ("gain_db", "irr_db", "power_mw", "model_gain_error_db"):
+        for name in ("gain_db", "irr_db") if chain else ("gain_db", "irr_db", "power_mw", "model_gain_error_db"):
             figures.fail(name, str(error))
         return figures
     figures = measure(folder / "receiver")
@@ -132,7 +139,11 @@ def run(folder):
 
 
 def main(arguments=None):
-    return command(measure, run, arguments)
+    arguments = list(sys.argv[1:] if arguments is None else arguments)
+    chain = "--chain" in arguments
+    if chain:
+        arguments.remove("--chain")
+    return command(partial(measure, chain=chain), partial(run, chain=chain), arguments)
 
 
 if __name__ == "__main__":

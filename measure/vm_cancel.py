@@ -4,46 +4,66 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import spice, vm, vm_block, vm_ctrl, wrdata
-from .common import Figures, command, grid_size, spectrum, window
+from .common import Figures, command, down, grid_size, tones
 from .gates import LO_HZ
 from .wrdata import DataError
 
-# each 0.4 us whole-circuit transient takes about 20 minutes on one core in the cancel mode
+# the three-code transient takes about 14 minutes on one core of a loaded machine
 CANCEL_MINUTES = 90
 BLOCK_MINUTES = 20
 
 TONE_HZ = 5e6
-WINDOW_S = 0.2e-6
 CELL = complex(18, 8)
 REFERENCE_EMF = 0.3
-FIGURES = ("cancel_db", "power_mw", "floor_db", "vm_image_dbc", "placement_units")
+FIGURES = ("cancel_db", "landed_db", "placement_units", "axis_ratio_db", "axis_turn_deg", "power_mw", "floor_db")
+
+# settling from time zero and after each code step, and each code's window
+# (doc/sweeps/settling.txt). a fit at the tone alone reads 30 ns within 0.2 % of
+# the largest output. that is too coarse for the vm's image, which vm_block reads,
+# and the lo ripple's sidebands would leave the basis near singular
+SETTLE_S = 50e-9
+WINDOW_S = 30e-9
+STEP_S = 110e-9
+SOURCE_TOLERANCE = 1e-3
 
 # the whole circuit's ratio of the vm's unit vector to the rf path's gain over the
-# held-node blocks' ratio, from this bench's complement pair at tt (commit 8a54492,
-# where the first placement without it landed at 21.29 + 7.38j). it stands for the
-# tia's input impedance, which the blocks' 10 ohm leave out.
+# held-node blocks' ratio, from this bench's complement pair at tt (commit 8a54492).
+# it only places the self-interference near the cell's centre: the figure itself is
+# worked out at the true centre from the measured axes
 KAPPA = complex(0.8709, 0.0739)
 
 
-def bin_of(frequency):
-    return round(frequency * WINDOW_S)
+def windows():
+    first = (SETTLE_S, SETTLE_S + WINDOW_S)
+    second = (first[1] + STEP_S, first[1] + STEP_S + WINDOW_S)
+    third = (second[1] + STEP_S, second[1] + STEP_S + WINDOW_S)
+    return first, second, third
+
+
+def window_phasors(time, vi, vq, rf, reference, start, stop):
+    # i + jq at -5 MHz and +5 MHz, and each source's phasor at 905 MHz, on one time base
+    if time[0] > start + np.max(np.diff(time)) or time[-1] < stop - np.max(np.diff(time)):
+        raise DataError(f"cancel.dat covers {time[0] * 1e9:.1f} to {time[-1] * 1e9:.1f} ns, "
+                        f"needs {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    count = grid_size(time, start, stop)
+    out, image = down(tones(time, vi, start, stop, (TONE_HZ,), count)[0][0],
+                      tones(time, vq, start, stop, (TONE_HZ,), count)[0][0])
+    rf_phasor = tones(time, rf, start, stop, (LO_HZ + TONE_HZ,), count)[0][0]
+    reference_phasor = tones(time, reference, start, stop, (LO_HZ + TONE_HZ,), count)[0][0]
+    return out, image, rf_phasor, reference_phasor
 
 
 def cancel_phasors(path):
-    # i + jq at -5 MHz and +5 MHz, each tone's emf at +905 MHz
     table = wrdata.read(path)
     time, vi, vq, rf, reference = table.scale, *table.take(4)
-    start, stop = window(time, WINDOW_S, path.name)
-    count = grid_size(time, start, stop)
-    tone, carrier = bin_of(TONE_HZ), bin_of(LO_HZ + TONE_HZ)
-    if carrier >= count // 2:
-        raise DataError(f"{path.name}: grid too coarse for the rf bin")
-    combined = spectrum(time, vi, start, stop, count) + 1j * spectrum(time, vq, start, stop, count)
-    rf_phasor = spectrum(time, rf, start, stop, count)[carrier]
-    reference_phasor = spectrum(time, reference, start, stop, count)[carrier]
-    if abs(rf_phasor) == 0 or abs(reference_phasor) == 0:
-        raise DataError(f"{path.name}: a source holds no tone at {(LO_HZ + TONE_HZ) / 1e6:.0f} MHz")
-    return combined[-tone], combined[tone], np.conj(rf_phasor), np.conj(reference_phasor)
+    found = [window_phasors(time, vi, vq, rf, reference, *span) for span in windows()]
+    for name, index in (("rf source", 2), ("reference", 3)):
+        first = found[0][index]
+        if abs(first) == 0:
+            raise DataError(f"{path.name}: the {name} holds no tone at {(LO_HZ + TONE_HZ) / 1e6:.0f} MHz")
+        if any(abs(other[index] - first) > SOURCE_TOLERANCE * abs(first) for other in found[1:]):
+            raise DataError(f"{path.name}: the {name} reads differently in the three windows")
+    return found
 
 
 def mixer_gain(path):
@@ -56,28 +76,81 @@ def mixer_gain(path):
 
 
 def placement(unit, gain):
-    # rf amplitude and phase that put the self-interference at the cell's centre,
+    # rf amplitude and phase that put the self-interference near the cell's centre,
     # for an rf source sin(wt + angle) against a reference sin(wt)
     wanted = -CELL * KAPPA * unit / gain
     return REFERENCE_EMF * abs(wanted), -np.degrees(np.angle(wanted))
 
 
-def analyse(cancel, complement, wanted, groups, power, figures):
-    out, image, rf, reference = cancel
-    out_bar, image_bar, rf_bar, reference_bar = complement
-    if abs(rf - rf_bar) > 1e-6 * abs(rf) or abs(reference - reference_bar) > 1e-6 * abs(reference):
-        raise DataError("the two transients were not driven alike")
+def axes(groups, point):
+    # a code's vector from the blocks, split into the groups at phase 0 or 2 and those at 1 or 3
+    u, v = vm.code(point)
+    parts = [0j, 0j]
+    for g, p in enumerate(vm.phases(u, v)):
+        parts[p % 2] += groups[g][p]
+    return parts
 
-    # the complement code turns every group by 180 degrees, so the pair
-    # splits the output into the self-interference and the vm's vector
+
+def axis_factors(groups, points, vectors):
+    # the whole circuit scales the two kinds of group by their own factors, and two
+    # codes a quarter apart give both
+    rows = [axes(groups, point) for point in points]
+    matrix = np.array(rows)
+    if abs(np.linalg.det(matrix)) < 1e-6 * abs(matrix).max() ** 2:
+        raise DataError("the two codes do not span both axes of the grid")
+    return np.linalg.solve(matrix, np.array(vectors))
+
+
+def lattice(groups, factors, point):
+    first, second = axes(groups, point)
+    return factors[0] * first + factors[1] * second
+
+
+def axis_units(groups, factors):
+    # one unit along each axis of the whole circuit's grid
+    first = sum(groups[g][0] - groups[g][2] for g in range(vm.GROUPS)) / (2 * vm.UNITS)
+    second = sum(groups[g][1] - groups[g][3] for g in range(vm.GROUPS)) / (2 * vm.UNITS)
+    return factors[0] * first, factors[1] * second
+
+
+def landing(groups, factors, interference):
+    # where the vm's grid meets the self-interference, in grid units
+    first, second = axis_units(groups, factors)
+    matrix = np.array([[first.real, second.real], [first.imag, second.imag]])
+    x, y = np.linalg.solve(matrix, [-interference.real, -interference.imag])
+    return complex(x, y)
+
+
+def true_centre(groups, factors, cell):
+    return np.mean([lattice(groups, factors, point) for point in vm.neighbours(cell)])
+
+
+def analyse(found, wanted, groups, power, figures):
+    (out, image, _, _), (out_bar, image_bar, _, _), (out_turned, _, _, _) = found
+
+    # the complement turns every group by 180 degrees, so the pair splits the output
+    # into the self-interference and the code's vector; the quarter turn adds the other axis
     interference = (out + out_bar) / 2
     vector = (out - out_bar) / 2
+    turned = out_turned - interference
     if abs(interference) == 0 or abs(vector) == 0:
         raise DataError("the self-interference or the vm gives no tone at -5 MHz")
-    landed = -interference / vector * wanted
+    if abs(image - image_bar) >= abs(out - out_bar):
+        raise DataError("the vm's vector lands on the image side, i and q swapped")
+    factors = axis_factors(groups, [wanted, 1j * wanted], [vector, turned])
+    ratio = factors[1] / factors[0]
+    if not 0.5 < abs(ratio) < 2 or abs(np.degrees(np.angle(ratio))) > 30:
+        raise DataError(f"the quarter turn moves the vm's vector by {abs(ratio):.3f} at "
+                        f"{np.degrees(np.angle(ratio)):+.1f} deg against the code's axis")
+
+    # a tone at the true centre of the cell, cancelled by the code's measured vector
+    centre = true_centre(groups, factors, CELL)
+    figures.add("cancel_db", 20 * np.log10(abs(centre) / abs(centre - vector)))
+    landed = landing(groups, factors, interference)
+    figures.add("landed_db", 20 * np.log10(abs(interference) / abs(out)))
     figures.add("placement_units", abs(landed - CELL))
-    figures.add("cancel_db", 20 * np.log10(abs(interference) / abs(out)))
-    figures.add("vm_image_dbc", 20 * np.log10(abs(image - image_bar) / abs(out - out_bar)))
+    figures.add("axis_ratio_db", 20 * np.log10(abs(ratio)))
+    figures.add("axis_turn_deg", np.degrees(np.angle(ratio)))
     figures.add("power_mw", power)
 
     # the vm's own error at this code, from its held-node groups
@@ -92,10 +165,9 @@ def measure(folder):
     figures = Figures()
     try:
         groups = read_groups(folder / "block")
-        cancel = cancel_phasors(folder / "cancel" / "cancel.dat")
-        complement = cancel_phasors(folder / "complement" / "cancel.dat")
+        found = cancel_phasors(folder / "cancel" / "cancel.dat")
         power = wrdata.read_number(folder / "cancel" / "power.txt")
-        analyse(cancel, complement, vm.nearest(CELL), groups, power, figures)
+        analyse(found, vm.nearest(CELL), groups, power, figures)
     except DataError as error:
         for name in FIGURES:
             figures.fail(name, str(error))
@@ -123,10 +195,13 @@ def first_placement(folder):
     return placement(vm.unit(read_groups(folder / "block")), mixer_gain(folder / "mixer" / "mixer.dat"))
 
 
-def levels(code):
-    bits, enable = code
-    params = {f"sel{k}": float(bit) for k, bit in enumerate(bits)}
-    params["vmen"] = float(enable)
+def levels(selects):
+    # one number a select, bit k its level in window k
+    params = {}
+    for k in range(20):
+        params[f"sel{k}"] = float(sum(bits[k] << window for window, (bits, _) in enumerate(selects)))
+    if not all(enable == 1 for _, enable in selects):
+        raise DataError("vm_ctrl left the vm off for a cancel code")
     return params
 
 
@@ -134,22 +209,18 @@ def run(folder):
     figures = Figures()
     try:
         wanted = vm.nearest(CELL)
-        u, v = vm.code(wanted)
-        codes = vm_ctrl.selects([(u, v, 1), (vm.UNITS - u, vm.UNITS - v, 1)], folder / "vm_ctrl")
+        codes = [vm.code(point) for point in (wanted, -wanted, 1j * wanted)]
+        selects = vm_ctrl.selects([(u, v, 1) for u, v in codes], folder / "vm_ctrl")
 
         emf, angle = first_placement(folder)
         figures.note(f"self-interference emf {1e3 * emf:.3f} mV at {angle:.2f} deg against a "
                      f"{1e3 * REFERENCE_EMF:.0f} mV reference")
 
-        # the cancel code and its complement, side by side
-        drive = {"emf": emf, "angle": angle, "xemf": REFERENCE_EMF}
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            runs = {name: pool.submit(spice.run, spice.ROOT / "benches/vm_cancel.sp", folder / name,
-                                      params={**drive, **levels(code)}, outputs=("cancel.dat",),
-                                      minutes=CANCEL_MINUTES)
-                    for name, code in (("cancel", codes[0]), ("complement", codes[1]))}
-            logs = {name: job.result() for name, job in runs.items()}
-        (folder / "cancel" / "power.txt").write_text(f"{spice.echoed(logs['cancel'], 'power_mw')}\n")
+        timing = {"settle": SETTLE_S, "window": WINDOW_S, "step": STEP_S}
+        log = spice.run(spice.ROOT / "benches/vm_cancel.sp", folder / "cancel",
+                        params={"emf": emf, "angle": angle, "xemf": REFERENCE_EMF, **timing, **levels(selects)},
+                        outputs=("cancel.dat",), minutes=CANCEL_MINUTES)
+        (folder / "cancel" / "power.txt").write_text(f"{spice.echoed(log, 'power_mw')}\n")
     except DataError as error:
         for name in FIGURES:
             figures.fail(name, str(error))

@@ -1,6 +1,4 @@
-.subckt eritia RFP RFN XP XN CK0 CK1 CK2 CK3 IREF
-+ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 VMEN
-+ OUTIP OUTIN OUTQP OUTQN VOCM VDD VSS
+.subckt eritia_rx RFP RFN CK0 CK1 CK2 CK3 IREF BBIP BBIN BBQP BBQN OUTIP OUTIN OUTQP OUTQN VOCM VDD VSS
 
 * lo drivers, one per phase
 xlo0 CK0 LO0 VDD VSS lo_driver
@@ -10,10 +8,6 @@ xlo3 CK3 LO3 VDD VSS lo_driver
 
 * 4-path mixer
 xmix RFP RFN BBIP BBIN BBQP BBQN LO0 LO1 LO2 LO3 VSS mixer
-
-* vector modulator, its outputs on the baseband nodes
-xvm XP XN BBIP BBIN BBQP BBQN CK0 CK1 CK2 CK3
-+ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 VMEN VDD VSS vm
 
 * bias and vocm
 xbias IREF VOCM BIASN_I BIASP_I BIASN_Q BIASP_Q VDD VSS bias
@@ -34,6 +28,25 @@ cw_bbip BBIP VSS 14f
 cw_bbin BBIN VSS 14f
 cw_bbqp BBQP VSS 14f
 cw_bbqn BBQN VSS 14f
+cw_vocm VOCM VSS 28f
+cw_bni BIASN_I VSS 14f
+cw_bpi BIASP_I VSS 14f
+cw_bnq BIASN_Q VSS 14f
+cw_bpq BIASP_Q VSS 14f
+.ends eritia_rx
+
+.subckt eritia RFP RFN XP XN CK0 CK1 CK2 CK3 IREF
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 VMEN
++ OUTIP OUTIN OUTQP OUTQN VOCM VDD VSS
+
+* receive path
+xrx RFP RFN CK0 CK1 CK2 CK3 IREF BBIP BBIN BBQP BBQN OUTIP OUTIN OUTQP OUTQN VOCM VDD VSS eritia_rx
+
+* vector modulator, its outputs on the baseband nodes
+xvm XP XN BBIP BBIN BBQP BBQN CK0 CK1 CK2 CK3
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 VMEN VDD VSS vm
+
+* the vm's own lines, at the same 0.094 fF per um
 cw_vm_bbip BBIP VSS 9.4f
 cw_vm_bbin BBIN VSS 9.4f
 cw_vm_bbqp BBQP VSS 9.4f
@@ -42,9 +55,4 @@ cw_vm_ck0 CK0 VSS 9.4f
 cw_vm_ck1 CK1 VSS 9.4f
 cw_vm_ck2 CK2 VSS 9.4f
 cw_vm_ck3 CK3 VSS 9.4f
-cw_vocm VOCM VSS 28f
-cw_bni BIASN_I VSS 14f
-cw_bpi BIASP_I VSS 14f
-cw_bnq BIASN_Q VSS 14f
-cw_bpq BIASP_Q VSS 14f
 .ends eritia

@@ -71,7 +71,12 @@ def test_script_reads_every_case(tmp_path, write_table, run_measure):
     write_all(tmp_path, write_table)
     run = run_measure("im3", tmp_path)
     assert run.code == 0, run.stderr
+    assert set(run.figures) == {"im3_dbc", "tone_mv", "im3_slope_db"}
     assert run.figures["im3_dbc"] == pytest.approx(-57, abs=0.05)
+    assert run.figures["im3_slope_db"] == pytest.approx(12, abs=0.1)
+    run = run_measure("im3", tmp_path, "120")
+    assert run.code == 0, run.stderr
+    assert "im3_dbc" not in run.figures
     assert run.figures["im3_120_dbc"] == pytest.approx(-49, abs=0.05)
     assert run.figures["im3_120_300_dbc"] == pytest.approx(-66, abs=0.05)
     assert run.figures["tone_120_300_mv"] == pytest.approx(300, abs=0.1)
@@ -79,14 +84,14 @@ def test_script_reads_every_case(tmp_path, write_table, run_measure):
     assert run.figures["even_120_opt_dbc"] == pytest.approx(-80, abs=0.05)
     assert run.figures["even_120_opt_slope_db"] == pytest.approx(6, abs=0.1)
     assert "even_dbc" not in run.figures
-    for suffix in ("", "_120", "_120_300", "_120_opt"):
+    for suffix in ("_120", "_120_300", "_120_opt"):
         assert run.figures[f"im3{suffix}_slope_db"] == pytest.approx(12, abs=0.1)
 
 
 @pytest.mark.parametrize("even, expected", [(((-74, 2e6), (-79, 10e6)), -74), (((-81, 6e6), (-73, 10e6)), -73)])
 def test_largest_even_product_is_taken(tmp_path, write_table, run_measure, even, expected):
     write_all(tmp_path, write_table, im3_120_opt=cubic_pair(im3.optimum_peak(), (-75, -78), even=even))
-    run = run_measure("im3", tmp_path)
+    run = run_measure("im3", tmp_path, "120")
     assert run.code == 0, run.stderr
     assert run.figures["even_120_opt_dbc"] == pytest.approx(expected, abs=0.05)
 
@@ -98,7 +103,7 @@ def test_even_product_that_does_not_scale_fails(tmp_path, write_table, run_measu
     fixed = (record(tones=(peak, peak), products=(-75, -78), even=((-70, 6e6),)),
              record(tones=(peak / 2, peak / 2), products=(-87, -90), even=((-64, 6e6),)))
     write_all(tmp_path, write_table, im3_120_opt=fixed)
-    run = run_measure("im3", tmp_path)
+    run = run_measure("im3", tmp_path, "120")
     assert run.code == 1
     assert "even_120_opt_dbc" not in run.figures
     assert "not second-order" in run.stderr
@@ -106,8 +111,8 @@ def test_even_product_that_does_not_scale_fails(tmp_path, write_table, run_measu
 
 
 def test_missing_optimum_level_fails(tmp_path):
-    deck = tmp_path / "tia_im3.sp"
-    deck.write_text("eritia tia two-tone im3\n.control\nlet k = 0\n.endc\n")
+    deck = tmp_path / "tia_im3.inc"
+    deck.write_text("* tia two-tone bench\n.control\nlet k = 0\n.endc\n")
     with pytest.raises(DataError, match="popt"):
         im3.optimum_peak(deck)
 
@@ -119,7 +124,7 @@ def test_distortion_free_record_fails(tmp_path, write_table, run_measure):
     assert run.code == 1
     assert "im3_dbc" not in run.figures
     assert "not third-order" in run.stderr
-    assert run.figures["im3_120_dbc"] == pytest.approx(-49, abs=0.05)
+    assert run_measure("im3", tmp_path, "120").figures["im3_120_dbc"] == pytest.approx(-49, abs=0.05)
 
 
 @pytest.mark.parametrize("scales_with_tones", [True, False])
@@ -141,7 +146,7 @@ def test_linear_ramp_is_not_im3(tmp_path, write_table, run_measure):
 
     drifting = (record(extra=ramp), record(tones=(0.125, 0.125), extra=ramp))
     write_all(tmp_path, write_table, im3_120=drifting)
-    run = run_measure("im3", tmp_path)
+    run = run_measure("im3", tmp_path, "120")
     assert run.code == 1
     assert "im3_120_dbc" not in run.figures
     assert "not third-order" in run.stderr
@@ -177,11 +182,12 @@ def test_missing_file_fails(tmp_path, run_measure):
 def test_missing_half_level_fails(tmp_path, write_table, run_measure):
     write_all(tmp_path, write_table)
     (tmp_path / "im3_120_300_half.dat").unlink()
-    run = run_measure("im3", tmp_path)
+    run = run_measure("im3", tmp_path, "120")
     assert run.code == 1
     assert "im3_120_300_dbc" not in run.figures
     assert "im3_120_300_half.dat" in run.stderr
-    assert run.figures["im3_dbc"] == pytest.approx(-57, abs=0.05)
+    assert run.figures["im3_120_dbc"] == pytest.approx(-49, abs=0.05)
+    assert run_measure("im3", tmp_path).figures["im3_dbc"] == pytest.approx(-57, abs=0.05)
 
 
 def test_garbled_file_fails(tmp_path, write_table, run_measure):
@@ -199,7 +205,7 @@ def test_extra_column_fails(tmp_path, write_table, run_measure):
     write_all(tmp_path, write_table)
     time, vout = record(products=(-60, -60))
     write_table(tmp_path / "im3_120.dat", ["time", "vout", "vin"], (time, vout, vout))
-    run = run_measure("im3", tmp_path)
+    run = run_measure("im3", tmp_path, "120")
     assert run.code == 1
     assert "im3_120_dbc" not in run.figures
 
@@ -207,3 +213,17 @@ def test_extra_column_fails(tmp_path, write_table, run_measure):
 def test_headroom_deck_drives_the_same_optimum_level():
     deck = im3.DECK.parent / "tia_ac.sp"
     assert im3.optimum_peak(deck) == im3.optimum_peak()
+
+
+def test_unknown_drive_is_refused(tmp_path, write_table, run_measure):
+    write_all(tmp_path, write_table)
+    run = run_measure("im3", tmp_path, "250")
+    assert run.code == 2
+    assert run.figures == {}
+
+
+def test_both_decks_take_their_own_cases_from_one_body():
+    text = {name: (im3.DECK.parent / name).read_text() for name in ("tia_im3.sp", "tia_im3_120.sp")}
+    assert ".param first_case = 0\n.param last_case = 1" in text["tia_im3.sp"]
+    assert ".param first_case = 2\n.param last_case = 7" in text["tia_im3_120.sp"]
+    assert all(".include benches/tia_im3.inc" in deck for deck in text.values())

@@ -211,12 +211,12 @@ def test_script_garbled_files_fail(tmp_path, write_table, run_measure):
 
 def test_short_record_fails(tmp_path, write_table, run_measure):
     time, vi, vq, vemf = outputs()
-    keep = time > STOP - 0.15e-6
+    keep = time > STOP - 0.07e-6
     write_table(tmp_path / "receiver.dat", ["time", "vi", "vq", "vemf"],
                 [time[keep], vi[keep], vq[keep], vemf[keep]])
     figures = receiver.measure(tmp_path)
     assert "gain_db" not in figures.values
-    assert any("needs the last 0.2 us" in text for text in figures.problems)
+    assert any("needs the last 0.1 us" in text for text in figures.problems)
 
 
 def test_oscillation_on_q_voids_image_rejection_only():
@@ -231,7 +231,27 @@ def test_oscillation_on_q_voids_image_rejection_only():
 
 def test_record_starting_one_step_late_is_taken():
     time, vi, vq, vemf = outputs(gain_db=25.0)
-    keep = time > STOP - 0.2e-6 + 3e-12
+    keep = time > STOP - receiver.WINDOW_S + 3e-12
     figures = Figures()
     receiver.outputs(time[keep], vi[keep], vq[keep], vemf[keep], figures)
+    assert figures.values["gain_db"] == pytest.approx(25.0, abs=0.01)
+
+
+def test_chain_prints_gain_and_image_rejection_alone(tmp_path, write_table, run_measure):
+    time, vi, vq, vemf = outputs(gain_db=24.0, image_db=50.0)
+    write_table(tmp_path / "receiver.dat", ["time", "vi", "vq", "vemf"], [time, vi, vq, vemf])
+    run = run_measure("receiver", tmp_path, "--chain", "analyse")
+    assert run.code == 0, run.stderr
+    assert set(run.figures) == {"gain_db", "irr_db"}
+    assert run.figures["gain_db"] == pytest.approx(24.0, abs=0.05)
+    assert run.figures["irr_db"] == pytest.approx(50.0, abs=0.2)
+    assert run_measure("receiver", tmp_path, "analyse").code == 1
+
+
+def test_second_harmonic_and_lo_feedthrough_leave_the_gain(tmp_path):
+    time, vi, vq, vemf = outputs(gain_db=25.0)
+    tone = 2 * np.pi * 5e6 * time
+    figures = Figures()
+    receiver.outputs(time, vi + 0.02 * np.cos(2 * tone) + 0.05 * np.cos(2 * np.pi * 1.805e9 * time), vq, vemf, figures)
+    assert figures.ok, figures.problems
     assert figures.values["gain_db"] == pytest.approx(25.0, abs=0.01)

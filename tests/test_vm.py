@@ -113,80 +113,151 @@ def test_garbled_or_missing_record_fails(tmp_path):
     assert not vm_block.measure(tmp_path).ok
 
 
-def cancel_pair(offset_units=0j, unit=1e-3 * (1 + 1j), gain=0.016 * np.exp(0.4j), error=0j):
-    # self-interference placed at the cell centre plus an offset, in units of the vm's vector
+SCALE = 1e-5 * (0.6 - 0.3j)
+# the whole circuit scales the groups at phase 0 or 2 apart from those at 1 or 3
+FACTORS = (750 * np.exp(0.1j), 900)
+
+
+def whole_circuit(point, groups=None, factors=FACTORS):
+    # a code's vector, summed here group by group
+    groups = groups or ideal_groups()
+    u, v = vm.code(point)
+    return sum(factors[p % 2] * groups[g][p] for g, p in enumerate(vm.phases(u, v)))
+
+
+def cancel_windows(landed=vm_cancel.CELL, groups=None, factors=FACTORS, image=1e-3, swap=False):
+    # three windows: the nearest code, its complement and the code turned a quarter,
+    # with the self-interference landing at a point of the ideal axes
     wanted = vm.nearest(vm_cancel.CELL)
-    landed = vm_cancel.CELL + offset_units
-    reference = 0.15
-    rf = -landed * unit * reference / gain
-    interference = gain * rf
-    vector = unit * reference * (wanted + error)
-    complement = unit * reference * (-wanted - error)
-    image = 1e-3 * abs(vector)
-    return ((interference + vector, image, rf, reference), (interference + complement, -image, rf, reference),
-            wanted)
+    interference = -SCALE * (factors[0] * landed.real + 1j * factors[1] * landed.imag)
+    found = []
+    for point in (wanted, -wanted, 1j * wanted):
+        vector = whole_circuit(point, groups, factors)
+        out, other = interference + vector, image * vector
+        found.append((image * out, out, 5e-3, 0.15) if swap else (out, other, 5e-3, 0.15))
+    return found, wanted
 
 
-def test_cancel_of_a_code_one_unit_off():
-    cancel, complement, wanted = cancel_pair()
+def ideal_cancel_db(factors=FACTORS):
+    centre = factors[0] * 18 + 1j * factors[1] * 8
+    return 20 * np.log10(abs(centre) / abs(factors[0]))
+
+
+def analysed(found, wanted, groups=None):
     figures = Figures()
-    vm_cancel.analyse(cancel, complement, wanted, ideal_groups(), 35.0, figures)
+    vm_cancel.analyse(found, wanted, groups or ideal_groups(), 35.0, figures)
+    return figures
+
+
+def test_cancel_at_the_true_centre_of_a_grid_with_unequal_axes():
+    figures = analysed(*cancel_windows())
     assert figures.ok, figures.problems
+    assert figures.values["cancel_db"] == pytest.approx(ideal_cancel_db(), abs=1e-9)
+    assert figures.values["landed_db"] == pytest.approx(ideal_cancel_db(), abs=1e-9)
     assert figures.values["placement_units"] == pytest.approx(0, abs=1e-9)
-    assert figures.values["cancel_db"] == pytest.approx(20 * np.log10(abs(vm_cancel.CELL)), abs=1e-9)
+    assert figures.values["axis_ratio_db"] == pytest.approx(20 * np.log10(900 / 750), abs=1e-9)
+    assert figures.values["axis_turn_deg"] == pytest.approx(-np.degrees(0.1), abs=1e-9)
     assert figures.values["power_mw"] == 35.0
+    # one factor for both axes would have read the ideal grid's 25.9 dB
+    assert abs(figures.values["cancel_db"] - 20 * np.log10(abs(vm_cancel.CELL))) > 0.3
 
 
-def test_cancel_reports_where_the_interference_landed():
-    cancel, complement, wanted = cancel_pair(offset_units=0.4j)
-    figures = Figures()
-    vm_cancel.analyse(cancel, complement, wanted, ideal_groups(), 35.0, figures)
-    assert figures.values["placement_units"] == pytest.approx(0.4, abs=1e-9)
-    landed = vm_cancel.CELL + 0.4j
-    assert figures.values["cancel_db"] == pytest.approx(20 * np.log10(abs(landed) / abs(wanted - landed)))
+def test_axes_in_both_orders_read_their_own_cancellation():
+    for factors in ((750, 900), (900, 750)):
+        figures = analysed(*cancel_windows(factors=factors))
+        assert figures.values["cancel_db"] == pytest.approx(ideal_cancel_db(factors), abs=1e-9)
+        assert figures.values["axis_ratio_db"] == pytest.approx(20 * np.log10(factors[1] / factors[0]), abs=1e-9)
+    assert ideal_cancel_db((750, 900)) != pytest.approx(ideal_cancel_db((900, 750)), abs=0.1)
 
 
-def test_cancel_with_an_erring_code_reads_worse():
-    cancel, complement, wanted = cancel_pair(error=-0.3)
-    figures = Figures()
-    vm_cancel.analyse(cancel, complement, wanted, ideal_groups(), 35.0, figures)
-    assert figures.values["cancel_db"] == pytest.approx(20 * np.log10(abs(vm_cancel.CELL) / 1.3))
+def test_a_tone_off_the_centre_is_printed_where_it_landed():
+    found, wanted = cancel_windows(landed=vm_cancel.CELL + 0.4 - 0.3j)
+    figures = analysed(found, wanted)
+    assert figures.values["placement_units"] == pytest.approx(0.5, abs=1e-9)
+    assert figures.values["cancel_db"] == pytest.approx(ideal_cancel_db(), abs=1e-9)
+    landed = FACTORS[0] * 18.4 + 1j * FACTORS[1] * 7.7
+    assert figures.values["landed_db"] == pytest.approx(20 * np.log10(abs(landed) / abs(FACTORS[0] * 1.4 - 0.3j * FACTORS[1])))
 
 
-def test_cancel_without_the_tone_or_unequal_drive_fails():
-    cancel, complement, wanted = cancel_pair()
-    silent = (0j, 0j, cancel[2], cancel[3])
+def test_a_group_error_in_the_cell_reads_worse():
+    groups = ideal_groups()
+    # group 0 half as strong again, as with its resistors low; the code takes it at phase 2
+    groups[0][0] *= 1.5
+    groups[0][2] *= 1.5
+    found, wanted = cancel_windows(groups=groups)
+    figures = analysed(found, wanted, groups)
+    centre = np.mean([whole_circuit(point, groups) for point in vm.neighbours(vm_cancel.CELL)])
+    vector = whole_circuit(wanted, groups)
+    assert vm.phases(*vm.code(wanted))[0] == 2
+    assert figures.values["cancel_db"] == pytest.approx(20 * np.log10(abs(centre) / abs(centre - vector)), abs=1e-6)
+    assert figures.values["cancel_db"] < ideal_cancel_db() - 0.3
+    assert figures.values["floor_db"] < 40
+
+
+def test_cancel_without_the_tone_or_with_moving_sources_fails():
+    found, wanted = cancel_windows()
+    silent = [(0j, 0j, window[2], window[3]) for window in found]
     with pytest.raises(vm_cancel.DataError):
-        vm_cancel.analyse(silent, silent, wanted, ideal_groups(), 35.0, Figures())
-    other = (complement[0], complement[1], complement[2] * 1.01, complement[3])
-    with pytest.raises(vm_cancel.DataError):
-        vm_cancel.analyse(cancel, other, wanted, ideal_groups(), 35.0, Figures())
+        analysed(silent, wanted)
+    with pytest.raises(vm_cancel.DataError, match="image side"):
+        analysed(*cancel_windows(swap=True))
 
 
-def cancel_record(path, output=0.05, rf=5e-3, reference=0.15, swap=False):
-    time = np.linspace(0.4e-6, 0.6e-6, 40000)
-    baseband = output * np.exp(-2j * np.pi * 5e6 * time)
+def test_a_quarter_turn_that_does_not_turn_fails():
+    found, wanted = cancel_windows()
+    found[2] = (found[0][0] - (found[0][0] + found[1][0]) / 2 + (found[0][0] + found[1][0]) / 2, *found[2][1:])
+    with pytest.raises(vm_cancel.DataError, match="span|quarter"):
+        analysed(found, wanted)
+
+
+def cancel_record(path, outputs, rf=5e-3, reference=0.15, swap=False, stop=None):
+    # each window's phasors from the step before it, settling with a 5 ns time constant
+    spans = vm_cancel.windows()
+    stop = stop or spans[-1][1]
+    time = np.linspace(spans[0][0], stop, 60000)
+    phasor = np.full_like(time, outputs[0], dtype=complex)
+    for k in (1, 2):
+        after = np.clip(time - (spans[k][0] - vm_cancel.STEP_S), 0, None)
+        phasor += (outputs[k] - outputs[k - 1]) * np.where(after > 0, 1 - np.exp(-after / 5e-9), 0)
+    baseband = phasor * np.exp(-2j * np.pi * 5e6 * time)
     vi, vq = (baseband.imag, baseband.real) if swap else (baseband.real, baseband.imag)
     write_wrdata(path, ["time", "vi", "vq", "vemf", "xemf"],
                  [time, vi, vq, rf * np.sin(2 * np.pi * 905e6 * time), reference * np.sin(2 * np.pi * 905e6 * time)])
 
 
-def test_cancel_record_reads_its_tones(tmp_path):
-    cancel_record(tmp_path / "cancel.dat")
-    wanted, image, rf, reference = vm_cancel.cancel_phasors(tmp_path / "cancel.dat")
-    assert abs(wanted) == pytest.approx(0.05, rel=1e-3)
-    assert abs(image) < 1e-4 * abs(wanted)
-    assert abs(rf) == pytest.approx(2.5e-3, rel=1e-3)
+OUTPUTS = (0.01 * np.exp(0.3j), 0.3 * np.exp(-2.1j), 0.2 * np.exp(1.2j))
+
+
+def test_cancel_record_reads_each_window(tmp_path):
+    cancel_record(tmp_path / "cancel.dat", OUTPUTS)
+    found = vm_cancel.cancel_phasors(tmp_path / "cancel.dat")
+    for (out, image, rf, reference), expected in zip(found, OUTPUTS):
+        assert out == pytest.approx(expected, rel=1e-3)
+        assert abs(image) < 1e-3 * abs(out)
+        assert abs(rf) == pytest.approx(5e-3, rel=1e-3)
+        assert abs(reference) == pytest.approx(0.15, rel=1e-3)
+
+
+def test_cancel_record_with_i_and_q_swapped_lands_on_the_image(tmp_path):
+    cancel_record(tmp_path / "cancel.dat", OUTPUTS, swap=True)
+    found = vm_cancel.cancel_phasors(tmp_path / "cancel.dat")
+    assert all(abs(image) > 100 * abs(out) for out, image, _, _ in found)
 
 
 def test_cancel_record_without_its_rf_tone_fails(tmp_path):
-    cancel_record(tmp_path / "cancel.dat", rf=0.0)
-    with pytest.raises(vm_cancel.DataError):
+    cancel_record(tmp_path / "cancel.dat", OUTPUTS, rf=0.0)
+    with pytest.raises(vm_cancel.DataError, match="no tone"):
+        vm_cancel.cancel_phasors(tmp_path / "cancel.dat")
+
+
+def test_cancel_record_cut_short_fails(tmp_path):
+    cancel_record(tmp_path / "cancel.dat", OUTPUTS, stop=vm_cancel.windows()[2][0] + 10e-9)
+    with pytest.raises(vm_cancel.DataError, match="needs"):
         vm_cancel.cancel_phasors(tmp_path / "cancel.dat")
 
 
 def test_cancel_record_garbled_fails(tmp_path):
-    cancel_record(tmp_path / "cancel.dat")
+    cancel_record(tmp_path / "cancel.dat", OUTPUTS)
     path = tmp_path / "cancel.dat"
     path.write_text(path.read_text()[:5000] + "\n 1.0 nan\n")
     with pytest.raises(vm_cancel.DataError):

@@ -1,5 +1,6 @@
 eritia model, mixer and lo drivers into the tia input network, rf 5 MHz above a 0.9 GHz lo
 .include benches/model/fixture.inc
+.option klu
 
 .param per = {1/0.9e9}
 .param edge = 50p
@@ -85,5 +86,8 @@ let ibb = (i(vaip) - i(vain)) / 2
 let vemf = v(rfsp) - v(rfsn)
 wrdata mixer.dat ibb vemf
 wrdata lo.dat v(lo0) v(lo1) v(lo2) v(lo3)
+
+* cpu time for the ci record
+shell cat /proc/$$/stat | tee cpu.txt
 .endc
 .end

@@ -59,5 +59,8 @@ ac dec 40 100k 5g
 let zin = v(vgp) - v(vgn)
 let zt = (v(outp) - v(outn)) * 2
 wrdata open.dat zin zt
+
+* cpu time for the ci record
+shell cat /proc/$$/stat | tee cpu.txt
 .endc
 .end

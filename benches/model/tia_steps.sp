@@ -1,6 +1,7 @@
 eritia model, tia two-tone at stepped levels with the 3 sigma output offset, 120 and 500 ohm per side
 .include spice/tia.spice
 .include benches/model/fixture.inc
+.option klu
 
 .param rs = 120
 .param a3 = 0.1 a5 = 0.1
@@ -58,5 +59,8 @@ foreach drive 120 500
     wrdata steps_{$drive}_{$peak}.dat vout
   end
 end
+
+* cpu time for the ci record
+shell cat /proc/$$/stat | tee cpu.txt
 .endc
 .end

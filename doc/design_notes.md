@@ -263,9 +263,25 @@ Figures from each cell's own configuration (`signoff run signoff/CELL.toml`) at 
 | Pass devices of 3 um a slice made it worse, 1.06 units at ss_cold | Each line driver then saw about 1 pF, so the VL pulses no longer reached the supply at ss_cold and every gate net's conduction hung on its own time constant | Back to 1 um a slice |
 | vm_cancel's first placement landed 3.35 units from the cell centre at tt, and read 14.3 dB | The held-node blocks hold the baseband at 10 Ohm, where the TIA's input at 5 MHz is a few ohms and inductive, and the mixer's current depends on it while the vm's, from about 2 kOhm, does not | The bench scales the blocks' ratio by 0.871 + 0.074j, found by its complement pair at tt. The tone then lands 0.11, 0.50 and 0.59 units off at tt, ss_cold and ff_hot, so the factor does not carry over the corners, and the placement stays open in signoff/pending |
 | A 0.6 us cancel-mode transient took 28 to 32 minutes of CPU at tt | The vm switches in the cancel mode | The receiver and vm_cancel take 0.4 us. A receive-mode run from time zero read the gain within 0.014 % at tt and 0.024 % at ss_cold in a window starting at 0.2 us against one at 0.4 us, and the image rejection within its own spread of about 1.5 dB between windows. A cancel-mode run read the residual within 0.16 % |
-| The clean-clone CI run took 61.9 minutes on 8 cores at commit 7a2fdd7, against 30 | Every whole-circuit transient holds the vm's 214 MOS beside the rest's 120, the cancel mode switches them, and eritia's and the mixer's receivers and vm_cancel's pairs make twelve such transients. The eritia configuration's rows took 3,246 s and the mixer's 2,622 s of wall time, side by side | Open, listed in signoff/pending (ci_time). The transients were cut from 0.6 to 0.4 us, and the selectors from 310 to 214 MOS. Fewer devices need another selector structure, since the switches alone are 40 |
+| The clean-clone CI run took 61.9 minutes on 8 cores at commit 7a2fdd7, against 30 | Every whole-circuit transient holds the vm's 214 MOS beside the rest's 120, the cancel mode switches them, and eritia's and the mixer's receivers and vm_cancel's pairs make twelve such transients. The eritia configuration's rows took 3,246 s and the mixer's 2,622 s of wall time, side by side | The transients were cut from 0.6 to 0.4 us, and the selectors from 310 to 214 MOS. A later run of the same design took 30.4 minutes, and the rest is in CI time below |
 | The testbench failed every load with VMEN high | Icarus's `$isunknown` returned 1 on a fully known concatenation of SEL and VMEN | Each output bit is compared with `!==` |
 | The reset test could miss the reset at time 0 | A register sees no edge when RSTN starts low by declaration, and a blocking assignment at time 0 races the always blocks | RSTN is driven low by a nonblocking assignment at time 0 |
+
+## CI time
+
+The figures in this section are the ngspice processes' own CPU time, which every deck writes as its last step (measure/cputime.py), taken under the load named.
+
+| failure | cause | fix |
+|---|---|---|
+| A clean clone took 30.4 minutes on 8 cores and 181 core-minutes, before the logic flow, the vm in the model and the drawn vm | Six receive-length whole-circuit transients (eritia's and the mixer's receivers) and six cancel-mode ones, each with the vm's 214 MOS, and the receivers' model blocks in both configurations | The steps below. The clean-clone figures that they reach are in doc/ci_time.md |
+| The vm nearly doubles the cost of every whole-circuit time point, although it is off in the receive mode | 40 ns of the receiver at tt took 67.5 s with the vm, 31.4 s with only its switches and resistors, and 63.2 s with only its selectors and vm_lo (one run at a time beside three others). The 174 MOS of the selectors and vm_lo, static in the receive mode, cost what the rest of the circuit does, device for device | Not changed. The select inverters could go only if vm_ctrl gave active-low selects, and the hold devices only if the receive mode left the gate nets at the PMOS threshold, and the ports and the receive mode are set that way |
+| 40 ns of one deck took 28.3 s of CPU alone, about 30 s each with four copies running, and about 37 s each with eight | The cores share the machine's caches and memory | The record counts CPU under CI's own load, and the configurations run side by side, so that load is part of the budget |
+| The default solver took 1,128 s for 0.6 us of the receiver at tt, KLU 952 s | Sparse factorisation | `.option klu` in every transient deck that CI runs, after doc/sweeps/klu.txt showed the same rows with and without it. A 0.6 us run of the receiver read the same time points and the same gain, power and image rejection to the fourth decimal in every window. tia_noise, tia_loop and the model's tia_small keep the default solver, because KLU breaks .noise |
+| The receiver's FFT needed a whole 200 ns period of the 5 MHz tone after 200 ns of settling | A rectangular FFT reads a tone only over whole periods | A least-squares fit at the known frequencies (the tone, its second harmonic and the LO's first four harmonics with their sidebands) on absolute time reads 100 ns. The record from time zero (doc/sweeps/settling.txt) puts the gain within 0.01 dB of its final value after 75 ns at tt and ff_hot and 125 ns at ss_cold, so the receiver runs 0.225 us. A third harmonic in the basis left it too close to singular over 100 ns, and a 75 ns window let an unfitted spur move the gain by 0.05 dB |
+| A fit over 50 ns with the LO's sidebands in the basis read a spur at 520 MHz 23 dB high | 895, 900 and 905 MHz are nearly parallel over 50 ns | vm_cancel fits the tone alone over 30 ns, which reads each code's output within 0.2 % of the largest one at every locked corner. That is too coarse for the vm's image (the first runs read -55 to -61 dBc), so vm_cancel no longer prints it, and the image stays vm_block's |
+| vm_cancel's ff_hot run started 8.5 minutes after the others in the first full run, and eritia took 28.6 minutes | signoff starts a configuration's runs in the order of its rows, so vm_cancel, the longest, followed every other locked row's, and with 8 jobs the receivers and the model held the slots | eritia runs with 16 jobs and the drawn cells' configurations with 4 each (Makefile), so every long run starts at once |
+| tia_im3 at the twelve supply and temperature crossings took 9 core-minutes | Each run stepped all eight cases, the 120 Ohm ones with the offset included, though only the 500 Ohm figure has a row there | The 120 Ohm cases are a bench of their own (tia_im3_120) from the same deck body (benches/tia_im3.inc), run at the locked corners only |
+| The tests took 131 s before the sign-off started | They ran first | They run beside the sign-off, and the drawn cells are extracted four at a time |
 
 ## Measurement code
 
