@@ -31,7 +31,7 @@ bench: $(VENV)/ok tools extracted
 
 # the tests run beside the sign-off, and print once it ends
 test: $(VENV)/ok tools extracted
-	@$(VENV)/bin/python -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	@nice -n 15 $(VENV)/bin/python -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	  $(MAKE) --no-print-directory signoff; status=$$?; \
 	  wait $$tests; tested=$$?; cat build/pytest.log; \
 	  test $$status -eq 0 && test $$tested -eq 0
@@ -42,14 +42,16 @@ measure-test: $(VENV)/ok
 # the configurations run side by side, each printed whole once it ends, then the
 # cpu time of every ngspice run and the wall and cpu time of each configuration.
 # signoff starts eritia's runs in the order of its rows, which puts vm_cancel, the
-# longest, after every other locked row's, so eritia takes more jobs than cores
-ERITIA_JOBS ?= 16
+# longest, after every other locked row's, so eritia takes more jobs than cores, and
+# the drawn cells' configurations run at a lower priority in the cores it leaves
+ERITIA_JOBS ?= 12
 CELL_JOBS ?= 4
 signoff: $(VENV)/ok tools extracted
 	@for config in $(RUNS); do \
 	  name=$$(basename $$config .toml); \
-	  bash -c 'TIMEFORMAT="%R %U %S"; { time signoff run -j $$2 $$0 > build/$$1.log 2>&1; } 2> build/$$1.time' \
-	    $$config $$name $$(test $$name = eritia && echo $(ERITIA_JOBS) || echo $(CELL_JOBS)) & \
+	  if test $$name = eritia; then jobs=$(ERITIA_JOBS) niceness=0; else jobs=$(CELL_JOBS) niceness=10; fi; \
+	  nice -n $$niceness bash -c 'TIMEFORMAT="%R %U %S"; { time signoff run -j $$2 $$0 > build/$$1.log 2>&1; } 2> build/$$1.time' \
+	    $$config $$name $$jobs & \
 	done; wait
 	@for config in $(RUNS); do \
 	  cat build/$$(basename $$config .toml).log; \

@@ -111,7 +111,7 @@ foreach phase 0 1 2 3
   save @m.xvm.xsl3.xs2p.msky130_fd_pr__nfet_01v8[id] @m.xvm.xsl3.xs2n.msky130_fd_pr__nfet_01v8[id] @m.xvm.xsl3.xs3p.msky130_fd_pr__nfet_01v8[id] @m.xvm.xsl3.xs3n.msky130_fd_pr__nfet_01v8[id]
   save @m.xvm.xsl4.xs0p.msky130_fd_pr__nfet_01v8[id] @m.xvm.xsl4.xs0n.msky130_fd_pr__nfet_01v8[id] @m.xvm.xsl4.xs1p.msky130_fd_pr__nfet_01v8[id] @m.xvm.xsl4.xs1n.msky130_fd_pr__nfet_01v8[id]
   save @m.xvm.xsl4.xs2p.msky130_fd_pr__nfet_01v8[id] @m.xvm.xsl4.xs2n.msky130_fd_pr__nfet_01v8[id] @m.xvm.xsl4.xs3p.msky130_fd_pr__nfet_01v8[id] @m.xvm.xsl4.xs3n.msky130_fd_pr__nfet_01v8[id]
-  tran 2p 32.3n 10n 5p
+  tran 2p 27.3n 5n 5p
 
   * [id] loses its sign when a switch conducts backwards, so the sign of vds is put back
   let sw0s0p = @m.xvm.xsl0.xs0p.msky130_fd_pr__nfet_01v8[id] * (2 * ((v(xvm.a0) - v(bbip)) ge 0) - 1)

@@ -56,7 +56,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(bbip) v(bbin) v(bbqp) v(bbqn) v(rfsp) v(rfsn)
-tran 2p 32.3n 10n 5p
+tran 2p 27.3n 5n 5p
 let itotal = (v(bbip) - v(bbin)) / 10
 let qtotal = (v(bbqp) - v(bbqn)) / 10
 let vemf = v(rfsp) - v(rfsn)

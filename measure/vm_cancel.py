@@ -8,7 +8,7 @@ from .common import Figures, command, down, grid_size, tones
 from .gates import LO_HZ
 from .wrdata import DataError
 
-# the three-code transient takes about 14 minutes on one core of a loaded machine
+# the three-code transient takes about 13 minutes on one core of a loaded machine
 CANCEL_MINUTES = 90
 BLOCK_MINUTES = 20
 
@@ -21,9 +21,9 @@ FIGURES = ("cancel_db", "landed_db", "placement_units", "axis_ratio_db", "axis_t
 # (doc/sweeps/settling.txt). a fit at the tone alone reads 30 ns within 0.2 % of
 # the largest output. that is too coarse for the vm's image, which vm_block reads,
 # and the lo ripple's sidebands would leave the basis near singular
-SETTLE_S = 50e-9
+SETTLE_S = 40e-9
 WINDOW_S = 30e-9
-STEP_S = 110e-9
+STEP_S = 95e-9
 SOURCE_TOLERANCE = 1e-3
 
 # the whole circuit's ratio of the vm's unit vector to the rf path's gain over the

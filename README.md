@@ -156,6 +156,8 @@ These run outside CI and write their output, failures included, to doc/sweeps/. 
 | make plots | the model and tia_loop at the three locked corners, then the datasheet's curves (doc/plot.py) | doc/plots/ |
 | make vm-switch | the whole circuit at tt switched from the receive mode to the cancel mode at 0.4 us and back at 1.2 us in one 2 us transient, VMEN and SEL stepping through 1 kOhm with 100 ps edges, and the time after each change until the outputs repeat period to period within 0.1 % of the tone (sweeps/vm.toml, measure/vm_switch.py) | doc/sweeps/vm_switch.txt |
 | make vm-mismatch | vm_block at tt under 30 mismatch samples, and the grid's worst cell at 3 sigma (sweeps/vm.toml) | doc/sweeps/vm_mismatch.txt |
+| make settling | records from time zero at tt, ss_cold and ff_hot: the receiver for 0.6 us, and vm_cancel's three codes for 0.25 us each, with the time after which each window stays within 0.01 dB of gain or 0.3 % of the largest output (sweeps/settling.toml, measure/settling.py) | doc/sweeps/settling.txt |
+| make klu | every transient bench of eritia and the mixer's chain at tt with `.option klu` and, in a copy without it, with the default solver, row by row (measure/klu.py) | doc/sweeps/klu.txt |
 
 make vm-switch was started at commit 5991334 and had not finished after 106 minutes of CPU, so it has no record yet (signoff/pending, vm_switch_record).
 
@@ -189,7 +191,8 @@ make test     # measurement and layout-script tests, then signoff run on each co
 | vm_sel | spice/vm_sel.spice | one group's selector: sixteen lvt PMOS pass devices, select inverters, and gate nets held low while VMEN is low |
 | vm_lo | spice/vm_lo.spice | NAND of one clock phase and VMEN, and a line driver into about 0.3 pF |
 | vm | spice/vm.spice | four vm_lo, and for each group a vm_sel, a vm_slice and its 2^g resistors Rv per side (32 kOhm each) |
-| eritia | spice/eritia.spice | mixer, four lo_driver, bias, two tia, vm |
+| eritia_rx | spice/eritia.spice | the receive path: mixer, four lo_driver, bias, two tia and the lines between them |
+| eritia | spice/eritia.spice | eritia_rx and the vm with its lines |
 | vm_ctrl | rtl/vm_ctrl.sv | eleven-bit shift register, group decoder and output register (logic) |
 
 ## Ports of eritia
@@ -258,20 +261,21 @@ The receive-mode rows hold with the vm in place. The receiver at tt read 24.29 d
 
 | bench | what it runs | figures |
 |---|---|---|
-| receiver (command) | whole circuit in the receive mode with the vm in place, 0.4 us transient with the last 0.2 us measured, 905 MHz tone from a 100 Ohm source. The clock starts in phase 0, so the operating point already holds the RF coupling at VCMI. Then the model's block simulations and its gain at 5 MHz in Icarus | gain_db, irr_db, power_mw, duty_min_pct, overlap_ps, width_diff_ps, skew_ps, model_gain_db, model_gain_error_db |
+| receiver (command) | whole circuit in the receive mode with the vm in place, 905 MHz tone from a 100 Ohm source, 0.225 us transient with the last 100 ns measured by a least-squares fit at the known frequencies (the tone, its second harmonic, and the LO's first four harmonics with their sidebands) on absolute time. The clock starts in phase 0, so the operating point already holds the RF coupling at VCMI. Then the model's block simulations and its gain at 5 MHz in Icarus. In the mixer's configuration (`--chain`) the receive path alone (eritia_rx, no vm) and no model | gain_db, irr_db, power_mw, duty_min_pct, overlap_ps, width_diff_ps, skew_ps, model_gain_db, model_gain_error_db; gain_db and irr_db alone for the chain |
 | model (command) | block simulations (below), then the real-number model in Icarus and Verilator on two-tone records at 21 levels 0.5 dB apart, at 120 and 500 Ohm per side | sndr_opt_db and its split, the 500 Ohm figures, the thesis formula, the fitted parameters and their fit errors |
 | tia_ac | operating point, then AC transimpedance at 500 and 120 Ohm per side from a source at VCMI with no coupling capacitor, then a 4 MHz tone at 120 Ohm whose peak is that of two tones at the optimum level, with the 3 sigma offset, shown again at its trough | bw_mhz, bw_120_mhz, vds_margin_v (the worse of vds_margin_rest_v and vds_margin_peak_v) |
 | tia_loop | double injection in series with the gates and at the CMFB control node, at 500 Ohm, 120 Ohm and open input | dm_pm_deg, cm_pm_deg, margins per case, gff_y10_ms |
 | tia_noise | .noise from 0.1 to 10 MHz at 500 and 120 Ohm per side | vn_uv, vn_120_uv |
-| tia_im3 | tones at 3 and 5 MHz from a source that follows VCMI with no coupling capacitor, 4 us settling, 1 us coherent window, each level run again 6 dB lower: 250 mV per tone at 500 and 120 Ohm, and at 120 Ohm with the 3 sigma offset current 300 mV and the optimum level (popt, 0.47 V per tone) | im3_dbc, im3_120_dbc, im3_120_300_dbc, im3_120_opt_dbc, even_120_opt_dbc, their slopes, out_min_120_opt_v, out_max_120_opt_v |
+| tia_im3 | tones at 3 and 5 MHz from a source that follows VCMI with no coupling capacitor, 4 us settling, 1 us coherent window, each level run again 6 dB lower: 250 mV per tone at 500 Ohm (benches/tia_im3.inc, cases 0 and 1) | im3_dbc, im3_slope_db, tone_mv |
+| tia_im3_120 | the same deck body at 120 Ohm: 250 mV per tone, and with the 3 sigma offset current 300 mV and the optimum level (popt, 0.53 V per tone) | im3_120_dbc, im3_120_300_dbc, im3_120_opt_dbc, even_120_opt_dbc, their slopes, out_min_120_opt_v, out_max_120_opt_v |
 | startup | supply ramp of 1 us with the LO stopped, 6 us run | settle_us |
 | tia_offset | operating point under 30 mismatch samples, inputs joined by 240 Ohm | offset_mv, signed |
 | lo_match | the four LO drivers into the mixer's gates, 3 LO periods to settle and 4 measured, 30 mismatch samples | irr_db that the conduction windows allow, width_diff_ps, skew_ps, duty_min_pct, overlap_ps, rise_ps, fall_ps, lo_power_mw |
-| vm_block | the vm and vm_lo from the reference's 100 Ohm source at LO + 45 MHz into baseband nodes held at VCMI by 10 Ohm and 2 pF, every group at each of the four phases in turn (four transients of 32 ns, 22 ns measured). Each group's current comes from its switches' currents, which must add up to the held nodes' current within 2 % | group_error_units, unit_angle_deg, image_dbc, worst_cell_db (the ring of cells at 90 % of the inscribed radius, from the measured group vectors) |
-| vm_cancel (command) | vm_ctrl's RTL in Icarus gives the selects for the code nearest a cell centre at 18 + 8j units (19.7 units, 90 % of the inscribed radius) and for its complement. vm_block and a held-node mixer block give the vm's unit vector against the RF path's gain, which places a self-interference tone at 905 MHz. Then the whole circuit runs in the cancel mode with each code, side by side (0.4 us each). The complement turns every group by 180 degrees, so the pair splits the output into the self-interference and the vm's vector and shows where the tone landed | cancel_db, power_mw, floor_db (the code's own error, from the held-node groups), vm_image_dbc, placement_units |
+| vm_block | the vm and vm_lo from the reference's 100 Ohm source at LO + 45 MHz into baseband nodes held at VCMI by 10 Ohm and 2 pF, every group at each of the four phases in turn (four transients of 27 ns, the last 22 ns measured). Each group's current comes from its switches' currents, which must add up to the held nodes' current within 2 % | group_error_units, unit_angle_deg, image_dbc, worst_cell_db (the ring of cells at 90 % of the inscribed radius, from the measured group vectors) |
+| vm_cancel (command) | vm_ctrl's RTL in Icarus gives the selects for the code nearest a cell centre at 18 + 8j units (19.7 units, 90 % of the inscribed radius), for its complement and for the code turned a quarter. vm_block and a held-node mixer block give the vm's unit vector against the RF path's gain, which places a self-interference tone at 905 MHz near the centre. Then the whole circuit runs in the cancel mode through the three codes in one 0.32 us transient, each read over 30 ns by a fit at the tone (40 ns to settle from time zero, 95 ns after each step). The complement turns every group by 180 degrees, so the pair splits the output into the self-interference and the code's vector, and the quarter turn gives the grid's other axis. Each axis's factor against vm_block's groups draws the whole circuit's cell, and cancel_db is the cancellation of a tone at its centre by the code's measured vector | cancel_db, landed_db (the tone where it landed), placement_units, axis_ratio_db and axis_turn_deg (the phase-1 axis against the phase-0 axis), power_mw, floor_db (the code's own error, from the held-node groups) |
 | vm_ctrl_bench (command, no corners) | rtl/vm_ctrl_tb.sv in Icarus: every code (U and V from 0 to 31, VMEN both ways) against the vector summed back from SEL, one select a group, outputs steady while bits shift, and RSTN at time 0, between clock edges and mid-word with every output checked for X and Z | failures |
 
-Every output carries 2 pF per side and 10 kOhm differential. The measurement scripts in measure/ read the data that the decks write, and tests/ holds their tests. The planted faults stand in tests/faults/. Group 2's selector with the selects of phases 1 and 3 crossed (vm_group_rotation.patch) must fail vm_block's group row, and vm_ctrl's decoder with phases 1 and 3 swapped (vm_ctrl_decoder.patch) must fail vm_ctrl_bench. Gff's outputs wired straight (gff_uncrossed.patch, in the schematic, which the layout follows) must fail the differential phase margin. The first-stage tail drawn at a tenth of its width (tail_tenth.patch) must fail the optimum SNDR, but with the outputs at VDD/2 the starved OTA no longer fits the model's two-pole transimpedance, the model bench gives no figure, and signoff cannot count the fault as caught. It stands in signoff/pending with the other slips tried. A drain of the input pair cut off in the layout script (pair_drain_cut.patch) must fail LVS.
+Every output carries 2 pF per side and 10 kOhm differential. The measurement scripts in measure/ read the data that the decks write, and tests/ holds their tests. The planted faults stand in tests/faults/. Group 2's selector with the selects of phases 1 and 3 crossed (vm_group_rotation.patch) must fail vm_block's group row, and vm_ctrl's decoder with phases 1 and 3 swapped (vm_ctrl_decoder.patch) must fail vm_ctrl_bench (logic_bench). Gff's outputs wired straight (gff_uncrossed.patch, in the schematic, which the layout follows) must fail the differential phase margin of signoff/ota.toml, with the ota extracted again from the patched netlist. The first-stage tail drawn at a tenth of its width (tail_tenth.patch) must fail the optimum SNDR, but with the outputs at VDD/2 the starved OTA no longer fits the model's two-pole transimpedance, the model bench gives no figure, and signoff cannot count the fault as caught. It stands in signoff/pending with the other slips tried. A drain of the input pair cut off in the layout script (pair_drain_cut.patch) must fail LVS.
 
 ## Model
 

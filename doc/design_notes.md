@@ -262,6 +262,7 @@ Figures from each cell's own configuration (`signoff run signoff/CELL.toml`) at 
 | vm_block's group error read 0.18 units at ss_cold, with group 0 10 % short | The selectors' pass devices scaled with the group, but each gate net's line holds 2 fF that does not, and with lvt PMOS at ss_cold a gate net's time constant is near 80 ps, so the smallest groups conducted for less of the pulse | Pass devices of 1 um a slice plus 0.35 um: 0.087 units at ss_cold, with group 0 within 2.4 % |
 | Pass devices of 3 um a slice made it worse, 1.06 units at ss_cold | Each line driver then saw about 1 pF, so the VL pulses no longer reached the supply at ss_cold and every gate net's conduction hung on its own time constant | Back to 1 um a slice |
 | vm_cancel's first placement landed 3.35 units from the cell centre at tt, and read 14.3 dB | The held-node blocks hold the baseband at 10 Ohm, where the TIA's input at 5 MHz is a few ohms and inductive, and the mixer's current depends on it while the vm's, from about 2 kOhm, does not | The bench scales the blocks' ratio by 0.871 + 0.074j, found by its complement pair at tt. The tone then lands 0.11, 0.50 and 0.59 units off at tt, ss_cold and ff_hot, so the factor does not carry over the corners, and the placement stays open in signoff/pending |
+| With the placement factor from tt, vm_cancel's tone landed 0.36 and 0.57 units from the cell centre at ss_cold and ff_hot (`signoff sim signoff/eritia.toml vm_cancel` at commit fa5791b), and where it landed it was cancelled by 26.83 and 27.15 dB, against 26.45 and 25.79 dB for a tone at the centre | The whole circuit scales a group at phase 0 or 2, which drives the path that the mixer is joining to the RF port, apart from one at phase 1 or 3, whose path the mixer leaves open. The two axes read 1.07, 1.54 and 0.69 dB apart at tt, ss_cold and ff_hot (axis_ratio_db). With the RF source at 5 kOhm per side instead of 50 Ohm (a scratch copy at tt) they read 0.60 dB apart, so the path back to the RF source takes about half of the difference; the rest was not traced | vm_cancel runs the code, its complement and the code turned a quarter in one transient, solves each axis's factor from the measured vectors and vm_block's groups, and takes the cancellation of a tone at the centre of the cell that they draw. Where the tone landed is printed beside it. At ff_hot, a second run with the tone placed at the centre that the first run worked out landed 0.036 units off and was cancelled by 25.78 dB, against the first run's 25.79 dB |
 | A 0.6 us cancel-mode transient took 28 to 32 minutes of CPU at tt | The vm switches in the cancel mode | The receiver and vm_cancel take 0.4 us. A receive-mode run from time zero read the gain within 0.014 % at tt and 0.024 % at ss_cold in a window starting at 0.2 us against one at 0.4 us, and the image rejection within its own spread of about 1.5 dB between windows. A cancel-mode run read the residual within 0.16 % |
 | The clean-clone CI run took 61.9 minutes on 8 cores at commit 7a2fdd7, against 30 | Every whole-circuit transient holds the vm's 214 MOS beside the rest's 120, the cancel mode switches them, and eritia's and the mixer's receivers and vm_cancel's pairs make twelve such transients. The eritia configuration's rows took 3,246 s and the mixer's 2,622 s of wall time, side by side | The transients were cut from 0.6 to 0.4 us, and the selectors from 310 to 214 MOS. A later run of the same design took 30.4 minutes, and the rest is in CI time below |
 | The testbench failed every load with VMEN high | Icarus's `$isunknown` returned 1 on a fully known concatenation of SEL and VMEN | Each output bit is compared with `!==` |
