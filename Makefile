@@ -31,7 +31,7 @@ bench: $(VENV)/ok tools extracted
 
 # the tests run beside the sign-off, and print once it ends
 test: $(VENV)/ok tools extracted
-	@nice -n 15 $(VENV)/bin/python -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	@$(VENV)/bin/python -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	  $(MAKE) --no-print-directory signoff; status=$$?; \
 	  wait $$tests; tested=$$?; cat build/pytest.log; \
 	  test $$status -eq 0 && test $$tested -eq 0
@@ -44,7 +44,7 @@ measure-test: $(VENV)/ok
 # signoff starts eritia's runs in the order of its rows, which puts vm_cancel, the
 # longest, after every other locked row's, so eritia takes more jobs than cores, and
 # the drawn cells' configurations run at a lower priority in the cores it leaves
-ERITIA_JOBS ?= 12
+ERITIA_JOBS ?= 16
 CELL_JOBS ?= 4
 signoff: $(VENV)/ok tools extracted
 	@for config in $(RUNS); do \

@@ -11,9 +11,9 @@ eritia receiver, 905 MHz tone downconverted to I and Q at 5 MHz
 .param emf = 6m
 .param angle = 0
 
-* settled past 125 ns at every locked corner (doc/sweeps/settling.txt), and
+* settled past 100 ns at every locked corner (doc/sweeps/settling.txt), and
 * a fit at the known tones needs 100 ns
-.param settle = 125n
+.param settle = 100n
 .param window = 100n
 .csparam tstart = {settle}
 .csparam tstop = {settle + window}

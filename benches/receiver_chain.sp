@@ -9,7 +9,7 @@ eritia receive path without the vm, 905 MHz tone downconverted to I and Q at 5 M
 .param width = {per/4 - edge}
 .param emf = 6m
 .param angle = 0
-.param settle = 125n
+.param settle = 100n
 .param window = 100n
 .csparam tstart = {settle}
 .csparam tstop = {settle + window}

@@ -8,12 +8,12 @@ from .common import Figures, command, down, grid_size, tones, window
 from .gates import LO_HZ, gate_figures, windows
 from .wrdata import DataError
 
-# the 0.225 us transient takes about 9 minutes on one core of a loaded machine with
+# the 0.2 us transient takes about 8 minutes on one core of a loaded machine with
 # the drawn cells and the vm in place
 RECEIVER_MINUTES = 60
 
 TONE_HZ = 5e6
-SETTLE_S = 125e-9
+SETTLE_S = 100e-9
 WINDOW_S = 100e-9
 GUARD_DB = 30
 GUARD_LOW_HZ = 10e6

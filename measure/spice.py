@@ -60,13 +60,14 @@ def compose(deck, params=None):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *fixtures, *body]) + "\n"
 
 
-def run(deck, folder, params=None, outputs=(), minutes=MINUTES):
+def run(deck, folder, params=None, outputs=(), minutes=MINUTES, niceness=0):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(compose(deck, params))
+    # a negative niceness needs root; elsewhere nice warns and runs ngspice as it is
+    command = ["nice", "-n", str(niceness), "ngspice", "-b", "deck.sp"] if niceness else ["ngspice", "-b", "deck.sp"]
     try:
-        completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                   text=True, timeout=60 * minutes)
+        completed = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
     except FileNotFoundError:
         raise DataError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:

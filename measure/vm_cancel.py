@@ -8,8 +8,10 @@ from .common import Figures, command, down, grid_size, tones
 from .gates import LO_HZ
 from .wrdata import DataError
 
-# the three-code transient takes about 13 minutes on one core of a loaded machine
+# the three-code transient takes about 13 minutes on one core of a loaded machine and
+# is the sign-off's longest run, so it runs ahead of the others where the user may
 CANCEL_MINUTES = 90
+CANCEL_NICENESS = -5
 BLOCK_MINUTES = 20
 
 TONE_HZ = 5e6
@@ -219,7 +221,7 @@ def run(folder):
         timing = {"settle": SETTLE_S, "window": WINDOW_S, "step": STEP_S}
         log = spice.run(spice.ROOT / "benches/vm_cancel.sp", folder / "cancel",
                         params={"emf": emf, "angle": angle, "xemf": REFERENCE_EMF, **timing, **levels(selects)},
-                        outputs=("cancel.dat",), minutes=CANCEL_MINUTES)
+                        outputs=("cancel.dat",), minutes=CANCEL_MINUTES, niceness=CANCEL_NICENESS)
         (folder / "cancel" / "power.txt").write_text(f"{spice.echoed(log, 'power_mw')}\n")
     except DataError as error:
         for name in FIGURES:

@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from measure import spice
@@ -52,3 +54,16 @@ def test_trouble_in_a_log_is_seen(line):
 @pytest.mark.parametrize("line", ["Note: Dynamic gmin stepping completed", "vn_uv = 96.5", "Using SPARSE 1.3"])
 def test_ordinary_lines_pass(line):
     assert not spice.TROUBLE.search(line)
+
+
+@pytest.mark.parametrize("niceness, head", [(0, ["ngspice"]), (-5, ["nice", "-n", "-5", "ngspice"])])
+def test_run_starts_ngspice_at_its_niceness(configured, tmp_path, monkeypatch, niceness, head):
+    seen = []
+
+    def fake(command, **options):
+        seen.append(command)
+        (tmp_path / "run" / "out.dat").write_text("1\n")
+        return subprocess.CompletedProcess(command, 0, "nice: cannot set niceness: Permission denied\n", "")
+    monkeypatch.setattr(spice.subprocess, "run", fake)
+    spice.run(spice.ROOT / "tests/cases/compose.sp", tmp_path / "run", outputs=("out.dat",), niceness=niceness)
+    assert seen == [head + ["-b", "deck.sp"]]
