@@ -42,15 +42,16 @@ measure-test: $(VENV)/ok
 # the configurations run side by side, each printed whole once it ends, then the
 # cpu time of every ngspice run and the wall and cpu time of each configuration.
 # signoff starts eritia's runs in the order of its rows, which puts vm_cancel, the
-# longest, after every other locked row's, so eritia takes more jobs than cores, and
-# the drawn cells' configurations run at a lower priority in the cores it leaves
-ERITIA_JOBS ?= 16
-CELL_JOBS ?= 4
+# longest, after every other locked row's, so eritia takes one job more than the
+# receivers, the models and vm_cancel need, and vm_cancel's runs go ahead of the rest.
+# more jobs than that leave the runs sharing cores, and their cpu time grows with it
+ERITIA_JOBS ?= 9
+CELL_JOBS ?= 2
 signoff: $(VENV)/ok tools extracted
 	@for config in $(RUNS); do \
 	  name=$$(basename $$config .toml); \
-	  if test $$name = eritia; then jobs=$(ERITIA_JOBS) niceness=0; else jobs=$(CELL_JOBS) niceness=10; fi; \
-	  nice -n $$niceness bash -c 'TIMEFORMAT="%R %U %S"; { time signoff run -j $$2 $$0 > build/$$1.log 2>&1; } 2> build/$$1.time' \
+	  jobs=$$(test $$name = eritia && echo $(ERITIA_JOBS) || echo $(CELL_JOBS)); \
+	  bash -c 'TIMEFORMAT="%R %U %S"; { time signoff run -j $$2 $$0 > build/$$1.log 2>&1; } 2> build/$$1.time' \
 	    $$config $$name $$jobs & \
 	done; wait
 	@for config in $(RUNS); do \

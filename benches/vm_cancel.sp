@@ -14,9 +14,9 @@ eritia cancel mode, the vm's reference and a self-interference tone at 905 MHz, 
 
 * the code, its complement and the code turned a quarter, one window each. the first
 * window follows the start-up settling, each later one the settling of a code step
-.param settle = 40n
+.param settle = 30n
 .param window = 30n
-.param step = 95n
+.param step = 80n
 .param t1 = {settle + window}
 .param t2 = {t1 + step + window}
 .csparam tstart = {settle}

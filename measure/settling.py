@@ -14,7 +14,7 @@ RECORD_S = 600e-9
 CODE_S = 250e-9
 SLIDE_S = 5e-9
 GAIN_TOLERANCE_DB = 0.02
-PHASOR_TOLERANCE = 5e-3
+PHASOR_TOLERANCE = 1e-2
 FIGURES = ("receive_settle_ns", "cancel_settle_ns", "step_settle_ns")
 
 

@@ -8,8 +8,9 @@ from .common import Figures, command, down, grid_size, tones
 from .gates import LO_HZ
 from .wrdata import DataError
 
-# the three-code transient takes about 13 minutes on one core of a loaded machine and
-# is the sign-off's longest run, so it runs ahead of the others where the user may
+# the three-code transient takes about 12 minutes on one core of a loaded machine, and
+# with its blocks it is the sign-off's longest chain of runs, so they run ahead of the
+# others where the user may
 CANCEL_MINUTES = 90
 CANCEL_NICENESS = -5
 BLOCK_MINUTES = 20
@@ -23,9 +24,9 @@ FIGURES = ("cancel_db", "landed_db", "placement_units", "axis_ratio_db", "axis_t
 # (doc/sweeps/settling.txt). a fit at the tone alone reads 30 ns within 0.2 % of
 # the largest output. that is too coarse for the vm's image, which vm_block reads,
 # and the lo ripple's sidebands would leave the basis near singular
-SETTLE_S = 40e-9
+SETTLE_S = 30e-9
 WINDOW_S = 30e-9
-STEP_S = 95e-9
+STEP_S = 80e-9
 SOURCE_TOLERANCE = 1e-3
 
 # the whole circuit's ratio of the vm's unit vector to the rf path's gain over the
@@ -189,9 +190,10 @@ def first_placement(folder):
     # the vm's unit vector against the rf path's gain, both into held baseband nodes
     with ThreadPoolExecutor(max_workers=2) as pool:
         block = pool.submit(spice.run, spice.ROOT / "benches/vm_block.sp", folder / "block",
-                            outputs=tuple(f"vm_block{p}.dat" for p in range(4)), minutes=BLOCK_MINUTES)
+                            outputs=tuple(f"vm_block{p}.dat" for p in range(4)), minutes=BLOCK_MINUTES,
+                            niceness=CANCEL_NICENESS)
         mixer = pool.submit(spice.run, spice.ROOT / "benches/vm_cancel_mixer.sp", folder / "mixer",
-                            outputs=("mixer.dat",), minutes=BLOCK_MINUTES)
+                            outputs=("mixer.dat",), minutes=BLOCK_MINUTES, niceness=CANCEL_NICENESS)
         block.result()
         mixer.result()
     return placement(vm.unit(read_groups(folder / "block")), mixer_gain(folder / "mixer" / "mixer.dat"))

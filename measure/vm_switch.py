@@ -66,7 +66,7 @@ def run(folder):
         u, v = vm.code(wanted)
         code = vm_ctrl.selects([(u, v, 1)], folder / "vm_ctrl")[0]
         emf, angle = vm_cancel.first_placement(folder)
-        params = {"emf": emf, "angle": angle, "xemf": vm_cancel.REFERENCE_EMF, **vm_cancel.levels(code)}
+        params = {"emf": emf, "angle": angle, "xemf": vm_cancel.REFERENCE_EMF, **vm_cancel.levels([code])}
         spice.run(spice.ROOT / "benches/vm_switch.sp", folder / "switch", params=params,
                   outputs=("switch.dat",), minutes=SWITCH_MINUTES)
     except DataError as error:

@@ -291,3 +291,13 @@ def test_switch_that_never_settles_fails():
     time, signals = switch_signals(never=True)
     with pytest.raises(vm_switch.DataError):
         vm_switch.settle_time(time, signals, vm_switch.ENABLE_S, vm_switch.DISABLE_S, 0.2)
+
+
+def test_select_levels_hold_one_bit_a_window():
+    first, second, third = [0] * 20, [0] * 20, [0] * 20
+    first[3], second[3], third[7] = 1, 1, 1
+    params = vm_cancel.levels([(first, 1), (second, 1), (third, 1)])
+    assert params["sel3"] == 3 and params["sel7"] == 4 and params["sel0"] == 0
+    assert vm_cancel.levels([(first, 1)])["sel3"] == 1
+    with pytest.raises(vm_cancel.DataError, match="off"):
+        vm_cancel.levels([(first, 1), (second, 0)])

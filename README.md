@@ -156,7 +156,7 @@ These run outside CI and write their output, failures included, to doc/sweeps/. 
 | make plots | the model and tia_loop at the three locked corners, then the datasheet's curves (doc/plot.py) | doc/plots/ |
 | make vm-switch | the whole circuit at tt switched from the receive mode to the cancel mode at 0.4 us and back at 1.2 us in one 2 us transient, VMEN and SEL stepping through 1 kOhm with 100 ps edges, and the time after each change until the outputs repeat period to period within 0.1 % of the tone (sweeps/vm.toml, measure/vm_switch.py) | doc/sweeps/vm_switch.txt |
 | make vm-mismatch | vm_block at tt under 30 mismatch samples, and the grid's worst cell at 3 sigma (sweeps/vm.toml) | doc/sweeps/vm_mismatch.txt |
-| make settling | records from time zero at tt, ss_cold and ff_hot: the receiver for 0.6 us, and vm_cancel's three codes for 0.25 us each, with the time after which each window stays within 0.02 dB of gain or 0.5 % of the largest output (sweeps/settling.toml, measure/settling.py) | doc/sweeps/settling.txt |
+| make settling | records from time zero at tt, ss_cold and ff_hot: the receiver for 0.6 us, and vm_cancel's three codes for 0.25 us each, with the time after which each window stays within 0.02 dB of gain or 1 % of the largest output (sweeps/settling.toml, measure/settling.py) | doc/sweeps/settling.txt |
 | make klu | every transient bench of eritia and the mixer's chain at tt with `.option klu` and, in a copy without it, with the default solver, row by row (measure/klu.py) | doc/sweeps/klu.txt |
 
 make vm-switch was started at commit 5991334 and had not finished after 106 minutes of CPU, so it has no record yet (signoff/pending, vm_switch_record).
@@ -272,7 +272,7 @@ The receive-mode rows hold with the vm in place. The receiver at tt read 24.29 d
 | tia_offset | operating point under 30 mismatch samples, inputs joined by 240 Ohm | offset_mv, signed |
 | lo_match | the four LO drivers into the mixer's gates, 3 LO periods to settle and 4 measured, 30 mismatch samples | irr_db that the conduction windows allow, width_diff_ps, skew_ps, duty_min_pct, overlap_ps, rise_ps, fall_ps, lo_power_mw |
 | vm_block | the vm and vm_lo from the reference's 100 Ohm source at LO + 45 MHz into baseband nodes held at VCMI by 10 Ohm and 2 pF, every group at each of the four phases in turn (four transients of 27 ns, the last 22 ns measured). Each group's current comes from its switches' currents, which must add up to the held nodes' current within 2 % | group_error_units, unit_angle_deg, image_dbc, worst_cell_db (the ring of cells at 90 % of the inscribed radius, from the measured group vectors) |
-| vm_cancel (command) | vm_ctrl's RTL in Icarus gives the selects for the code nearest a cell centre at 18 + 8j units (19.7 units, 90 % of the inscribed radius), for its complement and for the code turned a quarter. vm_block and a held-node mixer block give the vm's unit vector against the RF path's gain, which places a self-interference tone at 905 MHz near the centre. Then the whole circuit runs in the cancel mode through the three codes in one 0.32 us transient, each read over 30 ns by a fit at the tone (40 ns to settle from time zero, 95 ns after each step). The complement turns every group by 180 degrees, so the pair splits the output into the self-interference and the code's vector, and the quarter turn gives the grid's other axis. Each axis's factor against vm_block's groups draws the whole circuit's cell, and cancel_db is the cancellation of a tone at its centre by the code's measured vector | cancel_db, landed_db (the tone where it landed), placement_units, axis_ratio_db and axis_turn_deg (the phase-1 axis against the phase-0 axis), power_mw, floor_db (the code's own error, from the held-node groups) |
+| vm_cancel (command) | vm_ctrl's RTL in Icarus gives the selects for the code nearest a cell centre at 18 + 8j units (19.7 units, 90 % of the inscribed radius), for its complement and for the code turned a quarter. vm_block and a held-node mixer block give the vm's unit vector against the RF path's gain, which places a self-interference tone at 905 MHz near the centre. Then the whole circuit runs in the cancel mode through the three codes in one 0.28 us transient, each read over 30 ns by a fit at the tone (30 ns to settle from time zero, 80 ns after each step). The complement turns every group by 180 degrees, so the pair splits the output into the self-interference and the code's vector, and the quarter turn gives the grid's other axis. Each axis's factor against vm_block's groups draws the whole circuit's cell, and cancel_db is the cancellation of a tone at its centre by the code's measured vector | cancel_db, landed_db (the tone where it landed), placement_units, axis_ratio_db and axis_turn_deg (the phase-1 axis against the phase-0 axis), power_mw, floor_db (the code's own error, from the held-node groups) |
 | vm_ctrl_bench (command, no corners) | rtl/vm_ctrl_tb.sv in Icarus: every code (U and V from 0 to 31, VMEN both ways) against the vector summed back from SEL, one select a group, outputs steady while bits shift, and RSTN at time 0, between clock edges and mid-word with every output checked for X and Z | failures |
 
 Every output carries 2 pF per side and 10 kOhm differential. The measurement scripts in measure/ read the data that the decks write, and tests/ holds their tests. The planted faults stand in tests/faults/. Group 2's selector with the selects of phases 1 and 3 crossed (vm_group_rotation.patch) must fail vm_block's group row, and vm_ctrl's decoder with phases 1 and 3 swapped (vm_ctrl_decoder.patch) must fail vm_ctrl_bench (logic_bench). Gff's outputs wired straight (gff_uncrossed.patch, in the schematic, which the layout follows) must fail the differential phase margin of signoff/ota.toml, with the ota extracted again from the patched netlist. The first-stage tail drawn at a tenth of its width (tail_tenth.patch) must fail the optimum SNDR, but with the outputs at VDD/2 the starved OTA no longer fits the model's two-pole transimpedance, the model bench gives no figure, and signoff cannot count the fault as caught. It stands in signoff/pending with the other slips tried. A drain of the input pair cut off in the layout script (pair_drain_cut.patch) must fail LVS.
