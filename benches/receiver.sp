@@ -11,9 +11,9 @@ eritia receiver, 905 MHz tone downconverted to I and Q at 5 MHz
 .param emf = 6m
 .param angle = 0
 
-* settled past 100 ns at every locked corner (doc/sweeps/settling.txt), and
-* a fit at the known tones needs 100 ns
-.param settle = 100n
+* the image rejection settles past 150 ns at every locked corner and the gain
+* sooner (doc/sweeps/settling.txt), and a fit at the known tones needs 100 ns
+.param settle = 150n
 .param window = 100n
 .csparam tstart = {settle}
 .csparam tstop = {settle + window}

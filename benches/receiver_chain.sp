@@ -9,6 +9,7 @@ eritia receive path without the vm, 905 MHz tone downconverted to I and Q at 5 M
 .param width = {per/4 - edge}
 .param emf = 6m
 .param angle = 0
+* the gain settles past 100 ns at every locked corner (doc/sweeps/settling.txt)
 .param settle = 100n
 .param window = 100n
 .csparam tstart = {settle}

@@ -8,12 +8,14 @@ from .common import Figures, command, down, grid_size, tones, window
 from .gates import LO_HZ, gate_figures, windows
 from .wrdata import DataError
 
-# the 0.2 us transient takes about 8 minutes on one core of a loaded machine with
+# the 0.25 us transient takes about 10 minutes on one core of a loaded machine with
 # the drawn cells and the vm in place
 RECEIVER_MINUTES = 60
 
 TONE_HZ = 5e6
-SETTLE_S = 100e-9
+# the image settles later than the gain, and the chain reads the gain alone
+SETTLE_S = 150e-9
+CHAIN_SETTLE_S = 100e-9
 WINDOW_S = 100e-9
 GUARD_DB = 30
 GUARD_LOW_HZ = 10e6
@@ -38,7 +40,7 @@ def guard(fitted, residual, count, name):
     return None
 
 
-def outputs(time, vi, vq, vemf, figures):
+def outputs(time, vi, vq, vemf, figures, image=True):
     start, stop = window(time, WINDOW_S, "receiver.dat")
     count = grid_size(time, start, stop)
     phasors, clean = {}, {}
@@ -64,6 +66,8 @@ def outputs(time, vi, vq, vemf, figures):
         figures.add("gain_db", 20 * np.log10(abs(phasors["vi"]) / emf))
 
     # image rejection of i + jq, wanted at -5 MHz
+    if not image:
+        return
     if source or clean["vi"] or clean["vq"]:
         figures.fail("irr_db", source or clean["vi"] or clean["vq"])
     else:
@@ -83,9 +87,9 @@ def measure(folder, chain=False):
     figures = Figures()
     try:
         table = wrdata.read(folder / "receiver.dat")
-        outputs(table.scale, *table.take(3), figures)
+        outputs(table.scale, *table.take(3), figures, image=not chain)
     except DataError as error:
-        for name in ("gain_db", "irr_db"):
+        for name in ("gain_db",) if chain else ("gain_db", "irr_db"):
             figures.fail(name, str(error))
     if chain:
         return figures
@@ -117,7 +121,7 @@ def model_gain(folder, figures):
 
 def run(folder, chain=False):
     # the chain is the receive path alone, for the mixer's own gain, with no model
-    timing = {"settle": SETTLE_S, "window": WINDOW_S}
+    timing = {"settle": CHAIN_SETTLE_S if chain else SETTLE_S, "window": WINDOW_S}
     try:
         if chain:
             spice.run(spice.ROOT / "benches/receiver_chain.sp", folder / "receiver", params=timing,
@@ -128,7 +132,7 @@ def run(folder, chain=False):
         values = {name: spice.echoed(log, name) for name in ("vocm_v", "vcmi_v", "power_mw")}
     except DataError as error:
         figures = Figures()
-        for name in ("gain_db", "irr_db") if chain else ("gain_db", "irr_db", "power_mw", "model_gain_error_db"):
+        for name in ("gain_db",) if chain else ("gain_db", "irr_db", "power_mw", "model_gain_error_db"):
             figures.fail(name, str(error))
         return figures
     figures = measure(folder / "receiver")

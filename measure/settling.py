@@ -15,19 +15,23 @@ CODE_S = 250e-9
 SLIDE_S = 5e-9
 GAIN_TOLERANCE_DB = 0.02
 PHASOR_TOLERANCE = 1e-2
-FIGURES = ("receive_settle_ns", "cancel_settle_ns", "step_settle_ns")
+IMAGE_MARGIN_DB = 2
+FIGURES = ("gain_settle_ns", "image_settle_ns", "cancel_settle_ns", "step_settle_ns")
 
 
 def starts(first, last, length):
     return np.arange(first, last - length + 1e-15, SLIDE_S)
 
 
-def gain_db(time, vi, vemf, start):
+def receive_window(time, vi, vq, vemf, start):
+    # gain and image rejection over one receiver window
     stop = start + receiver.WINDOW_S
     count = grid_size(time, start, stop)
-    tone = tones(time, vi, start, stop, receiver.BASEBAND_HZ, count)[0][0]
+    phasor_i = tones(time, vi, start, stop, receiver.BASEBAND_HZ, count)[0][0]
+    phasor_q = tones(time, vq, start, stop, receiver.BASEBAND_HZ, count)[0][0]
     emf = tones(time, vemf, start, stop, (LO_HZ + receiver.TONE_HZ,), count)[0][0]
-    return 20 * np.log10(abs(tone) / abs(emf))
+    wanted, image = down(phasor_i, phasor_q)
+    return 20 * np.log10(abs(phasor_i) / abs(emf)), 20 * np.log10(abs(wanted) / abs(image))
 
 
 def settled(delays, errors, tolerance):
@@ -45,13 +49,20 @@ def settled(delays, errors, tolerance):
 
 def receive(path, figures):
     table = wrdata.read(path)
-    time, vi, _, vemf = table.scale, *table.take(3)
+    time, vi, vq, vemf = table.scale, *table.take(3)
     begins = starts(SLIDE_S, time[-1], receiver.WINDOW_S)
-    gains = [gain_db(time, vi, vemf, start) for start in begins]
-    errors = [abs(gain - gains[-1]) for gain in gains]
-    figures.add("receive_settle_ns", 1e9 * settled(begins, errors, GAIN_TOLERANCE_DB))
-    for start, gain in zip(begins[:-1], gains):
-        figures.note(f"receive window from {1e9 * start:5.1f} ns: gain {gain:.4f} dB")
+    found = [receive_window(time, vi, vq, vemf, start) for start in begins]
+    gains, images = [gain for gain, _ in found], [image for _, image in found]
+    figures.add("gain_settle_ns", 1e9 * settled(begins, [abs(gain - gains[-1]) for gain in gains],
+                                                 GAIN_TOLERANCE_DB))
+
+    # the image rejection wanders from window to window once settled, so a window
+    # counts as settled when it reads no lower than the last third's lowest
+    floor = min(images[2 * len(images) // 3:]) - IMAGE_MARGIN_DB
+    shortfall = [max(floor - image, 0.0) for image in images]
+    figures.add("image_settle_ns", 1e9 * settled(begins, shortfall + [0.0], 0.0))
+    for start, gain, image in zip(begins[:-1], gains, images):
+        figures.note(f"receive window from {1e9 * start:5.1f} ns: gain {gain:.4f} dB, image rejection {image:.1f} dB")
 
 
 def output_phasor(time, vi, vq, start):
@@ -85,11 +96,12 @@ def measure(folder):
     try:
         receive(folder / "receiver" / "receiver.dat", figures)
     except DataError as error:
-        figures.fail("receive_settle_ns", str(error))
+        for name in FIGURES[:2]:
+            figures.fail(name, str(error))
     try:
         cancel(folder / "cancel" / "cancel.dat", figures)
     except DataError as error:
-        for name in FIGURES[1:]:
+        for name in FIGURES[2:]:
             figures.fail(name, str(error))
     return figures
 

@@ -237,14 +237,13 @@ def test_record_starting_one_step_late_is_taken():
     assert figures.values["gain_db"] == pytest.approx(25.0, abs=0.01)
 
 
-def test_chain_prints_gain_and_image_rejection_alone(tmp_path, write_table, run_measure):
+def test_chain_prints_its_gain_alone(tmp_path, write_table, run_measure):
     time, vi, vq, vemf = outputs(gain_db=24.0, image_db=50.0)
     write_table(tmp_path / "receiver.dat", ["time", "vi", "vq", "vemf"], [time, vi, vq, vemf])
     run = run_measure("receiver", tmp_path, "--chain", "analyse")
     assert run.code == 0, run.stderr
-    assert set(run.figures) == {"gain_db", "irr_db"}
+    assert set(run.figures) == {"gain_db"}
     assert run.figures["gain_db"] == pytest.approx(24.0, abs=0.05)
-    assert run.figures["irr_db"] == pytest.approx(50.0, abs=0.2)
     assert run_measure("receiver", tmp_path, "analyse").code == 1
 
 

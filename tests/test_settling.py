@@ -14,7 +14,7 @@ def receive_record(path, tau=20e-9, never=False):
     if never:
         envelope = envelope * (1 + 0.01 * np.sin(2 * np.pi * 1.5e6 * time))
     vi = 0.1 * envelope * np.cos(2 * np.pi * 5e6 * time + 0.3)
-    vq = 0.1 * envelope * np.sin(2 * np.pi * 5e6 * time + 0.3)
+    vq = -0.1 * envelope * np.sin(2 * np.pi * 5e6 * time + 0.3)
     vemf = 6e-3 * np.cos(2 * np.pi * (LO + 5e6) * time)
     write_wrdata(path, ["time", "vi", "vq", "vemf"], [time, vi, vq, vemf])
 
@@ -25,7 +25,8 @@ def test_receive_settling_follows_the_time_constant(tmp_path):
         receive_record(tmp_path / "receiver.dat", tau=tau)
         figures = settling.Figures()
         settling.receive(tmp_path / "receiver.dat", figures)
-        found.append(figures.values["receive_settle_ns"])
+        found.append(figures.values["gain_settle_ns"])
+        assert 0 < figures.values["image_settle_ns"] < 400
     # the mean gain error over the window falls under 0.01 dB after about tau ln(90)
     assert 60 < found[0] < 140
     assert found[1] == pytest.approx(2 * found[0], rel=0.25)
@@ -77,4 +78,4 @@ def test_missing_records_fail_every_figure(tmp_path):
     figures = settling.measure(tmp_path)
     assert not figures.ok
     assert figures.values == {}
-    assert len(figures.problems) == 3
+    assert len(figures.problems) == 4

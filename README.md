@@ -156,7 +156,7 @@ These run outside CI and write their output, failures included, to doc/sweeps/. 
 | make plots | the model and tia_loop at the three locked corners, then the datasheet's curves (doc/plot.py) | doc/plots/ |
 | make vm-switch | the whole circuit at tt switched from the receive mode to the cancel mode at 0.4 us and back at 1.2 us in one 2 us transient, VMEN and SEL stepping through 1 kOhm with 100 ps edges, and the time after each change until the outputs repeat period to period within 0.1 % of the tone (sweeps/vm.toml, measure/vm_switch.py) | doc/sweeps/vm_switch.txt |
 | make vm-mismatch | vm_block at tt under 30 mismatch samples, and the grid's worst cell at 3 sigma (sweeps/vm.toml) | doc/sweeps/vm_mismatch.txt |
-| make settling | records from time zero at tt, ss_cold and ff_hot: the receiver for 0.6 us, and vm_cancel's three codes for 0.25 us each, with the time after which each window stays within 0.02 dB of gain or 1 % of the largest output (sweeps/settling.toml, measure/settling.py) | doc/sweeps/settling.txt |
+| make settling | records from time zero at tt, ss_cold and ff_hot: the receiver for 0.6 us, and vm_cancel's three codes for 0.25 us each, with the time after which each window stays within 0.02 dB of gain, no more than 2 dB under the image rejection of the record's last third, or within 1 % of the largest output (sweeps/settling.toml, measure/settling.py) | doc/sweeps/settling.txt |
 | make klu | every transient bench of eritia and the mixer's chain at tt with `.option klu` and, in a copy without it, with the default solver, row by row (measure/klu.py) | doc/sweeps/klu.txt |
 
 make vm-switch was started at commit 5991334 and had not finished after 106 minutes of CPU, so it has no record yet (signoff/pending, vm_switch_record).
@@ -261,7 +261,7 @@ The receive-mode rows hold with the vm in place. The receiver at tt read 24.29 d
 
 | bench | what it runs | figures |
 |---|---|---|
-| receiver (command) | whole circuit in the receive mode with the vm in place, 905 MHz tone from a 100 Ohm source, 0.2 us transient with the last 100 ns measured by a least-squares fit at the known frequencies (the tone, its second harmonic, and the LO's first four harmonics with their sidebands) on absolute time. The clock starts in phase 0, so the operating point already holds the RF coupling at VCMI. Then the model's block simulations and its gain at 5 MHz in Icarus. In the mixer's configuration (`--chain`) the receive path alone (eritia_rx, no vm) and no model | gain_db, irr_db, power_mw, duty_min_pct, overlap_ps, width_diff_ps, skew_ps, model_gain_db, model_gain_error_db; gain_db and irr_db alone for the chain |
+| receiver (command) | whole circuit in the receive mode with the vm in place, 905 MHz tone from a 100 Ohm source, 0.25 us transient with the last 100 ns measured by a least-squares fit at the known frequencies (the tone, its second harmonic, and the LO's first four harmonics with their sidebands) on absolute time. The clock starts in phase 0, so the operating point already holds the RF coupling at VCMI. Then the model's block simulations and its gain at 5 MHz in Icarus. In the mixer's configuration (`--chain`) the receive path alone (eritia_rx, no vm), 0.2 us, and no model | gain_db, irr_db, power_mw, duty_min_pct, overlap_ps, width_diff_ps, skew_ps, model_gain_db, model_gain_error_db; gain_db alone for the chain, whose image rejection has not settled in its 0.2 us |
 | model (command) | block simulations (below), then the real-number model in Icarus and Verilator on two-tone records at 21 levels 0.5 dB apart, at 120 and 500 Ohm per side | sndr_opt_db and its split, the 500 Ohm figures, the thesis formula, the fitted parameters and their fit errors |
 | tia_ac | operating point, then AC transimpedance at 500 and 120 Ohm per side from a source at VCMI with no coupling capacitor, then a 4 MHz tone at 120 Ohm whose peak is that of two tones at the optimum level, with the 3 sigma offset, shown again at its trough | bw_mhz, bw_120_mhz, vds_margin_v (the worse of vds_margin_rest_v and vds_margin_peak_v) |
 | tia_loop | double injection in series with the gates and at the CMFB control node, at 500 Ohm, 120 Ohm and open input | dm_pm_deg, cm_pm_deg, margins per case, gff_y10_ms |
