@@ -61,7 +61,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(vdd) v(outip) v(outin) v(outqp) v(outqn) v(rfsp) v(rfsn) v(vocm) v(vcmi) v(xdut.xrx.lo0) v(xdut.xrx.lo1) v(xdut.xrx.lo2) v(xdut.xrx.lo3) i(vdd)
+save v(vdd) v(outip) v(outin) v(outqp) v(outqn) v(rfsp) v(rfsn) v(vocm) v(vcmi) v(xdut.xrx.xfe.lo0) v(xdut.xrx.xfe.lo1) v(xdut.xrx.xfe.lo2) v(xdut.xrx.xfe.lo3) i(vdd)
 op
 let vton = v(vcmi) + @m.xrep.msky130_fd_pr__nfet_01v8[vth]
 echo "$&vton" > turnon.txt
@@ -73,7 +73,7 @@ let vi = v(outip) - v(outin)
 let vq = v(outqp) - v(outqn)
 let vemf = v(rfsp) - v(rfsn)
 wrdata receiver.dat vi vq vemf
-wrdata lo.dat v(xdut.xrx.lo0) v(xdut.xrx.lo1) v(xdut.xrx.lo2) v(xdut.xrx.lo3)
+wrdata lo.dat v(xdut.xrx.xfe.lo0) v(xdut.xrx.xfe.lo1) v(xdut.xrx.xfe.lo2) v(xdut.xrx.xfe.lo3)
 meas tran idd_avg avg i(vdd) from=$&tstart to=$&tstop
 let vsup = mean(v(vdd))
 let pw = -idd_avg * vsup * 1000

@@ -1,6 +1,7 @@
 eritia tia loop gain by double injection at the virtual ground and the cmfb node
 .include spice/tia.spice
 .include benches/tia_fixture.inc
+.include benches/loop_load.inc
 
 .param rs = 500
 .param vdm = 0 idm = 0 vcmg = 0 icmg = 0 vfb = 0 ifb = 0 vsig = 0

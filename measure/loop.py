@@ -125,24 +125,16 @@ def differential(loops, figures):
         else:
             margins[drive] = problem(loop) or loop.margin()
 
-    locked = [margins[drive] for drive in ("r500", "r120")]
-    if all(not isinstance(value, str) for value in locked):
-        figures.add("dm_pm_deg", min(locked))
+    # every drive is judged, the open input too: the lo stopped leaves the
+    # virtual grounds with no source, where the feedback factor is largest
+    if all(not isinstance(margins[drive], str) for drive in DRIVES):
+        figures.add("dm_pm_deg", min(margins[drive] for drive in DRIVES))
     else:
         figures.fail("dm_pm_deg", "; ".join(f"dm at {drive}: {margins[drive]}"
-                                            for drive in ("r500", "r120") if isinstance(margins[drive], str)))
+                                            for drive in DRIVES if isinstance(margins[drive], str)))
     for drive, name in zip(DRIVES, ("dm_pm_500_deg", "dm_pm_120_deg", "dm_pm_open_deg")):
         if not isinstance(margins[drive], str):
             figures.add(name, margins[drive])
-
-    # the open input is a design figure: a missing record fails, an unstable
-    # loop is printed as read and named on stderr
-    if isinstance(loops[("open", "dm")], str):
-        figures.fail("dm_pm_open_deg", f"dm with the input open: {margins['open']}")
-    elif isinstance(margins["open"], str):
-        figures.note(f"dm_pm_open_deg: dm with the input open {margins['open']}")
-    elif margins["open"] <= 0:
-        figures.note("dm_pm_open_deg: dm with the input open is not stable")
 
     read = [loops[(drive, "dm")] for drive in DRIVES if not isinstance(loops[(drive, "dm")], str)]
     if len(read) < len(DRIVES):

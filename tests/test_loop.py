@@ -121,7 +121,7 @@ def test_nominal_set_prints_every_figure():
     assert values["dm_pm_500_deg"] == pytest.approx(margins["r500"], abs=0.3)
     assert values["dm_pm_120_deg"] == pytest.approx(margins["r120"], abs=0.3)
     assert values["dm_pm_open_deg"] == pytest.approx(margins["open"], abs=0.3)
-    assert values["dm_pm_deg"] == pytest.approx(min(margins["r500"], margins["r120"]), abs=0.3)
+    assert values["dm_pm_deg"] == pytest.approx(min(margins.values()), abs=0.3)
     assert values["dm_gm_db"] == pytest.approx(min(analytic_gain_margin(*DM[drive]) for drive in DRIVES), abs=0.1)
     assert values["dm_t7_db"] == pytest.approx(magnitude_db(7e6, *DM["r500"]), abs=0.05)
     assert values["cm_peak_db"] == pytest.approx(20 * np.log10(0.3), abs=0.01)
@@ -133,13 +133,13 @@ def test_nominal_set_prints_every_figure():
         assert f"cm_pm_{drive}_cmvg_deg" not in values
 
 
-@pytest.mark.parametrize("worse", ["r500", "r120"])
-def test_dm_margin_takes_the_worse_drive(worse):
-    other = {"r500": "r120", "r120": "r500"}[worse]
-    changes = {f"{worse}_dm": (1e3, (3e4, 12e6, 900e6)), f"{other}_dm": (1e3, (3e4, 60e6, 900e6))}
+@pytest.mark.parametrize("worse", DRIVES)
+def test_dm_margin_takes_the_worst_drive(worse):
+    changes = {f"{drive}_dm": (1e3, (3e4, 12e6 if drive == worse else 60e6, 900e6)) for drive in DRIVES}
     figures = summarise(analysed(loop_set(**changes)))
     expected = analytic_margin(*changes[f"{worse}_dm"])
-    assert expected < analytic_margin(*changes[f"{other}_dm"]) - 10
+    others = [analytic_margin(*changes[f"{drive}_dm"]) for drive in DRIVES if drive != worse]
+    assert expected < min(others) - 10
     assert figures.values["dm_pm_deg"] == pytest.approx(expected, abs=0.3)
 
 
@@ -207,23 +207,29 @@ def test_weak_cmfb_loop_fails():
 
 def test_open_dm_loop_must_exist():
     figures = summarise(analysed(loop_set(open_dm="missing")))
-    assert "dm_pm_deg" in figures.values
+    assert "dm_pm_deg" not in figures.values
     assert "dm_pm_open_deg" not in figures.values and "dm_gm_db" not in figures.values
+    assert "dm_pm_500_deg" in figures.values
     assert not figures.ok
 
 
-def test_open_dm_loop_that_is_unstable_reads_negative():
+def test_open_dm_loop_that_is_unstable_sets_the_margin():
     figures = summarise(analysed(loop_set(open_dm=(1e3, (1e6, 2e6, 3e6)))))
     assert figures.values["dm_pm_open_deg"] < 0
-    assert any("not stable" in text for text in figures.notes)
-    assert figures.ok
+    assert figures.values["dm_pm_deg"] == figures.values["dm_pm_open_deg"]
+
+
+def test_open_dm_loop_that_never_crosses_fails():
+    figures = summarise(analysed(loop_set(open_dm=(0.5, (1e6, 10e6)))))
+    assert "dm_pm_deg" not in figures.values
+    assert any("dm at open: never reaches 0 dB" in text for text in figures.problems)
 
 
 def test_script_prints_figures(tmp_path, write_table, run_measure):
     write_set(tmp_path, write_table, loop_set())
     run = run_measure("loop", tmp_path)
     assert run.code == 0, run.stderr
-    expected = min(analytic_margin(*DM["r500"]), analytic_margin(*DM["r120"]))
+    expected = min(analytic_margin(*DM[drive]) for drive in DRIVES)
     assert run.figures["dm_pm_deg"] == pytest.approx(expected, abs=0.3)
     assert run.figures["cm_pm_deg"] == pytest.approx(min(analytic_margin(*CMFB[drive]) for drive in DRIVES), abs=0.3)
 
