@@ -44,13 +44,15 @@ def transimpedance(runs, out):
 
 def loop(runs, out):
     _, (gain, phase) = plt.subplots(2, 1, figsize=(5.5, 4.6), sharex=True)
+    drives = {f"r{drive}": (style, f"{drive} Ohm") for drive, style in DRIVES.items()}
+    drives["open"] = (":", "open input")
     for corner, color in CORNERS.items():
-        for drive, style in DRIVES.items():
-            table = wrdata.read(need(runs / "tia_loop" / corner / f"loop_r{drive}_dm.dat"))
+        for drive, (style, name) in drives.items():
+            table = wrdata.read(need(runs / "tia_loop" / corner / f"loop_{drive}_dm.dat"))
             loop_gain = table.take(1, complex_ok=True)[0]
-            gain.semilogx(table.scale, 20 * np.log10(np.abs(loop_gain)), style, color=color, label=f"{corner}, {drive} Ohm")
+            gain.semilogx(table.scale, 20 * np.log10(np.abs(loop_gain)), style, color=color, label=f"{corner}, {name}")
             phase.semilogx(table.scale, np.degrees(np.unwrap(np.angle(loop_gain))), style, color=color,
-                           label=f"{corner}, {drive} Ohm")
+                           label=f"{corner}, {name}")
     gain.set_ylabel("DM loop gain (dB)")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")

@@ -34,8 +34,8 @@ xcsp zp VSS sky130_fd_pr__cap_mim_m3_1 w=130 l=130  $ 34 pF, widens the flat rz 
 xcsn zn VSS sky130_fd_pr__cap_mim_m3_1 w=130 l=130  $ 34 pF, widens the flat rz region for the hot corners
 
 * lo harmonic return
-xchp VGP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 1.9 pF, a larger one costs margin at ff_hot
-xchn VGN VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 1.9 pF, a larger one costs margin at ff_hot
+xchp VGP VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 1.15 pF, the mixer and vm add about 0.4 pF; more costs the open input's margin at ff_hot
+xchn VGN VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 1.15 pF, the mixer and vm add about 0.4 pF; more costs the open input's margin at ff_hot
 
 * wire load estimate
 cw_vgp VGP VSS 40f
