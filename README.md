@@ -39,7 +39,7 @@ The mixer, the LO drivers, the ota and the bias are drawn (layout/), and every b
 | cancellation at the centre of a cell at 90 % of the grid's inscribed radius (vm_cancel.cancel_db) | 24 dB or more | {eritia/vm_cancel.cancel_db@tt:.2f} | {eritia/vm_cancel.cancel_db@ss_cold:.2f} | {eritia/vm_cancel.cancel_db@ff_hot:.2f} |
 | vm_ctrl's testbench, failed checks (vm_ctrl_bench.failures) | 0 | {eritia/vm_ctrl_bench.failures@tt:.0f} | | |
 
-The optimum SNDR comes from the real-number model, whose parameters are fitted to block simulations of the same netlists at the same corner, and the model gain error compares its conversion gain with the receiver transient. The logic flow's rows (logic_setup_ss, logic_setup_ff, logic_hold_ss, logic_hold_ff and logic_routing) are not built, and they stand in signoff/pending. Each drawn cell's own configuration holds its locked row on that cell alone: the mixer's conversion gain in the receive path without the vm, {mixer/receiver.gain_db@tt:.2f}, {mixer/receiver.gain_db@ss_cold:.2f} and {mixer/receiver.gain_db@ff_hot:.2f} dB, the LO drivers' image rejection, {LOMM} dB at 3 sigma of 30 mismatch samples at tt (200 dB at the corners, where four identical drivers leave no image), the ota's DM phase margin, {ota/tia_loop.dm_pm_deg@tt:.1f}, {ota/tia_loop.dm_pm_deg@ss_cold:.1f} and {ota/tia_loop.dm_pm_deg@ff_hot:.1f} deg, and the bias's start-up, {bias/startup.settle_us@tt:.2f}, {bias/startup.settle_us@ss_cold:.2f} and {bias/startup.settle_us@ff_hot:.2f} us.
+The optimum SNDR comes from the real-number model, whose parameters are fitted to block simulations of the same netlists at the same corner, and the model gain error compares its conversion gain with the receiver transient. The logic flow's rows (logic_setup_ss, logic_setup_ff, logic_hold_ss, logic_hold_ff and logic_routing) are not built, and they stand in signoff/pending. Each drawn cell's own configuration holds its locked row on that cell alone: the mixer's conversion gain in the receive path without the vm, {mixer/receiver.gain_db@tt:.2f}, {mixer/receiver.gain_db@ss_cold:.2f} and {mixer/receiver.gain_db@ff_hot:.2f} dB, the LO drivers' image rejection, {rowlow:lo_driver/downconversion_mismatch:.1f} dB at 3 sigma of 30 mismatch samples at tt (200 dB at the corners, where four identical drivers leave no image), the ota's DM phase margin, {ota/tia_loop.dm_pm_deg@tt:.1f}, {ota/tia_loop.dm_pm_deg@ss_cold:.1f} and {ota/tia_loop.dm_pm_deg@ff_hot:.1f} deg, and the bias's start-up, {bias/startup.settle_us@tt:.2f}, {bias/startup.settle_us@ss_cold:.2f} and {bias/startup.settle_us@ff_hot:.2f} us.
 
 The project adds rows of its own in the same run:
 
@@ -52,7 +52,7 @@ The project adds rows of its own in the same run:
 | power_cancel (vm_cancel.power_mw at tt) | 40 mW or less | {eritia/vm_cancel.power_mw@tt:.2f} mW |
 | vm_group_error (vm_block.group_error_units) | 0.5 unit or less | {max:eritia/vm_block.group_error_units:.3f} units worst |
 
-Stretch rows are printed by the run and gate nothing. Of these, only the output offset is missed: {OFFSET} at 3 sigma of 30 samples at tt, untrimmed, against 20 mV (the stage offsets reach the output with a DC noise gain of about 23 when the inputs are joined by 240 Ohm). The optimum SNDR meets its 66 dB stretch row ({min3:eritia/model.sndr_opt_db:.1f} to {max3:eritia/model.sndr_opt_db:.1f} dB), and the design-target rows are met: sndr_opt_target (63 dB), IM3 at 500 Ohm under -60 dBc, noise under 125 uV at every corner, noise at 120 Ohm under 245 uV at every corner and 215 uV at tt ({min3:eritia/tia_noise.vn_120_uv:.1f} to {max3:eritia/tia_noise.vn_120_uv:.1f} uV), IM3 at 120 Ohm with the 3 sigma offset under -68 dBc at 300 mV per tone and under -72 dBc at the optimum level, the even-order products there under -72 dBc, the CMFB loop gain at the supply and temperature crossings over 33 dB ({min:eritia/tia_loop.cmfb_dc_db:.1f} dB worst), the headroom over 50 mV ({eritia/tia_ac.vds_margin_v@ss_cold:.3f} V at ss_cold), the receive-mode power under 32 mW ({eritia/receiver.power_mw@tt:.2f} mW) and the gain over 23.0 dB ({eritia/receiver.gain_db@ff_hot:.2f} dB at ff_hot).
+Stretch rows are printed by the run and gate nothing. Of these, only the output offset is missed: {rowlow:eritia/output_offset:.1f} to {rowhigh:eritia/output_offset:.1f} mV at 3 sigma of 30 samples at tt, untrimmed, against 20 mV (the stage offsets reach the output with a DC noise gain of about 23 when the inputs are joined by 240 Ohm). The optimum SNDR meets its 66 dB stretch row ({min3:eritia/model.sndr_opt_db:.1f} to {max3:eritia/model.sndr_opt_db:.1f} dB), and the design-target rows are met: sndr_opt_target (63 dB), IM3 at 500 Ohm under -60 dBc, noise under 125 uV at every corner, noise at 120 Ohm under 245 uV at every corner and 215 uV at tt ({min3:eritia/tia_noise.vn_120_uv:.1f} to {max3:eritia/tia_noise.vn_120_uv:.1f} uV), IM3 at 120 Ohm with the 3 sigma offset under -68 dBc at 300 mV per tone and under -72 dBc at the optimum level, the even-order products there under -72 dBc, the CMFB loop gain at the supply and temperature crossings over 33 dB ({min:eritia/tia_loop.cmfb_dc_db:.1f} dB worst), the headroom over 50 mV ({eritia/tia_ac.vds_margin_v@ss_cold:.3f} V at ss_cold), the receive-mode power under 32 mW ({eritia/receiver.power_mw@tt:.2f} mW) and the gain over 23.0 dB ({eritia/receiver.gain_db@ff_hot:.2f} dB at ff_hot).
 
 Design figures from the same run:
 
@@ -73,7 +73,7 @@ Design figures from the same run:
 | IM3 at 120 Ohm, optimum level (0.53 V per tone), 3 sigma offset (tia_im3_120.im3_120_opt_dbc), dBc | {eritia/tia_im3_120.im3_120_opt_dbc@tt:.1f} | {eritia/tia_im3_120.im3_120_opt_dbc@ss_cold:.1f} | {eritia/tia_im3_120.im3_120_opt_dbc@ff_hot:.1f} |
 | even-order products in the same case (tia_im3_120.even_120_opt_dbc), dBc | {eritia/tia_im3_120.even_120_opt_dbc@tt:.1f} | {eritia/tia_im3_120.even_120_opt_dbc@ss_cold:.1f} | {eritia/tia_im3_120.even_120_opt_dbc@ff_hot:.1f} |
 | IM3 change for 6 dB of tone, 500 Ohm / 120 Ohm at the optimum level | {eritia/tia_im3.im3_slope_db@tt:.1f} / {eritia/tia_im3_120.im3_120_opt_slope_db@tt:.1f} dB | {eritia/tia_im3.im3_slope_db@ss_cold:.1f} / {eritia/tia_im3_120.im3_120_opt_slope_db@ss_cold:.1f} dB | {eritia/tia_im3.im3_slope_db@ff_hot:.1f} / {eritia/tia_im3_120.im3_120_opt_slope_db@ff_hot:.1f} dB |
-| model's optimum level per tone and its split: noise / IM3 / even order / clipping | {SPLIT_tt} | {SPLIT_ss_cold} | {SPLIT_ff_hot} |
+| model's optimum level per tone and its split: noise / IM3 / even order / clipping | {eritia/model.level_opt_mv@tt:.0f} mV: {eritia/model.noise_opt_dbc@tt:.1f} / {eritia/model.im3_opt_dbc@tt:.1f} / {eritia/model.even_opt_dbc@tt:.1f} / {eritia/model.clip_opt_dbc@tt:.1f} dBc | {eritia/model.level_opt_mv@ss_cold:.0f} mV: {eritia/model.noise_opt_dbc@ss_cold:.1f} / {eritia/model.im3_opt_dbc@ss_cold:.1f} / {eritia/model.even_opt_dbc@ss_cold:.1f} / {eritia/model.clip_opt_dbc@ss_cold:.1f} dBc | {eritia/model.level_opt_mv@ff_hot:.0f} mV: {eritia/model.noise_opt_dbc@ff_hot:.1f} / {eritia/model.im3_opt_dbc@ff_hot:.1f} / {eritia/model.even_opt_dbc@ff_hot:.1f} / {eritia/model.clip_opt_dbc@ff_hot:.1f} dBc |
 
 Each IM3 figure is printed only when its product moves 9 dB or more for 6 dB of tone level, and each even-order figure when its products move 3 dB or more against the tones, so a settling step or drift cannot pass as distortion. At the optimum level the third-order products move more than 12 dB, because terms past the cubic begin there. The TIA at the receiver's own drive and its swing are in doc/running_drive.md, and the SNDR budget per corner in doc/datasheet.md.
 
@@ -96,16 +96,16 @@ The ota cell, with its CMFB, is drawn by layout/ota.py, a klayout.db script that
 
 signoff/ota.toml (kind analog) lists the ota alone and runs the kit's KLayout deck, Magic's full rules, netgen LVS, Magic's extraction (capacitance only) and the locked DM phase margin on the extracted cell. The extracted netlist that every bench simulates is Magic's, with its parallel fingers joined into one device each by layout/merge.py (`make extracted`), because the receiver bench took over 21 minutes a corner with every finger apart. signoff's pex check holds the joined netlist to the schematic and to Magic's capacitance, and tia_loop, tia_noise, tia_ac and tia_im3 read the same on both netlists at tt (design notes).
 
-| figure (`signoff run signoff/ota.toml` at commit 7191447) | value |
+| figure (signoff/ota.toml in the run named in Results) | value |
 |---|---|
 | DRC (KLayout deck, Magic's rules) | 0 errors |
 | LVS (netgen) | match |
 | area | 58,204 um2 (the bounding box, 238.6 by 243.9 um) |
 | Magic's wiring capacitance | 5.54 pF (ota.wiring_fF), the capacitors' fringe and bottom plates included |
 | Magic's capacitance on o1p / o1n | 218 / 236 fF, coupling included |
-| DM phase margin, extracted, tt / ss_cold / ff_hot | 75.1 / 71.4 / 60.7 deg |
+| DM phase margin, extracted, tt / ss_cold / ff_hot | {ota/tia_loop.dm_pm_deg@tt:.1f} / {ota/tia_loop.dm_pm_deg@ss_cold:.1f} / {ota/tia_loop.dm_pm_deg@ff_hot:.1f} deg |
 
-Antenna rules and density are not checked. The planted layout fault (tests/faults/pair_drain_cut.patch) leaves one drain of the input pair on a track of its own, and LVS must fail.
+Antenna rules and density are not checked. The planted layout fault (tests/faults/pair_drain_cut.patch) leaves one drain of the input pair on a track of its own, and LVS must fail. The planted circuit fault gff_uncrossed (Gff's outputs wired straight, with the layout drawn again from that netlist) must fail the DM phase margin here.
 
 ### Mixer, LO driver and bias
 
@@ -123,13 +123,13 @@ layout/bias.py splits each mirror device in two halves placed symmetrically abou
 
 Each cell has a configuration of kind analog (signoff/mixer.toml, signoff/lo_driver.toml, signoff/bias.toml) that lists the cell alone, runs the same decks as the ota's and its own locked row with the cell extracted. Its bench fixture brings in the other leaf cells (benches/mixer_fixture.inc, benches/startup_fixture.inc, and spice/bias.spice in benches/lo_match.sp), with the ota as drawn. `make gds`, `make extracted` and `make layout-png` build every drawn cell. The planted layout fault of the mixer (tests/faults/mixer_lo_swap.patch) exchanges the LO1 and LO2 lines, and LVS must fail.
 
-| figure (each cell's own `signoff run`, `make signoff` at commit 7191447) | mixer | lo_driver | bias |
+| figure (each cell's own configuration in the run named in Results) | mixer | lo_driver | bias |
 |---|---|---|---|
 | DRC (KLayout deck, Magic's rules) | 0 errors | 0 errors | 0 errors |
 | LVS (netgen) | match | match | match |
 | bounding box | 73.8 by 30.2 um (2,229 um2) | 26.7 by 18.4 um (491 um2) | 114.6 by 58.7 um (6,720 um2) |
 | Magic's wiring capacitance | 381 fF | 108 fF | 260 fF |
-| locked row, tt / ss_cold / ff_hot | conversion_gain 24.33 / 24.67 / 23.39 dB | downconversion 200 / 200 / 200 dB (no image without mismatch) | startup 0.22 / 0.35 / 0.33 us |
+| locked rows, tt / ss_cold / ff_hot | conversion_gain {mixer/receiver.gain_db@tt:.2f} / {mixer/receiver.gain_db@ss_cold:.2f} / {mixer/receiver.gain_db@ff_hot:.2f} dB, in the receive path without the vm | downconversion 200 / 200 / 200 dB (no image without mismatch), downconversion_mismatch {rowlow:lo_driver/downconversion_mismatch:.1f} dB at 3 sigma at tt | startup {bias/startup.settle_us@tt:.2f} / {bias/startup.settle_us@ss_cold:.2f} / {bias/startup.settle_us@ff_hot:.2f} us |
 
 ### Floorplan
 
@@ -187,7 +187,7 @@ make test     # measurement and layout-script tests, then signoff run on each co
 | lo_driver | spice/lo_driver.spice, layout/lo_driver.py | four-inverter chain from one bench phase to the two switch gates of that phase, 12.6 mW for all four at tt as drawn |
 | ota | spice/ota.spice, layout/ota.py | lvt PMOS input pair (896 um / 0.5 um) at 1.9 mA with source-degenerated NMOS loads and a lag network across its outputs, degenerated NMOS second stage, class-AB output with the NMOS gate driven from the CMFB and AC-coupled to the second stage, Gff with its three high-pass orders, CMFB with an NMOS lvt pair |
 | bias | spice/bias.spice, layout/bias.py | mirrors of the 10 uA reference to 20 uA lines for each OTA, and VOCM as half of VDD from 18 equal resistor segments |
-| tia | spice/tia.spice | ota with, per side, Rf (four 625 Ohm units), Rls (five of the same units) to VSS, Cf (about 5.5 pF), Rz (about 167 Ohm) in series with Cs (34 pF) and Ch (1.9 pF) |
+| tia | spice/tia.spice | ota with, per side, Rf (four 625 Ohm units), Rls (five of the same units) to VSS, Cf (about 5.5 pF), Rz (about 167 Ohm) in series with Cs (34 pF) and Ch (1.15 pF) |
 | vm_slice | spice/vm_slice.spice | the switches of a group's slices, eight nfet_01v8 of 2 um a slice in the mixer's pattern, one device of the group's width at each position |
 | vm_sel | spice/vm_sel.spice | one group's selector: sixteen lvt PMOS pass devices, select inverters, and gate nets held low while VMEN is low |
 | vm_lo | spice/vm_lo.spice | NAND of one clock phase and VMEN, and a line driver into about 0.3 pF |
@@ -266,7 +266,7 @@ The vm's 174 selector and vm_lo MOS cost every whole-circuit time point about as
 | receiver (command) | whole circuit in the receive mode with the vm in place, 905 MHz tone from a 100 Ohm source, 0.25 us transient with the last 100 ns measured by a least-squares fit at the known frequencies (the tone, its second harmonic, and the LO's first four harmonics with their sidebands) on absolute time. The clock starts in phase 0, so the operating point already holds the RF coupling at VCMI. Then the model's block simulations and its gain at 5 MHz in Icarus. In the mixer's configuration (`--chain`) the receive path alone (eritia_rx, no vm), 0.2 us, and no model | gain_db, irr_db, power_mw, duty_min_pct, overlap_ps, width_diff_ps, skew_ps, model_gain_db, model_gain_error_db; gain_db alone for the chain, whose image rejection has not settled in its 0.2 us |
 | model (command) | block simulations (below), then the real-number model in Icarus and Verilator on two-tone records at 21 levels 0.5 dB apart, at 120 and 500 Ohm per side | sndr_opt_db and its split, the 500 Ohm figures, the thesis formula, the fitted parameters and their fit errors |
 | tia_ac | operating point, then AC transimpedance at 500 and 120 Ohm per side from a source at VCMI with no coupling capacitor, then a 4 MHz tone at 120 Ohm whose peak is that of two tones at the optimum level, with the 3 sigma offset, shown again at its trough | bw_mhz, bw_120_mhz, vds_margin_v (the worse of vds_margin_rest_v and vds_margin_peak_v) |
-| tia_loop | double injection in series with the gates and at the CMFB control node, at 500 Ohm, 120 Ohm and open input | dm_pm_deg, cm_pm_deg, margins per case, gff_y10_ms |
+| tia_loop | double injection in series with the gates and at the CMFB control node, at 500 Ohm, 120 Ohm and open input, with eritia's LO drivers and mixer (LO stopped) and the vm (off) on TIA I's virtual grounds (benches/loop_load.inc) | dm_pm_deg, cm_pm_deg, margins per case, gff_y10_ms |
 | tia_noise | .noise from 0.1 to 10 MHz at 500 and 120 Ohm per side | vn_uv, vn_120_uv |
 | tia_im3 | tones at 3 and 5 MHz from a source that follows VCMI with no coupling capacitor, 4 us settling, 1 us coherent window, each level run again 6 dB lower: 250 mV per tone at 500 Ohm (benches/tia_im3.inc, cases 0 and 1) | im3_dbc, im3_slope_db, tone_mv |
 | tia_im3_120 | the same deck body at 120 Ohm: 250 mV per tone, and with the 3 sigma offset current 300 mV and the optimum level (popt, 0.53 V per tone) | im3_120_dbc, im3_120_300_dbc, im3_120_opt_dbc, even_120_opt_dbc, their slopes, out_min_120_opt_v, out_max_120_opt_v |

@@ -284,6 +284,21 @@ The figures in this section are the ngspice processes' own CPU time, which every
 | tia_im3 at the twelve supply and temperature crossings took 9 core-minutes | Each run stepped all eight cases, the 120 Ohm ones with the offset included, though only the 500 Ohm figure has a row there | The 120 Ohm cases are a bench of their own (tia_im3_120) from the same deck body (benches/tia_im3.inc), run at the locked corners only |
 | The tests took 131 s before the sign-off started | They ran first | They run beside the sign-off, and the drawn cells are extracted four at a time |
 
+## Earlier runs
+
+The README's results once came from `make signoff` at commit 7191447, before the vm, and from the clean-clone CI run at commit 7a2fdd7, with the vm in place and 0.4 us receive transients read by an FFT over their last 0.2 us. The cancel mode's figures came from `signoff sim` at commit 7c4ebf2, with the code and its complement in two transients and the tone placed by one factor found at tt. The TIA's own figures have not changed since.
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| conversion gain, dB | 24.29 | 24.63 | 23.36 | 7a2fdd7 |
+| image rejection, dB | 78.4 | 79.6 | 76.9 | 7a2fdd7 |
+| power, mW | 30.70 | | | 7a2fdd7 |
+| model gain error, dB | 0.17 | 0.22 | 0.16 | 7a2fdd7 |
+| image rejection under 30 mismatch samples, 3 sigma, dB | 40.9 | | | 7a2fdd7 (lo_match in eritia, the mixer extracted) |
+| cancellation where the tone landed, dB | 25.95 | 26.57 | 27.28 | 7c4ebf2 |
+| where it landed, units from the centre | 0.11 | 0.50 | 0.59 | 7c4ebf2 |
+| the vm's image in the whole circuit, dBc | -80.8 | -79.4 | -82.3 | 7c4ebf2 |
+
 ## Measurement code
 
 | failure | cause | fix |
