@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before circuit work, by reading the specification and the plan and working cases by hand against the kit's model files. The first review ran single-device threshold and Ron checks. The second ran no simulation. Each finding below held for the plan and was fixed in it, and each names the test or run that now covers it. No limit was eased.
 
-Rows 39 to 45 come from a review of the landed design, which measured it at the running drive and over the crossings. Rows 46 to 50 come from a third review of the plan, for the output common mode at VDD/2, the drawn RF blocks and the cancel mode, which ran two single-device operating points. Rows 46 and 47 belong to the cancel mode. Row 51 was found while the outputs were moved. Rows 52 to 60 come from a fourth review of the plan, for CI time, the drawn vm and the cancel mode in the model, which ran three short timings and read the sign-off command's scheduling, and rows 61 and 62 from runs made on the landed cancel mode. Rows that name a pending item are open until the work that builds it.
+Rows 39 to 45 come from a review of the landed design, which measured it at the running drive and over the crossings. Rows 46 to 50 come from a third review of the plan, for the output common mode at VDD/2, the drawn RF blocks and the cancel mode, which ran two single-device operating points. Rows 46 and 47 belong to the cancel mode. Row 51 was found while the outputs were moved. Rows 52 to 60 come from a fourth review of the plan, for CI time, the drawn vm and the cancel mode in the model, which ran three short timings and read the sign-off command's scheduling, rows 61 and 62 from runs made on the landed cancel mode, and row 63 from a run with the LO stopped. Rows that name a pending item are open until the work that builds it.
 
 .. list-table::
    :header-rows: 1
@@ -339,3 +339,8 @@ The first circuit was measured against the plan once it converted at every corne
      - serious
      - The model takes a third-order term at the virtual ground from the block that makes it, at the same corner.
      - open: chain_model_agreement in signoff/pending
+   * - 63
+     - tia_loop judged the TIA alone at 500 and 120 Ohm. With the input open and the mixer's and vm's 0.4 pF, ff, 1.7 V, 85 C read 53.65 deg.
+     - minor
+     - Ch 1.15 pF; the bench carries that load.
+     - dm_phase_margin rows

@@ -149,7 +149,7 @@ These run outside CI and write their output, failures included, to doc/sweeps/. 
 
 | target | what it runs | record |
 |---|---|---|
-| make crossed | tia_ac, tia_loop, tia_noise, tia_im3, startup and lo_match at 14 crossings of process (tt, ss, ff, sf, fs), supply, temperature and passive corner (sweeps/crossed.toml) | doc/sweeps/crossed.txt |
+| make crossed | tia_ac, tia_loop, tia_noise, tia_im3, tia_im3_120 and startup (sweeps/crossed.toml) and lo_match (sweeps/crossed_lo.toml) at 14 crossings of process (tt, ss, ff, sf, fs), supply, temperature and passive corner (sweeps/crossings.toml) | doc/sweeps/crossed.txt |
 | make crossed-receiver | the receiver at the four crossings that bind the LO drivers and the gain | doc/sweeps/crossed_receiver.txt |
 | make crossed-model | the model bench at the same 14 crossings | doc/sweeps/crossed_model.txt |
 | make mismatch | tia_loop and tia_im3 at tt under 10 mismatch samples (sweeps/mismatch.toml) | doc/sweeps/mismatch.txt |

@@ -100,7 +100,7 @@ The optimum SNDR is the highest S/(N+D) over input level on the model's two-tone
 | 120 Ohm, ff_hot | 564 mV | 67.6 | -68.5 | -80.0 | -88.6 | -76.5 | 70.4 |
 | 500 Ohm, ss_cold | 565 mV | 75.4 | -76.5 | -84.1 | -94.7 | -85.6 | 77.1 |
 
-At 120 Ohm per side, the drive that the running mixer presents, the SNDR is set by noise first and by clipping second, 8 to 9 dB under the noise. Clipping here is what the whole characteristic adds to its cubic part, the growth of the products past the cubic as one output nears the edge of saturation. The thesis formula takes only the cubic term and the noise, and it reads about 3 dB above the measured optimum. At 500 Ohm the fitted characteristic misses the stepped products by 8 to 11 dB, over the 3 dB that the bench allows at 120 Ohm, so the 500 Ohm optimum is printed only where its sweep holds the best level (ss_cold only, at this commit), and it is a design figure in any case. Every locked corner meets the 63 dB design target and the 66 dB stretch row. `make crossed-model` gives 64.3 to 71.8 dB at the 14 crossings (doc/crossed_corners.md).
+At 120 Ohm per side, the drive that the running mixer presents, the SNDR is set by noise first and by clipping second, 8 to 9 dB under the noise. Clipping here is what the whole characteristic adds to its cubic part, the growth of the products past the cubic as one output nears the edge of saturation. The thesis formula takes only the cubic term and the noise, and it reads about 3 dB above the measured optimum. At 500 Ohm the fitted characteristic misses the stepped products by 8 to 11 dB, over the 3 dB that the bench allows at 120 Ohm, so the 500 Ohm optimum is printed only where its sweep holds the best level (ss_cold only, at this commit), and it is a design figure in any case. Every locked corner meets the 63 dB design target and the 66 dB stretch row. `make crossed-model` gave 64.3 to 71.8 dB at the 14 crossings of sweeps/crossings.toml at commit 95e73ba, before Ch fell to 1.15 pF (doc/crossed_corners.md).
 
 ## Typical curves
 
