@@ -68,4 +68,4 @@ The skew corners move the LO pulse width, because the drivers' edges depend on t
 
 ## Mismatch
 
-`make mismatch` runs tia_loop and tia_im3 at tt under 10 mismatch samples (doc/sweeps/mismatch.txt, commit 514c03a). The DM margin stays between 74.0 and 76.6 deg, the CM margin between 56.4 and 57.2 deg, IM3 at 500 Ohm between -100.7 and -100.6 dBc, and IM3 at 120 Ohm and 300 mV per tone between -88.8 and -88.6 dBc, although that case adds each sample's own offset to the 3 sigma offset that the bench applies and so counts the offset twice. The output offset under 30 samples at tt is part of every signoff run (tia_offset).
+`make mismatch` runs tia_loop, tia_im3 and tia_im3_120 at tt under 10 mismatch samples (doc/sweeps/mismatch.txt, commit 4863856). The DM margin, worst of 500 Ohm, 120 Ohm and the open input with the LO drivers, mixer and vm on the virtual grounds, stays between 74.1 and 75.4 deg, the CM margin between 56.0 and 57.6 deg, IM3 at 500 Ohm between -100.7 and -100.5 dBc, and IM3 at 120 Ohm and 300 mV per tone between -88.8 and -88.5 dBc, although that case adds each sample's own offset to the 3 sigma offset that the bench applies and so counts the offset twice. The output offset under 30 samples at tt is part of every signoff run (tia_offset).
