@@ -44,7 +44,7 @@ evcmi vcmi 0 vocm 0 {5/9}
 rrfp rfp vcmi 50
 rrfn rfn vcmi 50
 
-* baseband into a low impedance and ch, as at the tia inputs
+* baseband into a low impedance and 2 pf, near the tia inputs
 rbbip bbip vcmi 10
 rbbin bbin vcmi 10
 rbbqp bbqp vcmi 10
