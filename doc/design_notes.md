@@ -279,9 +279,9 @@ The figures in this section are the ngspice processes' own CPU time, which every
 | The vm nearly doubles the cost of every whole-circuit time point, although it is off in the receive mode | 40 ns of the receiver at tt took 67.5 s with the vm, 31.4 s with only its switches and resistors, and 63.2 s with only its selectors and vm_lo (one run at a time beside three others). The 174 MOS of the selectors and vm_lo, static in the receive mode, cost what the rest of the circuit does, device for device | Not changed. The select inverters could go only if vm_ctrl gave active-low selects, and the hold devices only if the receive mode left the gate nets at the PMOS threshold, and the ports and the receive mode are set that way |
 | 40 ns of one deck took 28.3 s of CPU alone, about 30 s each with four copies running, and about 37 s each with eight | The cores share the machine's caches and memory | The record counts CPU under CI's own load, and the configurations run side by side, so that load is part of the budget |
 | The default solver took 1,128 s for 0.6 us of the receiver at tt, KLU 952 s | Sparse factorisation | `.option klu` in every transient deck that CI runs, after doc/sweeps/klu.txt showed the same rows with and without it. A 0.6 us run of the receiver read the same time points and the same gain, power and image rejection to the fourth decimal in every window. tia_noise, tia_loop and the model's tia_small keep the default solver, because KLU breaks .noise |
-| The receiver's FFT needed a whole 200 ns period of the 5 MHz tone after 200 ns of settling | A rectangular FFT reads a tone only over whole periods | A least-squares fit at the known frequencies (the tone, its second harmonic and the LO's first four harmonics with their sidebands) on absolute time reads 100 ns. The record from time zero (doc/sweeps/settling.txt) puts the gain within 0.02 dB of its final value after 75 ns at every locked corner, but a receiver cut to 0.2 us read 58 to 79 dB of image rejection, against 72 to 86 dB later in the same runs, because the image settles later. It stays no more than 2 dB under the record's later spread after 130 ns, so the receiver runs 0.25 us, and the mixer's chain, which reads its gain alone, 0.2 us. A third harmonic in the basis left it too close to singular over 100 ns, and a 75 ns window let an unfitted spur move the gain by 0.05 dB |
+| The receiver's FFT needed a whole 200 ns period of the 5 MHz tone after 200 ns of settling | A rectangular FFT reads a tone only over whole periods | A least-squares fit at the known frequencies (the tone, its second harmonic and the LO's first four harmonics with their sidebands) on absolute time reads 100 ns. A receiver cut to 0.2 us read 58 to 79 dB of image rejection, against 72 to 86 dB later in the same runs, because the image settles later than the gain. The receiver runs 0.25 us (150 ns of settling), and the mixer's chain, which reads its gain alone, 0.2 us (100 ns). The record from time zero at commit b74f1f9 (doc/sweeps/settling.txt) puts the gain within 0.02 dB of its final value after 60 to 100 ns at the locked corners, and the image rejection no more than 2 dB under the record's last third after 115 to 125 ns. A third harmonic in the basis left it too close to singular over 100 ns, and a 75 ns window let an unfitted spur move the gain by 0.05 dB |
 | A fit over 50 ns with the LO's sidebands in the basis read a spur at 520 MHz 23 dB high | 895, 900 and 905 MHz are nearly parallel over 50 ns | vm_cancel fits the tone alone over 30 ns, which reads each code's output within 0.2 % of the largest one at every locked corner. That is too coarse for the vm's image (the first runs read -55 to -61 dBc), so vm_cancel no longer prints it, and the image stays vm_block's |
-| vm_cancel's ff_hot run started 8.5 minutes after the others in the first full run, and eritia took 28.6 minutes | signoff starts a configuration's runs in the order of its rows, so vm_cancel, the longest, followed every other locked row's, and with 8 jobs the receivers and the model held the slots | eritia runs with 16 jobs and the drawn cells' configurations with 4 each (Makefile), so every long run starts at once |
+| vm_cancel's ff_hot run started 8.5 minutes after the others in the first full run, and eritia took 28.6 minutes | signoff starts a configuration's runs in the order of its rows, so vm_cancel, the longest, followed every other locked row's, and with 8 jobs the receivers and the model held the slots | eritia runs with 9 jobs and the drawn cells' configurations with 2 each (Makefile), and vm_cancel's simulations run at a higher priority than the rest, so that they start at once and are not held back |
 | tia_im3 at the twelve supply and temperature crossings took 9 core-minutes | Each run stepped all eight cases, the 120 Ohm ones with the offset included, though only the 500 Ohm figure has a row there | The 120 Ohm cases are a bench of their own (tia_im3_120) from the same deck body (benches/tia_im3.inc), run at the locked corners only |
 | The tests took 131 s before the sign-off started | They ran first | They run beside the sign-off, and the drawn cells are extracted four at a time |
 
