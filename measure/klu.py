@@ -25,10 +25,13 @@ def read(path):
             rows = list(csv.DictReader(handle))
     except OSError as error:
         raise DataError(f"{path}: {error}") from None
-    values = {}
+    # a 3 sigma row prints both bounds under one place, so each value keeps its order
+    values, seen = {}, {}
     for row in rows:
         try:
-            values[(row["row"], row["where"])] = (float(row["value"]), row["unit"])
+            place = (row["row"], row["where"])
+            seen[place] = seen.get(place, 0) + 1
+            values[place + (seen[place],)] = (float(row["value"]), row["unit"])
         except (KeyError, TypeError, ValueError):
             raise DataError(f"{path}: unreadable row {row}") from None
     if not values:
@@ -38,9 +41,11 @@ def read(path):
 
 def compare(with_klu, without):
     lines, moved = [], 0
+    repeated = {key[:2] for key in set(with_klu) | set(without) if key[2] > 1}
     for key in sorted(set(with_klu) | set(without)):
+        where = f"{key[0]} at {key[1]}" + (f", value {key[2]}" if key[:2] in repeated else "")
         if key not in with_klu or key not in without:
-            lines.append(f"{key[0]} at {key[1]}: read by one solver only")
+            lines.append(f"{where}: read by one solver only")
             moved += 1
             continue
         (first, unit), (second, _) = with_klu[key], without[key]
@@ -48,7 +53,7 @@ def compare(with_klu, without):
         allowed = max(absolute, relative * abs(second))
         same = abs(first - second) <= allowed
         moved += not same
-        lines.append(f"{key[0]} at {key[1]}: klu {first:.4f}, default {second:.4f} {unit}, "
+        lines.append(f"{where}: klu {first:.4f}, default {second:.4f} {unit}, "
                      f"difference {first - second:+.4f} against {allowed:.4f}: {'same' if same else 'moved'}")
     return lines, moved
 

@@ -7,7 +7,7 @@ HEADER = "row,where,value,unit,netlist\n"
 
 
 def write(path, rows):
-    path.write_text(HEADER + "".join(f"{name},{where},{value},{unit},layout\n" for name, where, value, unit in rows))
+    path.write_text(HEADER + "".join(f'{name},"{where}",{value},{unit},layout\n' for name, where, value, unit in rows))
     return path
 
 
@@ -28,6 +28,24 @@ def test_each_row_takes_its_own_tolerance_in_both_orders(tmp_path, row, first, s
     lines, moved = klu.compare(klu.read(write(tmp_path / "a.csv", [(row, "tt", first, unit)])),
                                klu.read(write(tmp_path / "b.csv", [(row, "tt", second, unit)])))
     assert moved == (0 if same else 1)
+
+
+def test_both_bounds_of_a_3_sigma_row_are_compared(tmp_path):
+    where = "tt, 3sigma of 30 samples"
+    first = [("downconversion_mismatch", where, 43.76, "dB"), ("downconversion_mismatch", where, 72.29, "dB")]
+    second = [("downconversion_mismatch", where, 41.0, "dB"), ("downconversion_mismatch", where, 72.29, "dB")]
+    lines, moved = klu.compare(klu.read(write(tmp_path / "a.csv", first)), klu.read(write(tmp_path / "b.csv", second)))
+    assert moved == 1
+    assert lines[0].startswith("downconversion_mismatch at tt, 3sigma of 30 samples, value 1: klu 43.7600")
+    assert lines[0].endswith("moved") and lines[1].endswith("same")
+
+
+def test_a_bound_read_by_one_solver_only_counts_as_moved(tmp_path):
+    where = "tt, 3sigma of 30 samples"
+    first = [("downconversion_mismatch", where, 43.76, "dB"), ("downconversion_mismatch", where, 72.29, "dB")]
+    lines, moved = klu.compare(klu.read(write(tmp_path / "a.csv", first)), klu.read(write(tmp_path / "b.csv", first[:1])))
+    assert moved == 1
+    assert "value 2: read by one solver only" in lines[1]
 
 
 def test_a_row_read_by_one_solver_only_counts_as_moved(tmp_path):

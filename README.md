@@ -21,63 +21,63 @@ A cancel mode adds a vector modulator (vm), a sliced copy of the mixer that down
 
 ## Results
 
-The mixer, the LO drivers, the ota and the bias are drawn (layout/), and every bench simulates their Magic extractions, with capacitance only. The TIA's Rf, Rls, Cf, Rz, Cs and Ch, the vm and the lines between the cells are not drawn; they are simulated from spice/tia.spice, spice/vm.spice and the floorplan's wire loads in spice/eritia.spice. Every figure in this section, and in Cancel mode below, comes from one clean-clone CI run (`.ci/run`, which runs `make test`) at commit {REV}, at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low). Noise figures are .noise estimates on one TIA, because .noise cannot see noise that the mixer folds down. Runs of the design before this one are in doc/design_notes.md.
+The mixer, the LO drivers, the ota and the bias are drawn (layout/), and every bench simulates their Magic extractions, with capacitance only. The TIA's Rf, Rls, Cf, Rz, Cs and Ch, the vm and the lines between the cells are not drawn; they are simulated from spice/tia.spice, spice/vm.spice and the floorplan's wire loads in spice/eritia.spice. Every figure in this section, and in Cancel mode below, comes from one clean-clone CI run (`.ci/run`, which runs `make test`) at commit 2e89eb6, at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low). Noise figures are .noise estimates on one TIA, because .noise cannot see noise that the mixer folds down. Runs of the design before this one are in doc/design_notes.md.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| conversion gain (receiver.gain_db) | 22 to 32 dB | {eritia/receiver.gain_db@tt:.2f} | {eritia/receiver.gain_db@ss_cold:.2f} | {eritia/receiver.gain_db@ff_hot:.2f} |
-| image rejection (receiver.irr_db) | 30 dB or more | {eritia/receiver.irr_db@tt:.1f} | {eritia/receiver.irr_db@ss_cold:.1f} | {eritia/receiver.irr_db@ff_hot:.1f} |
-| total power (receiver.power_mw) | 40 mW or less at tt | {eritia/receiver.power_mw@tt:.2f} | {eritia/receiver.power_mw@ss_cold:.2f} | {eritia/receiver.power_mw@ff_hot:.2f} |
-| IM3 at 500 Ohm, 250 mV per tone (tia_im3.im3_dbc) | -50 dBc or less | {eritia/tia_im3.im3_dbc@tt:.1f} | {eritia/tia_im3.im3_dbc@ss_cold:.1f} | {eritia/tia_im3.im3_dbc@ff_hot:.1f} |
-| DM phase margin (tia_loop.dm_pm_deg) | 55 deg or more | {eritia/tia_loop.dm_pm_deg@tt:.1f} | {eritia/tia_loop.dm_pm_deg@ss_cold:.1f} | {eritia/tia_loop.dm_pm_deg@ff_hot:.1f} |
-| CM phase margin (tia_loop.cm_pm_deg) | 50 deg or more | {eritia/tia_loop.cm_pm_deg@tt:.1f} | {eritia/tia_loop.cm_pm_deg@ss_cold:.1f} | {eritia/tia_loop.cm_pm_deg@ff_hot:.1f} |
-| -3 dB bandwidth (tia_ac.bw_mhz) | 9 to 16 MHz | {eritia/tia_ac.bw_mhz@tt:.2f} | {eritia/tia_ac.bw_mhz@ss_cold:.2f} | {eritia/tia_ac.bw_mhz@ff_hot:.2f} |
-| output noise 0.1 to 10 MHz (tia_noise.vn_uv) | 150 uV or less at tt | {eritia/tia_noise.vn_uv@tt:.1f} | {eritia/tia_noise.vn_uv@ss_cold:.1f} | {eritia/tia_noise.vn_uv@ff_hot:.1f} |
-| start-up (startup.settle_us) | 2 us or less | {eritia/startup.settle_us@tt:.2f} | {eritia/startup.settle_us@ss_cold:.2f} | {eritia/startup.settle_us@ff_hot:.2f} |
-| optimum SNDR at 120 Ohm per side (model.sndr_opt_db) | 58 dB or more | {eritia/model.sndr_opt_db@tt:.1f} | {eritia/model.sndr_opt_db@ss_cold:.1f} | {eritia/model.sndr_opt_db@ff_hot:.1f} |
-| model gain error (receiver.model_gain_error_db) | 1 dB or less | {eritia/receiver.model_gain_error_db@tt:.2f} | {eritia/receiver.model_gain_error_db@ss_cold:.2f} | {eritia/receiver.model_gain_error_db@ff_hot:.2f} |
-| cancellation at the centre of a cell at 90 % of the grid's inscribed radius (vm_cancel.cancel_db) | 24 dB or more | {eritia/vm_cancel.cancel_db@tt:.2f} | {eritia/vm_cancel.cancel_db@ss_cold:.2f} | {eritia/vm_cancel.cancel_db@ff_hot:.2f} |
-| vm_ctrl's testbench, failed checks (vm_ctrl_bench.failures) | 0 | {eritia/vm_ctrl_bench.failures@tt:.0f} | | |
+| conversion gain (receiver.gain_db) | 22 to 32 dB | 24.20 | 24.53 | 23.27 |
+| image rejection (receiver.irr_db) | 30 dB or more | 82.2 | 70.7 | 79.8 |
+| total power (receiver.power_mw) | 40 mW or less at tt | 30.70 | 27.05 | 34.59 |
+| IM3 at 500 Ohm, 250 mV per tone (tia_im3.im3_dbc) | -50 dBc or less | -100.7 | -100.8 | -100.8 |
+| DM phase margin (tia_loop.dm_pm_deg) | 55 deg or more | 74.6 | 61.8 | 60.9 |
+| CM phase margin (tia_loop.cm_pm_deg) | 50 deg or more | 56.8 | 56.7 | 57.3 |
+| -3 dB bandwidth (tia_ac.bw_mhz) | 9 to 16 MHz | 11.86 | 9.47 | 15.51 |
+| output noise 0.1 to 10 MHz (tia_noise.vn_uv) | 150 uV or less at tt | 95.7 | 88.7 | 97.7 |
+| start-up (startup.settle_us) | 2 us or less | 0.22 | 0.35 | 0.33 |
+| optimum SNDR at 120 Ohm per side (model.sndr_opt_db) | 58 dB or more | 67.8 | 68.5 | 67.6 |
+| model gain error (receiver.model_gain_error_db) | 1 dB or less | 0.22 | 0.32 | 0.19 |
+| cancellation at the centre of a cell at 90 % of the grid's inscribed radius (vm_cancel.cancel_db) | 24 dB or more | 25.96 | 26.49 | 25.77 |
+| vm_ctrl's testbench, failed checks (vm_ctrl_bench.failures) | 0 | 0 | | |
 
-The optimum SNDR comes from the real-number model, whose parameters are fitted to block simulations of the same netlists at the same corner, and the model gain error compares its conversion gain with the receiver transient. The logic flow's rows (logic_setup_ss, logic_setup_ff, logic_hold_ss, logic_hold_ff and logic_routing) are not built, and they stand in signoff/pending. Each drawn cell's own configuration holds its locked row on that cell alone: the mixer's conversion gain in the receive path without the vm, {mixer/receiver.gain_db@tt:.2f}, {mixer/receiver.gain_db@ss_cold:.2f} and {mixer/receiver.gain_db@ff_hot:.2f} dB, the LO drivers' image rejection, {rowlow:lo_driver/downconversion_mismatch:.1f} dB at 3 sigma of 30 mismatch samples at tt (200 dB at the corners, where four identical drivers leave no image), the ota's DM phase margin, {ota/tia_loop.dm_pm_deg@tt:.1f}, {ota/tia_loop.dm_pm_deg@ss_cold:.1f} and {ota/tia_loop.dm_pm_deg@ff_hot:.1f} deg, and the bias's start-up, {bias/startup.settle_us@tt:.2f}, {bias/startup.settle_us@ss_cold:.2f} and {bias/startup.settle_us@ff_hot:.2f} us.
+The optimum SNDR comes from the real-number model, whose parameters are fitted to block simulations of the same netlists at the same corner, and the model gain error compares its conversion gain with the receiver transient. The logic flow's rows (logic_setup_ss, logic_setup_ff, logic_hold_ss, logic_hold_ff and logic_routing) are not built, and they stand in signoff/pending. Each drawn cell's own configuration holds its locked row on that cell alone: the mixer's conversion gain in the receive path without the vm, 24.24, 24.57 and 23.31 dB, the LO drivers' image rejection, 43.8 dB at 3 sigma of 30 mismatch samples at tt (200 dB at the corners, where four identical drivers leave no image), the ota's DM phase margin, 74.6, 61.7 and 61.4 deg, and the bias's start-up, 0.22, 0.35 and 0.33 us.
 
 The project adds rows of its own in the same run:
 
 | row | limit | result |
 |---|---|---|
-| dm_phase_margin_crossed (1.7 and 1.9 V, -40 and 85 C on every locked corner) | 55 deg or more | {min:eritia/tia_loop.dm_pm_deg:.1f} deg worst |
-| cm_phase_margin_crossed | 50 deg or more | {min:eritia/tia_loop.cm_pm_deg:.1f} deg worst |
-| startup_crossed | 2 us or less | {max:eritia/startup.settle_us:.2f} us worst |
-| im3_crossed | -50 dBc or less | {max:eritia/tia_im3.im3_dbc:.1f} dBc worst |
-| power_cancel (vm_cancel.power_mw at tt) | 40 mW or less | {eritia/vm_cancel.power_mw@tt:.2f} mW |
-| vm_group_error (vm_block.group_error_units) | 0.5 unit or less | {max:eritia/vm_block.group_error_units:.3f} units worst |
+| dm_phase_margin_crossed (1.7 and 1.9 V, -40 and 85 C on every locked corner) | 55 deg or more | 56.7 deg worst |
+| cm_phase_margin_crossed | 50 deg or more | 54.0 deg worst |
+| startup_crossed | 2 us or less | 0.38 us worst |
+| im3_crossed | -50 dBc or less | -94.3 dBc worst |
+| power_cancel (vm_cancel.power_mw at tt) | 40 mW or less | 34.26 mW |
+| vm_group_error (vm_block.group_error_units) | 0.5 unit or less | 0.087 units worst |
 
-Stretch rows are printed by the run and gate nothing. Of these, only the output offset is missed: {rowlow:eritia/output_offset:.1f} to {rowhigh:eritia/output_offset:.1f} mV at 3 sigma of 30 samples at tt, untrimmed, against 20 mV (the stage offsets reach the output with a DC noise gain of about 23 when the inputs are joined by 240 Ohm). The optimum SNDR meets its 66 dB stretch row ({min3:eritia/model.sndr_opt_db:.1f} to {max3:eritia/model.sndr_opt_db:.1f} dB), and the design-target rows are met: sndr_opt_target (63 dB), IM3 at 500 Ohm under -60 dBc, noise under 125 uV at every corner, noise at 120 Ohm under 245 uV at every corner and 215 uV at tt ({min3:eritia/tia_noise.vn_120_uv:.1f} to {max3:eritia/tia_noise.vn_120_uv:.1f} uV), IM3 at 120 Ohm with the 3 sigma offset under -68 dBc at 300 mV per tone and under -72 dBc at the optimum level, the even-order products there under -72 dBc, the CMFB loop gain at the supply and temperature crossings over 33 dB ({min:eritia/tia_loop.cmfb_dc_db:.1f} dB worst), the headroom over 50 mV ({eritia/tia_ac.vds_margin_v@ss_cold:.3f} V at ss_cold), the receive-mode power under 32 mW ({eritia/receiver.power_mw@tt:.2f} mW) and the gain over 23.0 dB ({eritia/receiver.gain_db@ff_hot:.2f} dB at ff_hot).
+Stretch rows are printed by the run and gate nothing. Of these, only the output offset is missed: -57.3 to 56.4 mV at 3 sigma of 30 samples at tt, untrimmed, against 20 mV (the stage offsets reach the output with a DC noise gain of about 23 when the inputs are joined by 240 Ohm). The optimum SNDR meets its 66 dB stretch row (67.6 to 68.5 dB), and the design-target rows are met: sndr_opt_target (63 dB), IM3 at 500 Ohm under -60 dBc, noise under 125 uV at every corner, noise at 120 Ohm under 245 uV at every corner and 215 uV at tt (179.6 to 215.3 uV), IM3 at 120 Ohm with the 3 sigma offset under -68 dBc at 300 mV per tone and under -72 dBc at the optimum level, the even-order products there under -72 dBc, the CMFB loop gain at the supply and temperature crossings over 33 dB (38.3 dB worst), the headroom over 50 mV (0.101 V at ss_cold), the receive-mode power under 32 mW (30.70 mW) and the gain over 23.0 dB (23.27 dB at ff_hot).
 
 Design figures from the same run:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| switch conduction at VCMI + Vth, lowest phase (receiver.duty_min_pct), % | {eritia/receiver.duty_min_pct@tt:.1f} | {eritia/receiver.duty_min_pct@ss_cold:.1f} | {eritia/receiver.duty_min_pct@ff_hot:.1f} |
-| I/Q overlap at VCMI + Vth (receiver.overlap_ps), ps | {eritia/receiver.overlap_ps@tt:.0f} | {eritia/receiver.overlap_ps@ss_cold:.0f} | {eritia/receiver.overlap_ps@ff_hot:.0f} |
-| VOCM and VCMI (receiver.vocm_v, vcmi_v) | {eritia/receiver.vocm_v@tt:.3f} / {eritia/receiver.vcmi_v@tt:.3f} V | {eritia/receiver.vocm_v@ss_cold:.3f} / {eritia/receiver.vcmi_v@ss_cold:.3f} V | {eritia/receiver.vocm_v@ff_hot:.3f} / {eritia/receiver.vcmi_v@ff_hot:.3f} V |
-| DM phase margin at 500 Ohm / 120 Ohm / open input | {eritia/tia_loop.dm_pm_500_deg@tt:.1f} / {eritia/tia_loop.dm_pm_120_deg@tt:.1f} / {eritia/tia_loop.dm_pm_open_deg@tt:.1f} deg | {eritia/tia_loop.dm_pm_500_deg@ss_cold:.1f} / {eritia/tia_loop.dm_pm_120_deg@ss_cold:.1f} / {eritia/tia_loop.dm_pm_open_deg@ss_cold:.1f} deg | {eritia/tia_loop.dm_pm_500_deg@ff_hot:.1f} / {eritia/tia_loop.dm_pm_120_deg@ff_hot:.1f} / {eritia/tia_loop.dm_pm_open_deg@ff_hot:.1f} deg |
-| DM loop gain at 7 MHz, 500 Ohm (tia_loop.dm_t7_db), dB | {eritia/tia_loop.dm_t7_db@tt:.1f} | {eritia/tia_loop.dm_t7_db@ss_cold:.1f} | {eritia/tia_loop.dm_t7_db@ff_hot:.1f} |
-| peak CM return ratio at the virtual ground (tia_loop.cm_peak_db), dB | {eritia/tia_loop.cm_peak_db@tt:.1f} | {eritia/tia_loop.cm_peak_db@ss_cold:.1f} | {eritia/tia_loop.cm_peak_db@ff_hot:.1f} |
-| CMFB loop gain at 1 kHz (tia_loop.cmfb_dc_db), dB | {eritia/tia_loop.cmfb_dc_db@tt:.1f} | {eritia/tia_loop.cmfb_dc_db@ss_cold:.1f} | {eritia/tia_loop.cmfb_dc_db@ff_hot:.1f} |
-| Gff admittance at 10 MHz (tia_loop.gff_y10_ms), mS | {eritia/tia_loop.gff_y10_ms@tt:.2f} | {eritia/tia_loop.gff_y10_ms@ss_cold:.2f} | {eritia/tia_loop.gff_y10_ms@ff_hot:.2f} |
-| worst VDS - VDSAT in the ota, at rest and at the optimum level's trough (tia_ac.vds_margin_v), V | {eritia/tia_ac.vds_margin_v@tt:.3f} | {eritia/tia_ac.vds_margin_v@ss_cold:.3f} | {eritia/tia_ac.vds_margin_v@ff_hot:.3f} |
-| bandwidth at 120 Ohm (tia_ac.bw_120_mhz), MHz | {eritia/tia_ac.bw_120_mhz@tt:.2f} | {eritia/tia_ac.bw_120_mhz@ss_cold:.2f} | {eritia/tia_ac.bw_120_mhz@ff_hot:.2f} |
-| noise at 120 Ohm (tia_noise.vn_120_uv), uV | {eritia/tia_noise.vn_120_uv@tt:.1f} | {eritia/tia_noise.vn_120_uv@ss_cold:.1f} | {eritia/tia_noise.vn_120_uv@ff_hot:.1f} |
-| IM3 at 120 Ohm, 250 mV per tone (tia_im3_120.im3_120_dbc), dBc | {eritia/tia_im3_120.im3_120_dbc@tt:.1f} | {eritia/tia_im3_120.im3_120_dbc@ss_cold:.1f} | {eritia/tia_im3_120.im3_120_dbc@ff_hot:.1f} |
-| IM3 at 120 Ohm, optimum level (0.53 V per tone), 3 sigma offset (tia_im3_120.im3_120_opt_dbc), dBc | {eritia/tia_im3_120.im3_120_opt_dbc@tt:.1f} | {eritia/tia_im3_120.im3_120_opt_dbc@ss_cold:.1f} | {eritia/tia_im3_120.im3_120_opt_dbc@ff_hot:.1f} |
-| even-order products in the same case (tia_im3_120.even_120_opt_dbc), dBc | {eritia/tia_im3_120.even_120_opt_dbc@tt:.1f} | {eritia/tia_im3_120.even_120_opt_dbc@ss_cold:.1f} | {eritia/tia_im3_120.even_120_opt_dbc@ff_hot:.1f} |
-| IM3 change for 6 dB of tone, 500 Ohm / 120 Ohm at the optimum level | {eritia/tia_im3.im3_slope_db@tt:.1f} / {eritia/tia_im3_120.im3_120_opt_slope_db@tt:.1f} dB | {eritia/tia_im3.im3_slope_db@ss_cold:.1f} / {eritia/tia_im3_120.im3_120_opt_slope_db@ss_cold:.1f} dB | {eritia/tia_im3.im3_slope_db@ff_hot:.1f} / {eritia/tia_im3_120.im3_120_opt_slope_db@ff_hot:.1f} dB |
-| model's optimum level per tone and its split: noise / IM3 / even order / clipping | {eritia/model.level_opt_mv@tt:.0f} mV: {eritia/model.noise_opt_dbc@tt:.1f} / {eritia/model.im3_opt_dbc@tt:.1f} / {eritia/model.even_opt_dbc@tt:.1f} / {eritia/model.clip_opt_dbc@tt:.1f} dBc | {eritia/model.level_opt_mv@ss_cold:.0f} mV: {eritia/model.noise_opt_dbc@ss_cold:.1f} / {eritia/model.im3_opt_dbc@ss_cold:.1f} / {eritia/model.even_opt_dbc@ss_cold:.1f} / {eritia/model.clip_opt_dbc@ss_cold:.1f} dBc | {eritia/model.level_opt_mv@ff_hot:.0f} mV: {eritia/model.noise_opt_dbc@ff_hot:.1f} / {eritia/model.im3_opt_dbc@ff_hot:.1f} / {eritia/model.even_opt_dbc@ff_hot:.1f} / {eritia/model.clip_opt_dbc@ff_hot:.1f} dBc |
+| switch conduction at VCMI + Vth, lowest phase (receiver.duty_min_pct), % | 24.7 | 24.5 | 24.8 |
+| I/Q overlap at VCMI + Vth (receiver.overlap_ps), ps | 0 | 0 | 0 |
+| VOCM and VCMI (receiver.vocm_v, vcmi_v) | 0.900 / 0.496 V | 0.850 / 0.473 V | 0.950 / 0.518 V |
+| DM phase margin at 500 Ohm / 120 Ohm / open input | 84.4 / 76.1 / 74.6 deg | 71.1 / 103.1 / 61.8 deg | 62.0 / 64.5 / 60.9 deg |
+| DM loop gain at 7 MHz, 500 Ohm (tia_loop.dm_t7_db), dB | 38.8 | 39.1 | 38.6 |
+| peak CM return ratio at the virtual ground (tia_loop.cm_peak_db), dB | -8.5 | -5.4 | -10.4 |
+| CMFB loop gain at 1 kHz (tia_loop.cmfb_dc_db), dB | 40.2 | 41.3 | 39.0 |
+| Gff admittance at 10 MHz (tia_loop.gff_y10_ms), mS | 0.27 | 0.46 | 0.20 |
+| worst VDS - VDSAT in the ota, at rest and at the optimum level's trough (tia_ac.vds_margin_v), V | 0.166 | 0.101 | 0.183 |
+| bandwidth at 120 Ohm (tia_ac.bw_120_mhz), MHz | 11.83 | 9.43 | 15.50 |
+| noise at 120 Ohm (tia_noise.vn_120_uv), uV | 202.5 | 179.6 | 215.3 |
+| IM3 at 120 Ohm, 250 mV per tone (tia_im3_120.im3_120_dbc), dBc | -92.2 | -92.4 | -92.2 |
+| IM3 at 120 Ohm, optimum level (0.53 V per tone), 3 sigma offset (tia_im3_120.im3_120_opt_dbc), dBc | -76.9 | -76.9 | -77.0 |
+| even-order products in the same case (tia_im3_120.even_120_opt_dbc), dBc | -82.5 | -81.6 | -84.2 |
+| IM3 change for 6 dB of tone, 500 Ohm / 120 Ohm at the optimum level | 12.2 / 14.2 dB | 12.2 / 14.4 dB | 12.4 / 14.1 dB |
+| model's optimum level per tone and its split: noise / IM3 / even order / clipping | 532 mV: -68.6 / -80.8 / -87.4 / -77.4 dBc | 529 mV: -69.7 / -81.0 / -86.9 / -76.4 dBc | 564 mV: -68.5 / -80.0 / -88.6 / -76.5 dBc |
 
 Each IM3 figure is printed only when its product moves 9 dB or more for 6 dB of tone level, and each even-order figure when its products move 3 dB or more against the tones, so a settling step or drift cannot pass as distortion. At the optimum level the third-order products move more than 12 dB, because terms past the cubic begin there. The TIA at the receiver's own drive and its swing are in doc/running_drive.md, and the SNDR budget per corner in doc/datasheet.md.
 
-The four drawn LO drivers take {lo_driver/lo_match.lo_power_mw@tt:.2f} mW at tt, and {lo_driver/lo_match.lo_power_mw@ss_cold:.2f} and {lo_driver/lo_match.lo_power_mw@ff_hot:.2f} mW at ss_cold and ff_hot (lo_match.lo_power_mw in signoff/lo_driver.toml's run, into the mixer's schematic). That is over their 8 mW design budget, which sizing alone could not reach on the schematic (11.6 mW), and the drawing adds 108 fF of its own wiring (doc/design_notes.md). The image rejection fell from about 102 dB on the mixer's schematic to the figures above with it drawn, where the four baseband nets are not loaded exactly alike: the RF nets couple about 106 fF into them inside the switches, the mixer's near and far baseband tracks couple I and Q by 9.5 fF, and the LO lines cross only the bottom baseband channel. The receiver reads its image rejection over 100 ns, where it wanders by a few dB from window to window (doc/sweeps/settling.txt).
+The four drawn LO drivers take 12.15 mW at tt, and 10.40 and 14.36 mW at ss_cold and ff_hot (lo_match.lo_power_mw in signoff/lo_driver.toml's run, into the mixer's schematic). That is over their 8 mW design budget, which sizing alone could not reach on the schematic (11.6 mW), and the drawing adds 108 fF of its own wiring (doc/design_notes.md). The image rejection fell from about 102 dB on the mixer's schematic to the figures above with it drawn, where the four baseband nets are not loaded exactly alike: the RF nets couple about 106 fF into them inside the switches, the mixer's near and far baseband tracks couple I and Q by 9.5 fF, and the LO lines cross only the bottom baseband channel. The receiver reads its image rejection over 100 ns, where it wanders by a few dB from window to window (doc/sweeps/settling.txt).
 
 ## Layout
 
@@ -103,7 +103,7 @@ signoff/ota.toml (kind analog) lists the ota alone and runs the kit's KLayout de
 | area | 58,204 um2 (the bounding box, 238.6 by 243.9 um) |
 | Magic's wiring capacitance | 5.54 pF (ota.wiring_fF), the capacitors' fringe and bottom plates included |
 | Magic's capacitance on o1p / o1n | 218 / 236 fF, coupling included |
-| DM phase margin, extracted, tt / ss_cold / ff_hot | {ota/tia_loop.dm_pm_deg@tt:.1f} / {ota/tia_loop.dm_pm_deg@ss_cold:.1f} / {ota/tia_loop.dm_pm_deg@ff_hot:.1f} deg |
+| DM phase margin, extracted, tt / ss_cold / ff_hot | 74.6 / 61.7 / 61.4 deg |
 
 Antenna rules and density are not checked. The planted layout fault (tests/faults/pair_drain_cut.patch) leaves one drain of the input pair on a track of its own, and LVS must fail. The planted circuit fault gff_uncrossed (Gff's outputs wired straight, with the layout drawn again from that netlist) must fail the DM phase margin here.
 
@@ -129,7 +129,7 @@ Each cell has a configuration of kind analog (signoff/mixer.toml, signoff/lo_dri
 | LVS (netgen) | match | match | match |
 | bounding box | 73.8 by 30.2 um (2,229 um2) | 26.7 by 18.4 um (491 um2) | 114.6 by 58.7 um (6,720 um2) |
 | Magic's wiring capacitance | 381 fF | 108 fF | 260 fF |
-| locked rows, tt / ss_cold / ff_hot | conversion_gain {mixer/receiver.gain_db@tt:.2f} / {mixer/receiver.gain_db@ss_cold:.2f} / {mixer/receiver.gain_db@ff_hot:.2f} dB, in the receive path without the vm | downconversion 200 / 200 / 200 dB (no image without mismatch), downconversion_mismatch {rowlow:lo_driver/downconversion_mismatch:.1f} dB at 3 sigma at tt | startup {bias/startup.settle_us@tt:.2f} / {bias/startup.settle_us@ss_cold:.2f} / {bias/startup.settle_us@ff_hot:.2f} us |
+| locked rows, tt / ss_cold / ff_hot | conversion_gain 24.24 / 24.57 / 23.31 dB, in the receive path without the vm | downconversion 200 / 200 / 200 dB (no image without mismatch), downconversion_mismatch 43.8 dB at 3 sigma at tt | startup 0.22 / 0.35 / 0.33 us |
 
 ### Floorplan
 
@@ -175,7 +175,7 @@ make          # the whole receiver at tt, with its figures printed
 make test     # measurement and layout-script tests, then signoff run on each configuration in signoff/
 ```
 
-`make bench BENCH=tia_loop CORNER=ss_cold` runs one bench at one corner. CI runs `.ci/run`, which checks the tools, extracts the drawn cells four at a time and runs `make test`. The tests run beside the sign-off, the configurations run side by side, and each log is printed whole once it ends, followed by the CPU time of every ngspice run and the record of their sums (measure/cputime.py). The clean-clone run named in Results took {CI_MIN} minutes on 8 cores, and its ngspice processes {CPU} core-minutes of CPU (doc/ci_time.md), against the 20 minutes and 120 core-minutes aimed at, so the CI time stays in signoff/pending (ci_time). The CPU time of a run grows with the load beside it: 40 ns of one deck took 28.3 s alone and about 37 s with eight running, and the runs of this commit took {CPU_LOW} to {CPU_HIGH} core-minutes over the {RUNS} full runs made in building it (doc/design_notes.md, CI time).
+`make bench BENCH=tia_loop CORNER=ss_cold` runs one bench at one corner. CI runs `.ci/run`, which checks the tools, extracts the drawn cells four at a time and runs `make test`. The tests run beside the sign-off, the configurations run side by side, and each log is printed whole once it ends, followed by the CPU time of every ngspice run and the record of their sums (measure/cputime.py). The clean-clone run named in Results took 10.8 minutes on 8 cores (648 s, with the extraction and the tests), and its ngspice processes 53.5 core-minutes of CPU (doc/ci_time.md), within the 20 minutes and 120 core-minutes aimed at. The host where the CI time was cut takes about twice the CPU per time point (952 s against 458 s for 0.6 us of the receiver at tt with KLU), and there the design of commit b0ef19d took 23.9 minutes and 138.8 core-minutes, so the CI time stays in signoff/pending (ci_time) until it holds on such a host too. The CPU time of a run also grows with the load beside it: 40 ns of one deck took 28.3 s alone on that host and about 37 s with eight running (doc/design_notes.md, CI time).
 
 `signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the run named in Results, signoff/mixer.toml, lo_driver.toml, ota.toml and bias.toml end SIGNOFF PASS (the mixer's LO fault and the ota's pair fault are caught by LVS, and Gff's uncrossed outputs by the ota's phase margin), and signoff/eritia.toml ends SIGNOFF OPEN: every built row is met, the vm group and vm_ctrl decoder faults are caught, and the model fault (tail_tenth) is not counted as caught, because every analog bench refuses the starved copy instead of reading it. That miss stands in signoff/pending, with the logic flow's rows and the cancel mode's parts not yet built (vm_ctrl through the OpenROAD flow, vm_block read from the held nodes, the drawn vm, the vm in the model) and the CI time.
 
@@ -242,22 +242,22 @@ The figures below come from the run named in Results (the drawn cells extracted,
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| cancellation of a tone at the centre of the cell at 18 + 8j units (vm_cancel.cancel_db) | 24 dB or more | {eritia/vm_cancel.cancel_db@tt:.2f} | {eritia/vm_cancel.cancel_db@ss_cold:.2f} | {eritia/vm_cancel.cancel_db@ff_hot:.2f} |
-| the same tone where the placement put it (vm_cancel.landed_db) | | {eritia/vm_cancel.landed_db@tt:.2f} | {eritia/vm_cancel.landed_db@ss_cold:.2f} | {eritia/vm_cancel.landed_db@ff_hot:.2f} |
-| where it landed, from the cell centre (vm_cancel.placement_units) | | {eritia/vm_cancel.placement_units@tt:.2f} | {eritia/vm_cancel.placement_units@ss_cold:.2f} | {eritia/vm_cancel.placement_units@ff_hot:.2f} |
-| the phase-1 axis against the phase-0 axis in the whole circuit (vm_cancel.axis_ratio_db, axis_turn_deg) | | {eritia/vm_cancel.axis_ratio_db@tt:.2f} dB, {eritia/vm_cancel.axis_turn_deg@tt:+.1f} deg | {eritia/vm_cancel.axis_ratio_db@ss_cold:.2f} dB, {eritia/vm_cancel.axis_turn_deg@ss_cold:+.1f} deg | {eritia/vm_cancel.axis_ratio_db@ff_hot:.2f} dB, {eritia/vm_cancel.axis_turn_deg@ff_hot:+.1f} deg |
-| whole-circuit power in the cancel mode (vm_cancel.power_mw) | 40 mW or less at tt | {eritia/vm_cancel.power_mw@tt:.2f} | {eritia/vm_cancel.power_mw@ss_cold:.2f} | {eritia/vm_cancel.power_mw@ff_hot:.2f} |
-| group error (vm_block.group_error_units) | 0.5 unit or less | {eritia/vm_block.group_error_units@tt:.3f} | {eritia/vm_block.group_error_units@ss_cold:.3f} | {eritia/vm_block.group_error_units@ff_hot:.3f} |
-| the code's own error as a cancellation (vm_cancel.floor_db) | | {eritia/vm_cancel.floor_db@tt:.1f} | {eritia/vm_cancel.floor_db@ss_cold:.1f} | {eritia/vm_cancel.floor_db@ff_hot:.1f} |
-| the vm's image into held nodes (vm_block.image_dbc) | | {eritia/vm_block.image_dbc@tt:.1f} | {eritia/vm_block.image_dbc@ss_cold:.1f} | {eritia/vm_block.image_dbc@ff_hot:.1f} |
+| cancellation of a tone at the centre of the cell at 18 + 8j units (vm_cancel.cancel_db) | 24 dB or more | 25.96 | 26.49 | 25.77 |
+| the same tone where the placement put it (vm_cancel.landed_db) | | 24.96 | 23.89 | 27.60 |
+| where it landed, from the cell centre (vm_cancel.placement_units) | | 0.13 | 0.67 | 0.45 |
+| the phase-1 axis against the phase-0 axis in the whole circuit (vm_cancel.axis_ratio_db, axis_turn_deg) | | 1.27 dB, +2.5 deg | 1.75 dB, -0.6 deg | 0.83 dB, +3.9 deg |
+| whole-circuit power in the cancel mode (vm_cancel.power_mw) | 40 mW or less at tt | 34.26 | 29.68 | 39.09 |
+| group error (vm_block.group_error_units) | 0.5 unit or less | 0.049 | 0.087 | 0.044 |
+| the code's own error as a cancellation (vm_cancel.floor_db) | | 48.4 | 42.4 | 49.9 |
+| the vm's image into held nodes (vm_block.image_dbc) | | -99.4 | -93.5 | -101.6 |
 | angle from the phase-0 to the phase-1 unit vector (vm_block.unit_angle_deg) | | 90.00 | 90.00 | 90.00 |
-| grid's worst cell from the held-node groups (vm_block.worst_cell_db) | | {eritia/vm_block.worst_cell_db@tt:.2f} | {eritia/vm_block.worst_cell_db@ss_cold:.2f} | {eritia/vm_block.worst_cell_db@ff_hot:.2f} |
+| grid's worst cell from the held-node groups (vm_block.worst_cell_db) | | 25.37 | 24.86 | 25.44 |
 
-An ideal vm cancels this cell by 25.9 dB, because the nearest code lies one unit from a centre 19.70 units out. In the whole circuit a group at phase 0 or 2 drives the path that the mixer is joining to the RF port, and a group at phase 1 or 3 a path that it leaves open, so the grid's two axes take their own factors, here {min3:eritia/vm_cancel.axis_ratio_db:.2f} to {max3:eritia/vm_cancel.axis_ratio_db:.2f} dB apart. With the RF source at 5 kOhm per side instead of 50 Ohm (a scratch copy at tt) they read 0.60 dB apart, so the path back to the RF source takes about half of the difference (doc/design_notes.md). vm_cancel therefore measures both axes at its corner and takes the cancellation at the true centre of the cell that they draw with vm_block's groups. The bench places its tone from held-node blocks and one factor found at tt, so the tone lands {min3:eritia/vm_cancel.placement_units:.2f} to {max3:eritia/vm_cancel.placement_units:.2f} units off the centre, and the cancellation where it landed is printed beside (landed_db). A second run at ff_hot with the tone placed at the centre that the first run worked out landed 0.036 units off and was cancelled by 25.78 dB, against 25.79 dB by superposition. The windows are read by a fit at the tone over 30 ns, which is too coarse for the vm's image in the whole circuit, so that image is not printed. The cancel mode takes {DP} mW more than the receive mode at tt. vm_ctrl_bench reads no failure over its 2048 loads and reset checks.
+An ideal vm cancels this cell by 25.9 dB, because the nearest code lies one unit from a centre 19.70 units out. In the whole circuit a group at phase 0 or 2 drives the path that the mixer is joining to the RF port, and a group at phase 1 or 3 a path that it leaves open, so the grid's two axes take their own factors, here 0.83 to 1.75 dB apart. On the design before Ch fell from 1.9 to 1.15 pF, a scratch copy at tt with the RF source at 5 kOhm per side instead of 50 Ohm read them 0.60 dB apart, against 1.07 dB at 50 Ohm, so the path back to the RF source takes about half of the difference (doc/design_notes.md). vm_cancel therefore measures both axes at its corner and takes the cancellation at the true centre of the cell that they draw with vm_block's groups. The bench places its tone from held-node blocks and one factor found at tt, so the tone lands 0.13 to 0.67 units off the centre, and the cancellation where it landed is printed beside (landed_db). On that earlier design, a second run at ff_hot with the tone placed at the centre that the first run worked out landed 0.036 units off and was cancelled by 25.78 dB, against 25.79 dB by superposition. The windows are read by a fit at the tone over 30 ns, which is too coarse for the vm's image in the whole circuit, so that image is not printed. The cancel mode takes 3.56 mW more than the receive mode at tt. vm_ctrl_bench reads no failure over its 2048 loads and reset checks.
 
 `make vm-mismatch` at commit 5991334 (doc/sweeps/vm_mismatch.txt) ran vm_block at tt under 30 mismatch samples. The grid's worst cell read 25.07 to 25.46 dB, 25.03 dB at 3 sigma against the 23 dB design target, the group error 0.039 to 0.068 units, and the unit vectors' angle 89.96 to 90.04 degrees. The vm's image into held nodes rose to -61 to -41.6 dBc, because the four paths' resistors and switches no longer match. That figure comes from the held-node groups, not from the whole circuit, and the model does not carry it yet (vm_model in signoff/pending).
 
-The vm's 174 selector and vm_lo MOS cost every whole-circuit time point about as much as the rest of the circuit, although they are static in the receive mode: 40 ns of the receiver took 67.5 s with the vm, 31.4 s with only its switches and resistors and 63.2 s with only its selectors and vm_lo (doc/design_notes.md, CI time).
+The vm's 174 selector and vm_lo MOS cost every whole-circuit time point about as much as the rest of the circuit, although they are static in the receive mode: on the host where the CI time was cut, 40 ns of the receiver took 67.5 s with the vm, 31.4 s with only its switches and resistors and 63.2 s with only its selectors and vm_lo (doc/design_notes.md, CI time).
 
 ## Benches
 

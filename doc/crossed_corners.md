@@ -8,13 +8,13 @@ A crossing of supply and temperature on a locked corner's process and passives c
 
 | row | limit | worst of the 12 crossings | where |
 |---|---|---|---|
-| dm_phase_margin_crossed | 55 deg or more | 57.8 deg | ff, 1.7 V, 85 C |
+| dm_phase_margin_crossed | 55 deg or more | 56.7 deg (open input) | ff, 1.7 V, 85 C |
 | cm_phase_margin_crossed | 50 deg or more | 54.0 deg | ff, 1.9 V, -40 C |
 | startup_crossed | 2 us or less | 0.38 us | tt, 1.9 V, 85 C |
-| im3_crossed | -50 dBc or less | -94.2 dBc | ss, 1.7 V, 85 C |
+| im3_crossed | -50 dBc or less | -94.3 dBc | ss, 1.7 V, 85 C |
 | cmfb_gain_crossed (stretch) | 33 dB or more | 38.3 dB | ff, 1.7 V, 85 C |
 
-These are the figures of `signoff run signoff/eritia.toml` at commit 514c03a.
+These are the figures of `signoff run signoff/eritia.toml` in the clean-clone CI run at commit 2e89eb6. The DM margin is the worst of 500 Ohm, 120 Ohm and the open input, with the LO drivers, mixer and vm on TIA I's virtual grounds.
 
 ## What the crossings show
 

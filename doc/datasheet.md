@@ -44,35 +44,35 @@ A tone above the LO puts Q 90 degrees ahead of I, so the wanted tone lies at neg
 
 ## Electrical characteristics
 
-Every figure comes from one clean-clone CI run (`.ci/run`) at commit {REV}, the run that README.md's results name, unless the table names another. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). Min and max are over these three corners, and typ is tt. The source column says what was simulated. Extracted means the Magic extractions (capacitance only) of the four drawn cells (mixer, LO driver, ota and bias), with the TIA's passives from spice/tia.spice, the vector modulator's schematic and the floorplan's wire loads between the cells. Model means the real-number model, whose parameters come from block simulations of the same netlists at the same corner.
+Every figure comes from one clean-clone CI run (`.ci/run`) at commit 2e89eb6, the run that README.md's results name, unless the table names another. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). Min and max are over these three corners, and typ is tt. The source column says what was simulated. Extracted means the Magic extractions (capacitance only) of the four drawn cells (mixer, LO driver, ota and bias), with the TIA's passives from spice/tia.spice, the vector modulator's schematic and the floorplan's wire loads between the cells. Model means the real-number model, whose parameters come from block simulations of the same netlists at the same corner.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| conversion gain | I channel, output over source EMF, RF 5 MHz above the LO | {min3:eritia/receiver.gain_db:.2f} | {eritia/receiver.gain_db@tt:.2f} | {max3:eritia/receiver.gain_db:.2f} | dB | extracted |
-| image rejection | I + jQ, wanted against image, over 100 ns | {min3:eritia/receiver.irr_db:.1f} | {eritia/receiver.irr_db@tt:.1f} | {max3:eritia/receiver.irr_db:.1f} | dB | extracted |
-| total power | LO running | {min3:eritia/receiver.power_mw:.2f} | {eritia/receiver.power_mw@tt:.2f} | {max3:eritia/receiver.power_mw:.2f} | mW | extracted |
-| -3 dB bandwidth | TIA, 500 Ohm per side | {min3:eritia/tia_ac.bw_mhz:.2f} | {eritia/tia_ac.bw_mhz@tt:.2f} | {max3:eritia/tia_ac.bw_mhz:.2f} | MHz | extracted |
-| -3 dB bandwidth | TIA, 120 Ohm per side | {min3:eritia/tia_ac.bw_120_mhz:.2f} | {eritia/tia_ac.bw_120_mhz@tt:.2f} | {max3:eritia/tia_ac.bw_120_mhz:.2f} | MHz | extracted |
-| output noise, 0.1 to 10 MHz | TIA, 500 Ohm per side, .noise estimate | {min3:eritia/tia_noise.vn_uv:.1f} | {eritia/tia_noise.vn_uv@tt:.1f} | {max3:eritia/tia_noise.vn_uv:.1f} | uV rms | extracted |
-| output noise, 0.1 to 10 MHz | TIA, 500 Ohm per side, .noise estimate, `signoff sim signoff/eritia.toml tia_noise --schematic` at commit 514c03a | 88.2 | 95.2 | 97.2 | uV rms | schematic |
-| output noise, 0.1 to 10 MHz | TIA, 120 Ohm per side, .noise estimate | {min3:eritia/tia_noise.vn_120_uv:.1f} | {eritia/tia_noise.vn_120_uv@tt:.1f} | {max3:eritia/tia_noise.vn_120_uv:.1f} | uV rms | extracted |
-| IM3 | TIA, 500 Ohm per side, 3 and 5 MHz, 250 mV per tone | {min3:eritia/tia_im3.im3_dbc:.1f} | {eritia/tia_im3.im3_dbc@tt:.1f} | {max3:eritia/tia_im3.im3_dbc:.1f} | dBc | extracted |
-| IM3 | TIA, 120 Ohm per side, 0.53 V per tone, 3 sigma offset applied | {min3:eritia/tia_im3_120.im3_120_opt_dbc:.1f} | {eritia/tia_im3_120.im3_120_opt_dbc@tt:.1f} | {max3:eritia/tia_im3_120.im3_120_opt_dbc:.1f} | dBc | extracted |
-| even-order products | same case | {min3:eritia/tia_im3_120.even_120_opt_dbc:.1f} | {eritia/tia_im3_120.even_120_opt_dbc@tt:.1f} | {max3:eritia/tia_im3_120.even_120_opt_dbc:.1f} | dBc | extracted |
-| optimum SNDR in 10 MHz | 120 Ohm per side (the running drive), two tones | {min3:eritia/model.sndr_opt_db:.1f} | {eritia/model.sndr_opt_db@tt:.1f} | {max3:eritia/model.sndr_opt_db:.1f} | dB | model |
-| model gain against the transistors | magnitude of the difference | {min3:eritia/receiver.model_gain_error_db:.2f} | {eritia/receiver.model_gain_error_db@tt:.2f} | {max3:eritia/receiver.model_gain_error_db:.2f} | dB | model, extracted |
-| DM phase margin | worst of 500 Ohm, 120 Ohm per side and open input (LO stopped), the mixer and vm on the virtual grounds | {min3:eritia/tia_loop.dm_pm_deg:.1f} | {eritia/tia_loop.dm_pm_deg@tt:.1f} | {max3:eritia/tia_loop.dm_pm_deg:.1f} | deg | extracted |
-| CM phase margin | lowest loop, 500 Ohm, 120 Ohm and open input | {min3:eritia/tia_loop.cm_pm_deg:.1f} | {eritia/tia_loop.cm_pm_deg@tt:.1f} | {max3:eritia/tia_loop.cm_pm_deg:.1f} | deg | extracted |
-| start-up | after a 1 us supply ramp, LO stopped | {min3:eritia/startup.settle_us:.2f} | {eritia/startup.settle_us@tt:.2f} | {max3:eritia/startup.settle_us:.2f} | us | extracted |
-| output offset, untrimmed | 3 sigma of 30 mismatch samples at tt, inputs joined by 240 Ohm | {rowlow:eritia/output_offset:.1f} | | {rowhigh:eritia/output_offset:.1f} | mV | extracted |
-| switch conduction at VCMI + Vth | lowest phase | {min3:eritia/receiver.duty_min_pct:.2f} | {eritia/receiver.duty_min_pct@tt:.2f} | {max3:eritia/receiver.duty_min_pct:.2f} | % | extracted |
-| LO drivers' own power | all four, into the mixer's schematic (signoff/lo_driver.toml in the same run) | {min3:lo_driver/lo_match.lo_power_mw:.2f} | {lo_driver/lo_match.lo_power_mw@tt:.2f} | {max3:lo_driver/lo_match.lo_power_mw:.2f} | mW | extracted |
-| VOCM | | {min3:eritia/receiver.vocm_v:.3f} | {eritia/receiver.vocm_v@tt:.3f} | {max3:eritia/receiver.vocm_v:.3f} | V | extracted |
-| VCMI | | {min3:eritia/receiver.vcmi_v:.3f} | {eritia/receiver.vcmi_v@tt:.3f} | {max3:eritia/receiver.vcmi_v:.3f} | V | extracted |
+| conversion gain | I channel, output over source EMF, RF 5 MHz above the LO | 23.27 | 24.20 | 24.53 | dB | extracted |
+| image rejection | I + jQ, wanted against image, over 100 ns | 70.7 | 82.2 | 82.2 | dB | extracted |
+| total power | LO running | 27.05 | 30.70 | 34.59 | mW | extracted |
+| -3 dB bandwidth | TIA, 500 Ohm per side | 9.47 | 11.86 | 15.51 | MHz | extracted |
+| -3 dB bandwidth | TIA, 120 Ohm per side | 9.43 | 11.83 | 15.50 | MHz | extracted |
+| output noise, 0.1 to 10 MHz | TIA, 500 Ohm per side, .noise estimate | 88.7 | 95.7 | 97.7 | uV rms | extracted |
+| output noise, 0.1 to 10 MHz | TIA, 500 Ohm per side, .noise estimate, `signoff sim signoff/eritia.toml tia_noise --schematic` at commit 2e89eb6 | 88.1 | 95.1 | 97.1 | uV rms | schematic |
+| output noise, 0.1 to 10 MHz | TIA, 120 Ohm per side, .noise estimate | 179.6 | 202.5 | 215.3 | uV rms | extracted |
+| IM3 | TIA, 500 Ohm per side, 3 and 5 MHz, 250 mV per tone | -100.8 | -100.7 | -100.7 | dBc | extracted |
+| IM3 | TIA, 120 Ohm per side, 0.53 V per tone, 3 sigma offset applied | -77.0 | -76.9 | -76.9 | dBc | extracted |
+| even-order products | same case | -84.2 | -82.5 | -81.6 | dBc | extracted |
+| optimum SNDR in 10 MHz | 120 Ohm per side (the running drive), two tones | 67.6 | 67.8 | 68.5 | dB | model |
+| model gain against the transistors | magnitude of the difference | 0.19 | 0.22 | 0.32 | dB | model, extracted |
+| DM phase margin | worst of 500 Ohm, 120 Ohm per side and open input (LO stopped), the mixer and vm on the virtual grounds | 60.9 | 74.6 | 74.6 | deg | extracted |
+| CM phase margin | lowest loop, 500 Ohm, 120 Ohm and open input | 56.7 | 56.8 | 57.3 | deg | extracted |
+| start-up | after a 1 us supply ramp, LO stopped | 0.22 | 0.22 | 0.35 | us | extracted |
+| output offset, untrimmed | 3 sigma of 30 mismatch samples at tt, inputs joined by 240 Ohm | -57.3 | | 56.4 | mV | extracted |
+| switch conduction at VCMI + Vth | lowest phase | 24.52 | 24.73 | 24.80 | % | extracted |
+| LO drivers' own power | all four, into the mixer's schematic (signoff/lo_driver.toml in the same run) | 10.40 | 12.15 | 14.36 | mW | extracted |
+| VOCM | | 0.850 | 0.900 | 0.950 | V | extracted |
+| VCMI | | 0.473 | 0.496 | 0.518 | V | extracted |
 
 Every noise figure is a .noise estimate on one TIA, because .noise cannot see noise that the mixer folds down. The offset is reported untrimmed, and eritia has no trim. Each drawn cell's own configuration (signoff/mixer.toml, lo_driver.toml, ota.toml, bias.toml, in the same run) passes DRC and LVS. The cells cover 2,229 um2 (mixer), 491 um2 (each LO driver), 58,204 um2 (ota) and 6,720 um2 (bias).
 
-At the supply and temperature ends of each locked corner (12 crossings, same run), the DM phase margin (open input included) is {min:eritia/tia_loop.dm_pm_deg:.1f} deg or more, the CM phase margin {min:eritia/tia_loop.cm_pm_deg:.1f} deg or more, start-up {max:eritia/startup.settle_us:.2f} us or less, and IM3 at 500 Ohm {max:eritia/tia_im3.im3_dbc:.1f} dBc or less. Other pairings of process, supply, temperature and passives are recorded in doc/sweeps/ and discussed in doc/crossed_corners.md.
+At the supply and temperature ends of each locked corner (12 crossings, same run), the DM phase margin (open input included) is 56.7 deg or more, the CM phase margin 54.0 deg or more, start-up 0.38 us or less, and IM3 at 500 Ohm -94.3 dBc or less. Other pairings of process, supply, temperature and passives are recorded in doc/sweeps/ and discussed in doc/crossed_corners.md.
 
 ## Cancel mode
 
@@ -80,12 +80,12 @@ The figures come from the same run, with the drawn cells extracted and the vecto
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| cancellation | tone at the centre of a cell at 90 % of the inscribed radius, whole circuit | {min3:eritia/vm_cancel.cancel_db:.2f} | {eritia/vm_cancel.cancel_db@tt:.2f} | {max3:eritia/vm_cancel.cancel_db:.2f} | dB | schematic vm, extracted cells |
-| total power | cancel mode | {min3:eritia/vm_cancel.power_mw:.2f} | {eritia/vm_cancel.power_mw@tt:.2f} | {max3:eritia/vm_cancel.power_mw:.2f} | mW | schematic vm, extracted cells |
-| second axis against the first | whole circuit, phase-1 groups against phase-0 groups | {min3:eritia/vm_cancel.axis_ratio_db:.2f} | {eritia/vm_cancel.axis_ratio_db@tt:.2f} | {max3:eritia/vm_cancel.axis_ratio_db:.2f} | dB | schematic vm, extracted cells |
-| vector modulator's group error | largest distance of a group's vector from its weight times the unit vector | {min3:eritia/vm_block.group_error_units:.3f} | {eritia/vm_block.group_error_units@tt:.3f} | {max3:eritia/vm_block.group_error_units:.3f} | unit | schematic |
-| code error as a cancellation | the cancel code against the held-node unit vector | {min3:eritia/vm_cancel.floor_db:.1f} | {eritia/vm_cancel.floor_db@tt:.1f} | {max3:eritia/vm_cancel.floor_db:.1f} | dB | schematic |
-| vector modulator's image | into held nodes | {min3:eritia/vm_block.image_dbc:.1f} | {eritia/vm_block.image_dbc@tt:.1f} | {max3:eritia/vm_block.image_dbc:.1f} | dBc | schematic |
+| cancellation | tone at the centre of a cell at 90 % of the inscribed radius, whole circuit | 25.77 | 25.96 | 26.49 | dB | schematic vm, extracted cells |
+| total power | cancel mode | 29.68 | 34.26 | 39.09 | mW | schematic vm, extracted cells |
+| second axis against the first | whole circuit, phase-1 groups against phase-0 groups | 0.83 | 1.27 | 1.75 | dB | schematic vm, extracted cells |
+| vector modulator's group error | largest distance of a group's vector from its weight times the unit vector | 0.044 | 0.049 | 0.087 | unit | schematic |
+| code error as a cancellation | the cancel code against the held-node unit vector | 42.4 | 48.4 | 49.9 | dB | schematic |
+| vector modulator's image | into held nodes | -101.6 | -99.4 | -93.5 | dBc | schematic |
 
 Under 30 mismatch samples at tt (`make vm-mismatch`, commit 5991334) the grid's worst cell, from the held-node groups, reads 25.03 dB at 3 sigma. An ideal vector modulator cancels this cell by 25.9 dB. The vector modulator's image in the whole circuit is not measured, because the cancel bench's 30 ns windows cannot read it.
 
@@ -120,7 +120,7 @@ Output noise density, .noise estimate (model bench's block simulation, extracted
 
 ![noise](plots/noise.png)
 
-The curves are written by `make plots` (doc/plot.py, generated and committed with its generator). The committed pictures were drawn from the run folders of `make signoff` at commit 7191447, whose TIA and model figures read as in the run named above.
+The curves are written by `make plots` (doc/plot.py, generated and committed with its generator). The committed pictures were drawn by `make plots` at commit cd1e9a3, whose circuits and benches are those of the run named above.
 
 ## Model
 

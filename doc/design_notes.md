@@ -285,6 +285,18 @@ The figures in this section are the ngspice processes' own CPU time, which every
 | tia_im3 at the twelve supply and temperature crossings took 9 core-minutes | Each run stepped all eight cases, the 120 Ohm ones with the offset included, though only the 500 Ohm figure has a row there | The 120 Ohm cases are a bench of their own (tia_im3_120) from the same deck body (benches/tia_im3.inc), run at the locked corners only |
 | The tests took 131 s before the sign-off started | They ran first | They run beside the sign-off, and the drawn cells are extracted four at a time |
 
+Full runs of `make test`, the tests beside the sign-off. The first four ran in the working copy with its virtual environment in place, on the host where the CI time was cut; the last is the clean-clone `.ci/run` named in the README's results, on a host that takes about half the CPU per time point (0.6 us of the receiver at tt with KLU took 952 s on the first and 458 s on the second, in make settling at commit b74f1f9 beside make klu).
+
+| commit | what changed | wall, min | ngspice CPU, core-min |
+|---|---|---|---|
+| fa5791b | KLU, the fit windows, the mixer's chain without the vm, vm_cancel in one transient | 25.3 | 126.4 |
+| a14ce72 | vm_cancel in 0.32 us, the drawn cells' configurations at a lower priority (the tests failed when niced) | 24.9 | 144.9 |
+| 874d96f | eritia with 16 jobs, vm_cancel's transient ahead of the others | 27.5 | 158.9 |
+| b0ef19d | vm_cancel in 0.28 us, eritia with 9 jobs and the cells with 2 | 23.9 | 138.8 |
+| 2e89eb6 | tia_loop with the LO drivers, mixer and vm on the virtual grounds (5.5 core-minutes for its 15 runs in eritia, about three times the TIA alone's), Ch 1.15 pF; second host, clean clone | 10.8 | 53.5 |
+
+The 20 minutes and 120 core-minutes aimed at are met on the second host and were not met on the first, where the cost lies in the vm's static selectors (above). The CI time stays in signoff/pending until it holds on such a host too.
+
 ## Earlier runs
 
 The README's results once came from `make signoff` at commit 7191447, before the vm, and from the clean-clone CI run at commit 7a2fdd7, with the vm in place and 0.4 us receive transients read by an FFT over their last 0.2 us. The cancel mode's figures came from `signoff sim` at commit 7c4ebf2, with the code and its complement in two transients and the tone placed by one factor found at tt. The TIA's own figures have not changed since.
