@@ -162,7 +162,7 @@ These run outside CI and write their output, failures included, to doc/sweeps/. 
 
 make vm-switch was started at commit 5991334 and had not finished after 106 minutes of CPU, so it has no record yet (signoff/pending, vm_switch_record).
 
-What the crossings show, and which of them became rows, is in doc/crossed_corners.md. make crossed was run at commit d555bc9, make mismatch at 4863856, make plots at cd1e9a3, and make settling and make klu at b74f1f9, all with Ch at 1.15 pF. make crossed-model was last run at commit 95e73ba, make chain at 694e646, before the vm, and make crossed-receiver at a99c616, before the outputs moved to VDD/2; all three come from before Ch fell from 1.9 pF, and none was run again. make chain's third-order products agree with the model's within 2.7 dB at the optimum level, but 6 dB lower they stay near -76 dBc where the model reads -93 dBc, so the comparison is open (doc/design_notes.md). make klu read every row of the transient benches at tt to the fourth decimal with and without KLU, while the cancel-mode transient took 206 s of CPU with it and 270 s without.
+What the crossings show, and which of them became rows, is in doc/crossed_corners.md. make crossed was run at commit d555bc9, make mismatch at 4863856, make plots at cd1e9a3, make settling at b74f1f9 and make klu at 80cb373, all with Ch at 1.15 pF. make crossed-model was last run at commit 95e73ba, make chain at 694e646, before the vm, and make crossed-receiver at a99c616, before the outputs moved to VDD/2; all three come from before Ch fell from 1.9 pF, and none was run again. make chain's third-order products agree with the model's within 2.7 dB at the optimum level, but 6 dB lower they stay near -76 dBc where the model reads -93 dBc, so the comparison is open (doc/design_notes.md). make klu read every row of the transient benches at tt to the fourth decimal with and without KLU, while the cancel-mode transient took 211 s of CPU with it and 265 s without.
 
 Every row that is not met and every part of the specification not yet built is listed in signoff/pending, which CI prints. Stretch rows that are missed are printed by the run, not listed. The design's failures and their fixes are kept in doc/design_notes.md, and the review of the plan in doc/design_review.rst.
 
