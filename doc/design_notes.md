@@ -114,7 +114,7 @@ Cs is the only knob that lifts the hot corners without costing the cold ones, be
 | Cs of 39 pF (140 um) gave -67.97 dBc at 300 mV per tone, 120 Ohm, at ff_hot | Cs lowers the feedback factor at 7 MHz, 1.7 dB of loop gain at 500 Ohm | 34 pF (130 um), -68.09 dBc |
 | The netlist read 1.2 to 1.7 deg below the scan at the hot corners once the bottom-plate estimate was scaled to the larger Cs | The bottom plate of Cs sat on the Rz node and shunted Rz | Rz and Cs swapped, bottom plate at VSS. The hot corners gained 3 to 4 deg |
 | A 130 or 240 Ohm resistor in series with the degeneration capacitor, meant to steady Gff's gm against temperature, cost 3 to 14 deg at every corner | It takes away the phase that the degeneration adds near the crossover | Dropped |
-| DM margin 53.65 deg with the input open at ff, 1.7 V, 85 C with low passives, against 55 deg, once tia_loop carried eritia's LO drivers and mixer (LO stopped) and the vm (off) on TIA I's virtual grounds; the TIA alone read 55.24 deg there, and the bench had judged only 500 and 120 Ohm. A copy with the real Q TIA and bias cell read the same 53.65 deg (signoff sim at commit 4a4f89b) | With the input open the feedback factor is largest, so the loop crosses near 117 MHz, where Gff's lead runs out and each femtofarad on the virtual ground costs phase. The top level adds about 0.4 pF a node: with Ch of 27 um the loaded loop read 55.46 deg, what the TIA alone read at 31 um | Ch of 24 um (1.15 pF): 56.70 deg there, and 58.76 deg at ss, 1.9 V, -40 C, which falls from 59.77 deg. Rz at l = 2.4 and 2.8 um instead read 54.83 and 55.54 deg at their worst crossings, since a higher Rz costs the cold ones. The bandwidth at ss, 1.7 V, -40 C with low passives falls from 16.159 to 16.147 MHz, and the noise by up to 0.2 uV (signoff sim at commit 97857bc) |
+| DM margin 53.65 deg with the input open at ff, 1.7 V, 85 C with low passives, against 55 deg, once tia_loop carried eritia's LO drivers and mixer (LO stopped) and the vm (off) on TIA I's virtual grounds; the TIA alone read 55.24 deg there, and the bench had judged only 500 and 120 Ohm. A copy with the real Q TIA and bias cell read the same 53.65 deg (signoff sim at commit 4a4f89b) | With the input open the feedback factor is largest, so the loop crosses near 117 MHz, where the phase that Gff's path adds runs out and each femtofarad on the virtual ground costs phase. The top level adds about 0.4 pF a node: with Ch of 27 um the loaded loop read 55.46 deg, what the TIA alone read at 31 um | Ch of 24 um (1.15 pF): 56.70 deg there, and 58.76 deg at ss, 1.9 V, -40 C, which falls from 59.77 deg. Rz at l = 2.4 and 2.8 um instead read 54.83 and 55.54 deg at their worst crossings, since a higher Rz costs the cold ones. The bandwidth at ss, 1.7 V, -40 C with low passives falls from 16.159 to 16.147 MHz, and the noise by up to 0.2 uV (signoff sim at commit 97857bc) |
 
 The larger Cs raises the noise gain near 10 MHz and lowers the in-band loop gain. Against the earlier sizes the output noise rises by about 3 uV at 500 Ohm and 120 Ohm, and IM3 at 300 mV per tone, 120 Ohm, by 0.3 to 0.5 dB at the locked corners. No bias current was changed. In the receiver at tt the power reads 26.89 mW against 26.90 mW, and the gain 23.98 dB against 24.14 dB. The smaller Ch, which returns less of the mixer's harmonic current, is the likely cause, but this was not isolated in simulation.
 
